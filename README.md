@@ -1,0 +1,50 @@
+# anilay
+
+anilay is a Tcl library of Magic layout generators for the SKY130 3.3 V
+devices (`sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5` and
+`sky130_fd_pr__cap_mim_m3_1`), with hand-written SPICE schematics and ngspice
+testbenches beside it. The generators draw thick-oxide finger rows,
+common-centroid differential pairs with dummies, ratioed current mirrors and
+guard rings with Magic's own layers. The first block built from them is the
+load-compensated current-output OTA of *The CMOS amplifier in
+switched-capacitor circuits* (section 6.3.1), which will serve a
+parasitic-insensitive switched-capacitor integrator with power-down and a fast
+wake path.
+
+## Set-up
+
+Two commands do all of the set-up on a fresh machine, from the repository's
+root:
+
+| command | does |
+| --- | --- |
+| `make` | builds every layout (`build/mag`, `build/gds`) and netlist (`build/spice`) from source, after checking each block's schematic against its `params.tcl` |
+| `make test` | runs the unit tests (`tclsh tests/run.tcl`, ending with the line `N passed, N failed`), then `signoff run signoff/sc_integrator.toml` |
+
+## Tools
+
+The project needs Magic, Netgen, ngspice, Tcl 8.6, GNU Make, the sky130A kit
+under `PDK_ROOT` and the machine's sign-off command, `signoff`. `signoff`
+judges the layouts, the extracted netlists and the specification rows; the
+project builds what it judges. Only a last line of `SIGNOFF PASS` from
+`signoff run` means signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`, which `.ci/run` prints.
+
+## Specification
+
+`signoff/sc_integrator.limits.toml` is a copy of the locked specification and
+must not be edited. `signoff/sc_integrator.toml` includes it and names the
+cells, layouts, schematics and benches. Figures not yet met, and parts not yet
+built, are listed in `signoff/pending`.
+
+## Folders
+
+| folder | holds |
+| --- | --- |
+| `anilay/` | the Tcl package: generators and their rule values |
+| `blocks/` | per block: `params.tcl`, the layout script and the schematic |
+| `benches/` | ngspice testbenches, and `benches/measure/` for the shared measurement scripts |
+| `study/` | sizing sweeps and their result tables |
+| `signoff/` | the sign-off configuration, the locked limits copy and `pending` |
+| `tests/` | Tcl tests, `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere, `tests/misses` for failing cases that are kept |
+| `doc/` | datasheets and the design review table |
