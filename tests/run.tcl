@@ -13,9 +13,10 @@ if {[file exists $listing]} {
     close $channel
 }
 
+# magic sources only files that end in .tcl, so every file is fed as a source command
 proc run_file {command file} {
     set status 0
-    if {[catch {exec -ignorestderr timeout 1200 {*}$command $file < /dev/null 2>@1} output options]} {
+    if {[catch {exec -ignorestderr timeout 1200 {*}$command << "source [list $file]\n" 2>@1} output options]} {
         set status 1
     }
     return [list $status $output]

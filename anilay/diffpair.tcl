@@ -1,0 +1,79 @@
+# A and B in ABBA order: finger i is A when i mod 4 is 0 or 3
+proc anilay::abba {count first second} {
+    set sequence {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend sequence [expr {($i % 4) in {0 3} ? $first : $second}]
+    }
+    return $sequence
+}
+
+proc anilay::diffpair {args} {
+    set command anilay::diffpair
+    variable required
+    set values [options $command [dict create name $required kind nfet width $required \
+        length $required fingers 2 rows 1 gates {ga gb} drains {da db} source s \
+        rail {} dummies 1 ring 1 clearance [rule_um ring_clearance]] $args]
+    if {[dict get $values rail] eq {}} {
+        dict set values rail [default_rail [dict get $values kind]]
+    }
+    check_common $command $values
+    dict with values {}
+
+    check_count $command fingers $fingers 1
+    if {$rows ni {1 2}} {
+        error "$command: -rows must be 1 or 2, got '$rows'"
+    }
+    if {$fingers % 2} {
+        error "$command: $fingers fingers per device is odd, common centroid needs an even count"
+    }
+    foreach option {gates drains} {
+        if {[llength [set $option]] != 2} {
+            error "$command: -$option needs two nets (A and B), got '[set $option]'"
+        }
+    }
+    set nets [concat $gates $drains [list $source]]
+    foreach net $nets {
+        check_net $command pair $net
+    }
+    if {[llength [lsort -unique $nets]] != 5 || $rail in $nets} {
+        error "$command: gates, drains, source and rail must be distinct nets, got '$nets' and '$rail'"
+    }
+    set devices [dict create \
+        A [dict create gate [lindex $gates 0] drain [lindex $drains 0] source $source] \
+        B [dict create gate [lindex $gates 1] drain [lindex $drains 1] source $source]]
+    set all [dict merge $devices [dict create dummy [dict create gate $rail drain $rail source $rail]]]
+    lassign $gates ga gb
+    lassign $drains da db
+
+    if {$rows == 1} {
+        set sequence [abba [expr {2 * $fingers}] A B]
+        lassign [arrange $command $sequence $devices $rail $dummies] slots strips
+        set row [dict create slots $slots strips $strips x 0 y 0 flip 0 equal 1 \
+            gate_tracks [list $ga $gb] sd_tracks [concat [list $source $da $db] \
+                [expr {$rail in $strips ? [list $rail] : {}}]]]
+        set rows_spec [list $row]
+        set joins {}
+    } else {
+        # cross-coupled rows, the upper one flipped, each with its own gate tracks
+        # and the track orders mirrored so that both sides get equal wires
+        set first [abba $fingers A B]
+        set second [abba $fingers B A]
+        lassign [arrange $command $first $devices $rail $dummies] slots1 strips1
+        lassign [arrange $command $second $devices $rail $dummies] slots2 strips2
+        set rail_track [expr {$rail in $strips1 ? [list $rail] : {}}]
+        set w [du $width]
+        set gap [expr {[rule track_offset] + 3 * [rule track_pitch] + [rule track_offset]}]
+        set rows_spec [list \
+            [dict create slots $slots1 strips $strips1 x 0 y 0 flip 0 equal 1 \
+                gate_tracks [list $ga $gb] sd_tracks [concat [list $da $source $db] $rail_track]] \
+            [dict create slots $slots2 strips $strips2 x 0 y [expr {$w + $gap}] flip 1 equal 1 \
+                gate_tracks [list $gb $ga] sd_tracks [concat [list $db $source $da] $rail_track]]]
+        set joins [list [list $ga left] [list $gb right] [list $da left] [list $db right] \
+            [list $source left] [list $source right]]
+        if {!$ring && $rail_track ne {}} {
+            lappend joins [list $rail left] [list $rail right]
+        }
+    }
+    return [assemble [dict create name $name kind $kind width [du $width] length [du $length] \
+        rail $rail ring $ring clearance [du $clearance] devices $all rows $rows_spec joins $joins]]
+}

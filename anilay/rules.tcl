@@ -1,0 +1,53 @@
+namespace eval anilay {
+    variable scale 200
+    variable rules [dict create]
+
+    # devices
+    dict set rules length_min 0.5           ;# poly.13
+    dict set rules width_min 0.42           ;# diff/tap.2
+
+    # diffusion strips and contacts
+    dict set rules strip 0.29               ;# a 0.17 contact with 0.06 to each gate, licon.11 asks 0.055
+    dict set rules contact 0.17             ;# licon.1
+    dict set rules contact_end 0.06         ;# licon.5c
+    dict set rules li_contact_end 0.08      ;# li.5
+    dict set rules diff_space 0.3           ;# diff/tap.15a
+
+    # gate heads
+    dict set rules poly_end 0.13            ;# poly.8
+    dict set rules pc_diff 0.235            ;# licon.9 + psdm.5a
+    dict set rules pc_poly_end 0.08         ;# licon.8a
+    dict set rules li_pc 0.08               ;# li.5
+    dict set rules li_pad_top 0.485         ;# top of the gate head above the diffusion
+
+    # metal
+    dict set rules riser 0.29               ;# a contact with 0.06 of metal1 each side, met1.5
+    dict set rules m1_contact_end 0.03      ;# met1.4
+    dict set rules via1 0.26                ;# Magic's via1 holds the 0.055 enclosure of via.4a
+    dict set rules via1_end 0.03            ;# via.5a and met2.5 beyond that
+    dict set rules track_width 0.32
+    dict set rules track_pitch 1.0
+    dict set rules track_offset 0.65        ;# first track centre from the diffusion edge
+    dict set rules column_offset 0.4        ;# first join column centre from the diffusion edge
+    dict set rules column_pitch 0.5
+    dict set rules bus_end 0.07             ;# half of met2.2 inside the ring's outer edge
+
+    # guard ring
+    dict set rules tap_width 0.41           ;# a contact with 0.12 of tap each side, licon.7
+    dict set rules tap_contact 0.12         ;# licon.7
+    dict set rules ring_clearance 0.4
+    dict set rules ring_clearance_nfet 0.37 ;# diff/tap.15b
+    dict set rules ring_clearance_pfet 0.27 ;# diff/tap.3
+    dict set rules nwell_pdiff 0.33         ;# diff/tap.17
+    dict set rules nwell_ntap 0.33          ;# diff/tap.19
+}
+
+proc anilay::rule {name} {
+    variable rules
+    return [du [dict get $rules $name]]
+}
+
+proc anilay::rule_um {name} {
+    variable rules
+    return [dict get $rules $name]
+}
