@@ -321,12 +321,13 @@ proc anilay::plan_row {row} {
 
 # rows, join columns, ring, buses and ports of a device cell
 proc anilay::assemble {spec} {
+    set equal 0
     dict with spec {}
     begin
     set planned {}
     foreach row $rows {
         lappend planned [plan_row [dict merge $row [dict create kind $kind width $width \
-            length $length devices $devices]]]
+            length $length devices $devices equal $equal]]]
     }
 
     set buses [dict create]
@@ -385,16 +386,32 @@ proc anilay::assemble {spec} {
         set bx1 [expr {$bx1 - [rule bus_end]}]
     }
 
-    # buses span the cell, so equal nets get equal lengths
+    # buses leave at the right edge and start at their first via; with equal
+    # wires they span the cell, so both sides of the pair get equal lengths
+    variable shapes
+    set starts [dict create]
+    foreach shape $shapes {
+        lassign $shape layer sx0 sy0 sx1 sy1
+        if {$layer ne "via1"} continue
+        set y [expr {($sy0 + $sy1) / 2}]
+        if {![dict exists $starts $y] || $sx0 < [dict get $starts $y]} {
+            dict set starts $y $sx0
+        }
+    }
     set bus_list {}
     dict for {net ys} $buses {
+        set first {}
         foreach y [lsort -integer -unique $ys] {
-            rect metal2 $bx0 [expr {$y - $track}] $bx1 [expr {$y + $track}]
-            lappend bus_list [list $net $y]
+            set start [expr {$equal ? $bx0 : max($bx0, [dict get $starts $y] - [rule via1_end])}]
+            rect metal2 $start [expr {$y - $track}] $bx1 [expr {$y + $track}]
+            lappend bus_list [list $net $y $start]
+            if {$first eq {}} {
+                set first [list $y $start]
+            }
         }
         if {$net ne $rail || !$ring} {
-            set y [lindex [lsort -integer -unique $ys] 0]
-            port_label $net metal2 $bx0 [expr {$y - $track}] [expr {$bx0 + 2 * $track}] [expr {$y + $track}]
+            lassign $first y start
+            port_label $net metal2 $start [expr {$y - $track}] [expr {$start + 2 * $track}] [expr {$y + $track}]
         }
     }
 
@@ -438,8 +455,8 @@ proc anilay::assemble {spec} {
     }
     set bus_dict [dict create]
     foreach item $bus_list {
-        lassign $item net y
-        dict lappend bus_dict $net [list metal2 [um [expr {$y - $oy}]] [um [expr {$bx0 - $ox}]] \
+        lassign $item net y start
+        dict lappend bus_dict $net [list metal2 [um [expr {$y - $oy}]] [um [expr {$start - $ox}]] \
             [um [expr {$bx1 - $ox}]] [um [rule track_width]]]
     }
     set row_dict {}
@@ -536,7 +553,7 @@ proc anilay::device_row {args} {
     set joins {}
     foreach net $gate_tracks {
         if {$net in $sd_tracks && !($ring && $net eq $rail)} {
-            lappend joins [list $net left] [list $net right]
+            lappend joins [list $net right]
         }
     }
     set row [dict create slots $slots strips $strips x 0 y 0 flip 0 \

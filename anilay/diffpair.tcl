@@ -48,7 +48,7 @@ proc anilay::diffpair {args} {
     if {$rows == 1} {
         set sequence [abba [expr {2 * $fingers}] A B]
         lassign [arrange $command $sequence $devices $rail $dummies] slots strips
-        set row [dict create slots $slots strips $strips x 0 y 0 flip 0 equal 1 \
+        set row [dict create slots $slots strips $strips x 0 y 0 flip 0 \
             gate_tracks [list $ga $gb] sd_tracks [concat [list $source $da $db] \
                 [expr {$rail in $strips ? [list $rail] : {}}]]]
         set rows_spec [list $row]
@@ -64,9 +64,9 @@ proc anilay::diffpair {args} {
         set w [du $width]
         set gap [expr {[rule track_offset] + 3 * [rule track_pitch] + [rule track_offset]}]
         set rows_spec [list \
-            [dict create slots $slots1 strips $strips1 x 0 y 0 flip 0 equal 1 \
+            [dict create slots $slots1 strips $strips1 x 0 y 0 flip 0 \
                 gate_tracks [list $ga $gb] sd_tracks [concat [list $da $source $db] $rail_track]] \
-            [dict create slots $slots2 strips $strips2 x 0 y [expr {$w + $gap}] flip 1 equal 1 \
+            [dict create slots $slots2 strips $strips2 x 0 y [expr {$w + $gap}] flip 1 \
                 gate_tracks [list $gb $ga] sd_tracks [concat [list $db $source $da] $rail_track]]]
         set joins [list [list $ga left] [list $gb right] [list $da left] [list $db right] \
             [list $source left] [list $source right]]
@@ -75,5 +75,6 @@ proc anilay::diffpair {args} {
         }
     }
     return [assemble [dict create name $name kind $kind width [du $width] length [du $length] \
-        rail $rail ring $ring clearance [du $clearance] devices $all rows $rows_spec joins $joins]]
+        rail $rail ring $ring clearance [du $clearance] devices $all rows $rows_spec joins $joins \
+        equal 1]]
 }
