@@ -4,26 +4,27 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 BLOCKS := ota
 ANILAY := $(wildcard anilay/*.tcl)
 
-.PHONY: all layouts netlists params test check-rings clean
+.PHONY: all layouts netlists params test clean
+.SECONDEXPANSION:
 
 all: params netlists layouts
 
 params: $(BLOCKS:%=build/params/%.ok)
 
-build/params/%.ok: blocks/%/params.tcl blocks/%/%.spice blocks/check_params.tcl
+build/params/%.ok: blocks/$$*/params.tcl blocks/$$*/$$*.spice blocks/check_params.tcl
 	@mkdir -p $(@D)
 	tclsh blocks/check_params.tcl blocks/$*
 	@touch $@
 
 netlists: $(BLOCKS:%=build/spice/%.spice)
 
-build/spice/%.spice: blocks/%/%.spice build/params/%.ok
+build/spice/%.spice: blocks/$$*/$$*.spice build/params/%.ok
 	@mkdir -p $(@D)
 	cp $< $@
 
 layouts: $(BLOCKS:%=build/gds/%.gds)
 
-build/gds/%.gds: blocks/%/layout.tcl blocks/%/params.tcl $(ANILAY) build/params/%.ok
+build/gds/%.gds: blocks/$$*/layout.tcl blocks/$$*/params.tcl $(ANILAY) build/params/%.ok
 	@mkdir -p build/gds build/mag build/log
 	ANILAY_ROOT=$(CURDIR) $(MAGIC) blocks/$*/layout.tcl < /dev/null > build/log/$*.layout.txt 2>&1 \
 		|| { tail -20 build/log/$*.layout.txt; exit 1; }

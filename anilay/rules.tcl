@@ -29,7 +29,7 @@ namespace eval anilay {
     dict set rules track_pitch 1.0
     dict set rules track_offset 0.65        ;# first track centre from the diffusion edge
     dict set rules column_offset 0.4        ;# first join column centre from the diffusion edge
-    dict set rules column_pitch 0.5
+    dict set rules column_pitch 1.0
     dict set rules bus_end 0.07             ;# half of met2.2 inside the ring's outer edge
 
     # guard ring

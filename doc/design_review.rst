@@ -49,8 +49,11 @@ rows named here are printed by ``.ci/run`` from ``signoff/pending``.
      - b = 1, drawn as two pfet fingers to two, so that b/2 is one finger.
        One sizing that meets phase margin and offset at every CI corner with
        15 fF per mirror node is shown on the schematic before layout.
-     - ``study/ota_sizing`` and ``doc/ota.rst`` (schematic), then
-       ``ota_ac`` and ``ota_offset`` after extraction in ``signoff run``.
+     - ``study/ota_sizing`` and ``doc/ota.rst``. Before layout the sizing
+       met 60.01 degrees and 10.13 mV (40 samples) with 15 fF per node. The
+       drawn layout carries about 24 fF, so the sizing was rechosen with
+       25 fF. ``signoff run`` gives 57.93 degrees at ff_cold and 13.25 mV at
+       tt after extraction.
    * - R4
      - With an ideal reference the worst corner is only 1.2 to 1.45 times as
        slow as tt, so the b/2 fault stays under 400 ns at I0 of 4 uA to 6 uA.
@@ -124,8 +127,8 @@ rows named here are printed by ``.ci/run`` from ``signoff/pending``.
      - medium
      - Gain target of 45 dB at the worst extracted corner. The sizing is
        shown on the schematic before the layout is drawn.
-     - ``study/ota_sizing``, ``doc/ota.rst``, then ``ota_ac`` and
-       ``ota_offset`` after extraction.
+     - ``study/ota_sizing``, ``doc/ota.rst``. ``signoff run`` gives at
+       least 48.35 dB (ff_hot) after extraction.
    * - R12
      - The wake bench switches an ideal current onto ``ibias`` when ``pd``
        falls, while a chip-level reference powered down with the block must

@@ -1,0 +1,206 @@
+namespace eval check_params {
+    variable keys {kind w l nf}
+    variable least_width 0.42
+    variable least_length 0.5
+}
+
+proc check_params::slurp {path} {
+    if {![file isfile $path]} {
+        error "no file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# params.tcl runs in a safe interpreter and must leave a dict in params
+proc check_params::read_dict {path} {
+    set text [slurp $path]
+    set child [interp create -safe]
+    set failed [catch {
+        $child eval $text
+        $child eval {set params}
+    } params]
+    interp delete $child
+    if {$failed} {
+        error "$path: $params"
+    }
+    if {[catch {dict size $params}]} {
+        error "$path: params is not a dict"
+    }
+    return $params
+}
+
+# .param GROUP_KEY=VALUE lines and the kit transistors that use them
+proc check_params::read_spice {path} {
+    set text [slurp $path]
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+        } else {
+            lappend lines [list $number $line]
+        }
+    }
+
+    set values [dict create]
+    set uses {}
+    set problems {}
+    foreach entry $lines {
+        lassign $entry number line
+        set line [string trim $line]
+        set word [string tolower [lindex [split $line] 0]]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {$word in {.subckt .ends .end}} continue
+        if {$word eq ".param"} {
+            set assignments [regsub -all {\s*=\s*} [string range $line 6 end] =]
+            if {![llength $assignments]} {
+                lappend problems "$path:$number: cannot parse '$line'"
+            }
+            foreach assignment $assignments {
+                if {![regexp {^(\w+)_(w|l|nf|[a-z]+)=(\S+)$} $assignment -> group key value]
+                        || ![string is double -strict $value]} {
+                    lappend problems "$path:$number: cannot parse '$assignment'"
+                    continue
+                }
+                if {[dict exists $values $group $key]} {
+                    lappend problems "$path:$number: ${group}_$key is set twice"
+                }
+                dict set values $group $key $value
+            }
+            continue
+        }
+        if {[string match -nocase x* $word]} {
+            if {![regexp {sky130_fd_pr__(nfet|pfet)_g5v0d10v5\s+(.*)$} $line -> kind sizes]} {
+                if {[regexp {=} $line]} {
+                    lappend problems "$path:$number: cannot parse '$line'"
+                }
+                continue
+            }
+            if {![regexp {^w=\{(\w+)_w\*(\w+)_nf\}\s+l=\{(\w+)_l\}\s+nf=\{(\w+)_nf\}$} \
+                    [string trim $sizes] -> group second third fourth]
+                    || $group ne $second || $group ne $third || $group ne $fourth} {
+                lappend problems "$path:$number: cannot parse '$line', want w={GROUP_w*GROUP_nf} l={GROUP_l} nf={GROUP_nf}"
+                continue
+            }
+            lappend uses [list $number [lindex [split $line] 0] $group $kind]
+            continue
+        }
+        lappend problems "$path:$number: cannot parse '$line'"
+    }
+    return [list $values $uses $problems]
+}
+
+proc check_params::compare {folder} {
+    variable keys
+    variable least_width
+    variable least_length
+    set name [file tail [file normalize $folder]]
+    set params [read_dict [file join $folder params.tcl]]
+    set spice [file join $folder $name.spice]
+    lassign [read_spice $spice] values uses problems
+
+    # groups and keys of the dict
+    dict for {group sizes} $params {
+        if {[catch {dict size $sizes}]} {
+            lappend problems "params.tcl: group $group is not a dict"
+            dict unset params $group
+            continue
+        }
+        foreach key $keys {
+            if {![dict exists $sizes $key]} {
+                lappend problems "params.tcl: group $group has no $key"
+            }
+        }
+        foreach key [dict keys $sizes] {
+            if {$key ni $keys} {
+                lappend problems "params.tcl: group $group has an extra key $key"
+            }
+        }
+        if {[dict exists $sizes kind] && [dict get $sizes kind] ni {nfet pfet}} {
+            lappend problems "params.tcl: group $group has kind '[dict get $sizes kind]', want nfet or pfet"
+        }
+        foreach key {w l} {
+            if {[dict exists $sizes $key] && ![string is double -strict [dict get $sizes $key]]} {
+                lappend problems "params.tcl: group $group has $key '[dict get $sizes $key]', want a number"
+                dict unset params $group $key
+            }
+        }
+        if {[dict exists $sizes nf] && (![string is integer -strict [dict get $sizes nf]] || [dict get $sizes nf] < 1)} {
+            lappend problems "params.tcl: group $group has nf '[dict get $sizes nf]', want a whole number of 1 or more"
+            dict unset params $group nf
+        }
+        if {[dict exists $params $group w] && [dict get $params $group w] < $least_width} {
+            lappend problems "params.tcl: group $group has w [dict get $sizes w] um per finger, under $least_width um"
+        }
+        if {[dict exists $params $group l] && [dict get $params $group l] < $least_length} {
+            lappend problems "params.tcl: group $group has l [dict get $sizes l] um, under $least_length um"
+        }
+    }
+
+    # dict against the .param lines
+    foreach group [lsort -unique [concat [dict keys $params] [dict keys $values]]] {
+        if {![dict exists $values $group]} {
+            lappend problems "group $group is in params.tcl but has no .param values in $name.spice"
+            continue
+        }
+        if {![dict exists $params $group]} {
+            lappend problems "group $group has .param values in $name.spice but is not in params.tcl"
+            continue
+        }
+        foreach key [dict keys [dict get $values $group]] {
+            if {$key ni {w l nf}} {
+                lappend problems "$name.spice sets ${group}_$key, which params.tcl does not have"
+            }
+        }
+        foreach key {w l nf} {
+            if {![dict exists $values $group $key]} {
+                lappend problems "$name.spice has no .param ${group}_$key"
+            } elseif {[dict exists $params $group $key]
+                    && [dict get $params $group $key] != [dict get $values $group $key]} {
+                lappend problems "${group}_$key is [dict get $params $group $key] in params.tcl\
+                    but [dict get $values $group $key] in $name.spice"
+            }
+        }
+    }
+
+    # device kinds and unused groups
+    set used {}
+    foreach use $uses {
+        lassign $use number instance group kind
+        lappend used $group
+        if {![dict exists $params $group]} {
+            lappend problems "$name.spice:$number: $instance uses group $group, which params.tcl does not have"
+        } elseif {[dict exists $params $group kind] && [dict get $params $group kind] ne $kind} {
+            lappend problems "$name.spice:$number: $instance is an $kind but group $group is\
+                a [dict get $params $group kind] in params.tcl"
+        }
+    }
+    foreach group [dict keys $params] {
+        if {$group ni $used} {
+            lappend problems "group $group is used by no transistor in $name.spice"
+        }
+    }
+    return $problems
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh blocks/check_params.tcl BLOCK_FOLDER"
+        exit 2
+    }
+    if {[catch {check_params::compare [lindex $argv 0]} problems]} {
+        puts stderr "check_params: $problems"
+        exit 1
+    }
+    if {[llength $problems]} {
+        foreach problem $problems {
+            puts stderr "check_params: $problem"
+        }
+        exit 1
+    }
+    puts "check_params: [lindex $argv 0] matches its schematic"
+}

@@ -1,0 +1,29 @@
+# the block as drawn, the pick made with 15 fF per mirror node before layout,
+# the review's sketch, an earlier pick with smaller pfets, and the block at
+# other tail ratios
+set candidates {
+    chosen {}
+    before_layout {
+        pair {w 4 l 2.5}
+        pmirror {w 1.25 l 2.7}
+        pout {w 1.25 l 2.7}
+        tail {nf 6}
+    }
+    sketch {
+        pair {w 5 l 2}
+        pmirror {w 4 l 2}
+        pout {w 4 l 2}
+        nmirror {w 3 l 3}
+        tail {nf 6}
+    }
+    small_pfet {
+        pair {w 4 l 2.5}
+        pmirror {w 0.6 l 2.5}
+        pout {w 0.6 l 2.5}
+        nmirror {w 0.6 l 3}
+        tail {nf 6}
+    }
+}
+foreach tail {4 6 10} {
+    lappend candidates chosen_i$tail [list tail [list nf $tail]]
+}

@@ -1,0 +1,430 @@
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+set jobs 4
+
+proc usage {} {
+    puts stderr "usage: tclsh study/ota_sizing/sweep.tcl CANDIDATES RUNDIR\
+        \[-samples N\] \[-corners LIST\] \[-only NAMES\] \[-wiring CAP\] \[-table corners|summary\]"
+    exit 2
+}
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spit {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# corners of the limits file, res and cap nominal where not given
+proc read_corners {path} {
+    set corners {}
+    set corner {}
+    foreach line [concat [split [slurp $path] \n] {{[end]}}] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {[dict size $corner]} {
+                foreach key {name process vdd temp iref_scale} {
+                    if {![dict exists $corner $key]} {
+                        error "a corner of $path has no $key"
+                    }
+                }
+                lappend corners $corner
+            }
+            set corner {}
+            if {$line eq {[[corner]]}} {
+                set corner [dict create res nom cap nom]
+            }
+        } elseif {[dict size $corner] && [regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
+            if {$key eq "params"} {
+                if {![regexp {iref_scale\s*=\s*([0-9.eE+-]+)} $value -> scale]} {
+                    error "a corner of $path has no iref_scale: '$line'"
+                }
+                dict set corner iref_scale $scale
+            } else {
+                dict set corner $key $value
+            }
+        }
+    }
+    if {![llength $corners]} { error "no corners in $path" }
+    return $corners
+}
+
+# threshold mismatch coefficients of the kit, in mV um
+proc read_mismatch {} {
+    global kit
+    set text [slurp [file join $kit continuous models_global.spice]]
+    foreach kind {nfet pfet} {
+        if {![regexp "sw_mm_vth0_sky130_fd_pr__${kind}_g5v0d10v5\\s*=\\s*(\\S+)" $text -> value]} {
+            error "no mismatch coefficient for the $kind in models_global.spice"
+        }
+        dict set coefficients $kind [expr {1000.0 * $value}]
+    }
+    return $coefficients
+}
+
+# kit files in the order that signoff writes them
+proc header {corner mismatch seed} {
+    global kit
+    set process [dict get $corner process]
+    set res [dict get $corner res]
+    set cap [dict get $corner cap]
+    set rescap res_[expr {$res eq "nom" ? "typical" : $res}]__cap_[expr {$cap eq "nom" ? "typical" : $cap}]
+    set lines [list \
+        ".param MC_MM_SWITCH=$mismatch MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1" \
+        ".include $kit/continuous/parameters_fet_$process.spice" \
+        ".include $kit/continuous/parameters_res_$res.spice" \
+        ".include $kit/continuous/parameters_cap_$cap.spice"]
+    foreach name {global fet bjt diodes resistors capacitors} {
+        lappend lines ".include $kit/continuous/models_$name.spice"
+    }
+    lappend lines \
+        ".include $kit/corners/$process.spice" \
+        ".include $kit/corners/$process/specialized_cells.spice" \
+        ".include $kit/rescap/$rescap.spice" \
+        ".include $kit/rescap/${rescap}__lin.spice" \
+        ".option seed=$seed" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=[dict get $corner vdd] iref_scale=[dict get $corner iref_scale]"
+    return [join $lines \n]
+}
+
+set param_line {^\.param\s+(\w+)_w=(\S+)\s+\1_l=(\S+)\s+\1_nf=(\S+)\s*$}
+
+proc schematic_sizes {text} {
+    set sizes [dict create]
+    foreach line [split $text \n] {
+        if {[regexp $::param_line $line -> group w l nf]} {
+            dict set sizes $group [dict create w $w l $l nf $nf]
+        }
+    }
+    return $sizes
+}
+
+# the schematic with one candidate's sizes in its .param lines
+proc variant {text sizes} {
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp $::param_line $line -> group w l nf]} {
+            set values [dict create w $w l $l nf $nf]
+            if {[dict exists $sizes $group]} {
+                set values [dict merge $values [dict get $sizes $group]]
+            }
+            dict with values {
+                set line ".param ${group}_w=$w ${group}_l=$l ${group}_nf=$nf"
+            }
+        }
+        lappend out $line
+    }
+    foreach group [dict keys $sizes] {
+        if {![regexp "\n\\.param\\s+${group}_w=" "\n$text"]} {
+            error "no .param line for group $group in the schematic"
+        }
+    }
+    return [join $out \n]
+}
+
+# a bench of benches/ with the kit header, the candidate's schematic and extra lines
+proc deck {bench title corner mismatch seed schematic extra_net extra_control} {
+    global root
+    set body [lrange [split [slurp [file join $root benches $bench.sp]] \n] 1 end]
+    set body [string map [list {$ROOT} $root] \n[join $body \n]]
+    if {![string match "*\n.control\n*" $body]} {
+        error "benches/$bench.sp has no .control line"
+    }
+    set body [string map [list "\n.control\n" "\n$extra_net\n.control\n$extra_control\n"] $body]
+    return "$title\n[header $corner $mismatch $seed]\n.include $schematic$body\n"
+}
+
+set probes {
+    gm1 m.xdut.xm1a.msky130_fd_pr__nfet_g5v0d10v5 gm
+    gm2 m.xdut.xm2a.msky130_fd_pr__pfet_g5v0d10v5 gm
+    gm4 m.xdut.xm4.msky130_fd_pr__nfet_g5v0d10v5 gm
+    tail m.xdut.xmtail.msky130_fd_pr__nfet_g5v0d10v5 id
+    vdsat3 m.xdut.xm3a.msky130_fd_pr__pfet_g5v0d10v5 vdsat
+    vdsat5 m.xdut.xm5.msky130_fd_pr__nfet_g5v0d10v5 vdsat
+}
+
+# Wiring on the three mirror nodes, in the study only. A shift puts the
+# output that far from vcm while the inputs stay at vcm.
+proc ac_deck {corner schematic shift} {
+    global wiring probes
+    set net [join [list \
+        "Cwire_pa xdut.pa 0 $wiring" \
+        "Cwire_pb xdut.pb 0 $wiring" \
+        "Cwire_nm xdut.nm 0 $wiring"] \n]
+    set control [list op "let supply = -i(vdd) - 1u*[dict get $corner iref_scale]" "print supply"]
+    foreach {name device parameter} $probes {
+        lappend control "let $name = @$device\[$parameter\]" "print $name"
+    }
+    set text [deck ota_ac "sizing study, loop gain at [dict get $corner name], output at vcm + $shift V" \
+        $corner 0 1 $schematic $net [join $control \n]]
+    if {$shift != 0} {
+        if {![string match "*\nLloop out inn *" $text]} {
+            error "benches/ota_ac.sp has no line 'Lloop out inn ...'"
+        }
+        set text [string map [list "\nLloop out inn " "\nVshift shifted inn dc $shift\nLloop out shifted "] $text]
+    }
+    return $text
+}
+
+proc offset_deck {corner schematic seed} {
+    deck ota_offset "sizing study, offset at [dict get $corner name], sample $seed" \
+        $corner 1 $seed $schematic {} {}
+}
+
+# job pool
+set queue {}
+set running 0
+set results [dict create]
+
+proc launch {} {
+    while {$::running < $::jobs && [llength $::queue]} {
+        set ::queue [lassign $::queue job]
+        lassign $job key path
+        set command [list env OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=[file dirname $path] ngspice -b $path]
+        set channel [open "|$command 2>@1" r]
+        fconfigure $channel -blocking 0
+        incr ::running
+        dict set ::results $key [dict create]
+        set ::output($key) ""
+        fileevent $channel readable [list collect $channel $key $path]
+    }
+    if {!$::running} { set ::done 1 }
+}
+
+proc collect {channel key path} {
+    if {[gets $channel line] >= 0} {
+        append ::output($key) $line\n
+        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> name value]} {
+            dict set ::results $key $name $value
+        }
+        return
+    }
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel}]} {
+        dict set ::results $key failed 1
+    }
+    spit [file rootname $path].log $::output($key)
+    unset ::output($key)
+    incr ::running -1
+    launch
+}
+
+proc run_all {} {
+    set ::done 0
+    launch
+    if {!$::done} { vwait ::done }
+}
+
+proc mean_sigma {values} {
+    set n [llength $values]
+    set sum 0.0
+    foreach value $values { set sum [expr {$sum + $value}] }
+    set mean [expr {$sum / $n}]
+    set square 0.0
+    foreach value $values { set square [expr {$square + ($value - $mean)**2}] }
+    return [list $mean [expr {sqrt($square / ($n - 1))}]]
+}
+
+# Pelgrom estimate of the input offset, 3 sigma in mV, with the total width of
+# each device as the kit's mismatch model takes it
+proc offset_estimate {sizes gm1 gm2 gm4} {
+    global mismatch
+    foreach group {pair pmirror pout nmirror} {
+        dict with sizes $group {
+            set area($group) [expr {$w * $nf * $l}]
+        }
+    }
+    set nfet [dict get $mismatch nfet]
+    set pfet [dict get $mismatch pfet]
+    set variance [expr {2 * $nfet**2 / $area(pair)
+        + 2 * ($gm2 / $gm1)**2 * ($pfet**2 / $area(pmirror) + $pfet**2 / $area(pout))
+        + 2 * ($gm4 / $gm1)**2 * $nfet**2 / $area(nmirror)}]
+    return [expr {3 * sqrt($variance)}]
+}
+
+# figures of one candidate at one corner
+proc figures {name sizes corner_name} {
+    global results samples
+    set ac [dict get $results [list $name $corner_name ac]]
+    set row [dict create]
+    foreach {figure key scale} {dc_gain_db gain 1 phase_margin_deg pm 1 unity_gain_mhz ugf 1
+                                supply supply 1e6 tail tail 1e6} {
+        if {[dict exists $ac $figure] && ![dict exists $ac failed]} {
+            dict set row $key [expr {[dict get $ac $figure] * $scale}]
+        }
+    }
+    foreach kind {high low} {
+        set swing [dict get $results [list $name $corner_name $kind]]
+        if {[dict exists $swing dc_gain_db] && ![dict exists $swing failed]} {
+            dict set row $kind [dict get $swing dc_gain_db]
+        }
+    }
+    if {[dict exists $ac gm1] && [dict exists $ac gm2] && [dict exists $ac gm4]} {
+        dict set row estimate [offset_estimate $sizes [dict get $ac gm1] [dict get $ac gm2] [dict get $ac gm4]]
+    }
+    set offsets {}
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        set run [dict get $results [list $name $corner_name $seed]]
+        if {[dict exists $run offset_mv] && ![dict exists $run failed]} {
+            lappend offsets [dict get $run offset_mv]
+        }
+    }
+    dict set row count [llength $offsets]
+    if {[llength $offsets] > 1} {
+        lassign [mean_sigma $offsets] mean sigma
+        dict set row mean $mean
+        dict set row spread [expr {3 * $sigma}]
+    }
+    return $row
+}
+
+# the entry {value where} with the least or the most value
+proc extreme {entries which} {
+    if {![llength $entries]} { error "no values to pick from" }
+    set sorted [lsort -real -index 0 $entries]
+    return [expr {$which eq "least" ? [lindex $sorted 0] : [lindex $sorted end]}]
+}
+
+proc cell {row key {digits 2}} {
+    if {![dict exists $row $key]} { return fail }
+    return [format %.${digits}f [dict get $row $key]]
+}
+
+proc main {arguments} {
+    global root samples wiring mismatch full queue results
+    if {[llength $arguments] < 2 || [llength $arguments] % 2} usage
+    lassign $arguments candidate_file rundir
+    set samples 0
+    set only {}
+    set corner_names {}
+    set wiring 15f
+    set table corners
+    foreach {option value} [lrange $arguments 2 end] {
+        switch -- $option {
+            -samples { set samples $value }
+            -corners { set corner_names $value }
+            -only { set only $value }
+            -wiring { set wiring $value }
+            -table { set table $value }
+            default usage
+        }
+    }
+    if {$table ni {corners summary}} usage
+
+    set corners [read_corners [file join $root signoff sc_integrator.limits.toml]]
+    if {[llength $corner_names]} {
+        set corners [lmap corner $corners {
+            expr {[dict get $corner name] in $corner_names ? $corner : [continue]}
+        }]
+        if {[llength $corners] != [llength $corner_names]} {
+            error "unknown corner in '$corner_names'"
+        }
+    }
+    set mismatch [read_mismatch]
+    source $candidate_file
+    set schematic_text [slurp [file join $root blocks ota ota.spice]]
+    set init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+    # decks, one folder per candidate
+    set chosen {}
+    foreach {name sizes} $candidates {
+        if {[llength $only] && $name ni $only} continue
+        lappend chosen $name
+        set folder [file join $rundir $name]
+        file mkdir $folder
+        spit [file join $folder .spiceinit] $init
+        set text [variant $schematic_text $sizes]
+        set schematic [file join $folder ota.spice]
+        spit $schematic $text
+        set full($name) [schematic_sizes $text]
+        foreach corner $corners {
+            set corner_name [dict get $corner name]
+            foreach {kind shift} {ac 0 high 1.0 low -1.0} {
+                set path [file join $folder ${kind}_$corner_name.sp]
+                spit $path [ac_deck $corner $schematic $shift]
+                lappend queue [list [list $name $corner_name $kind] $path]
+            }
+            for {set seed 1} {$seed <= $samples} {incr seed} {
+                set path [file join $folder offset_${corner_name}_$seed.sp]
+                spit $path [offset_deck $corner $schematic $seed]
+                lappend queue [list [list $name $corner_name $seed] $path]
+            }
+        }
+    }
+    if {![llength $chosen]} { error "no candidate selected" }
+    run_all
+
+    # tables
+    if {$table eq "corners"} {
+        set format "| %-12s | %-8s | %7s | %7s | %7s | %7s | %7s | %7s | %7s | %8s | %7s | %7s | %7s |"
+        puts [format $format candidate corner gain_dB +1V_dB -1V_dB pm_deg ugf_MHz I0_uA ota_uA pelgrom mean_mV 3sig_mV samples]
+        puts [format $format {*}[lrepeat 13 ---]]
+        foreach name $chosen {
+            foreach corner $corners {
+                set corner_name [dict get $corner name]
+                set row [figures $name $full($name) $corner_name]
+                puts [format $format $name $corner_name [cell $row gain] [cell $row high] [cell $row low] \
+                    [cell $row pm] [cell $row ugf] \
+                    [cell $row tail] [cell $row supply] [cell $row estimate] \
+                    {*}[if {$samples} {list [cell $row mean] [cell $row spread]} else {list - -}] \
+                    [dict get $row count]/$samples]
+            }
+        }
+    } else {
+        set format "| %-32s | %13s | %19s | %13s | %11s | %15s | %15s |"
+        puts [format $format candidate "least gain_dB" "least ±1V gain_dB" "least pm_deg" ugf_MHz "most pelgrom_mV" "most 3sig_mV"]
+        puts [format $format {*}[lrepeat 7 ---]]
+        foreach name $chosen {
+            set worst [dict create]
+            set failed 0
+            foreach corner $corners {
+                set corner_name [dict get $corner name]
+                set row [figures $name $full($name) $corner_name]
+                foreach key {gain pm ugf estimate} {
+                    if {![dict exists $row $key]} { set failed 1; continue }
+                    dict lappend worst $key [list [dict get $row $key] $corner_name]
+                }
+                foreach kind {high low} {
+                    if {![dict exists $row $kind]} { set failed 1; continue }
+                    dict lappend worst swing [list [dict get $row $kind] "$corner_name $kind"]
+                }
+                if {[dict exists $row spread]} {
+                    dict lappend worst spread [list [dict get $row spread] $corner_name]
+                }
+            }
+            if {$failed} {
+                puts [format $format $name fail fail fail fail fail fail]
+                continue
+            }
+            set least_gain [extreme [dict get $worst gain] least]
+            set least_swing [extreme [dict get $worst swing] least]
+            set least_pm [extreme [dict get $worst pm] least]
+            set least_ugf [extreme [dict get $worst ugf] least]
+            set most_ugf [extreme [dict get $worst ugf] most]
+            set most_estimate [extreme [dict get $worst estimate] most]
+            set spread -
+            if {[dict exists $worst spread]} {
+                lassign [extreme [dict get $worst spread] most] value where
+                set spread "[format %.2f $value] $where"
+            }
+            puts [format $format $name \
+                "[format %.2f [lindex $least_gain 0]] [lindex $least_gain 1]" \
+                "[format %.2f [lindex $least_swing 0]] [join [lindex $least_swing 1] { }]" \
+                "[format %.2f [lindex $least_pm 0]] [lindex $least_pm 1]" \
+                "[format %.1f [lindex $least_ugf 0]]-[format %.1f [lindex $most_ugf 0]]" \
+                "[format %.2f [lindex $most_estimate 0]] [lindex $most_estimate 1]" $spread]
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    main $argv
+}

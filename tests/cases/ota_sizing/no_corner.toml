@@ -1,0 +1,5 @@
+kind = "analog"
+
+[[spec]]
+name = "dc_gain"
+min = 40

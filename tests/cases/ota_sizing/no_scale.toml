@@ -1,0 +1,8 @@
+kind = "analog"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+params = {vddio = 3.3}

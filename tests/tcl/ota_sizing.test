@@ -1,0 +1,72 @@
+source [file join [file dirname [info script]] .. lib.tcl]
+source [file join $::test_root study ota_sizing sweep.tcl]
+
+set cases [file join $::test_root tests cases ota_sizing]
+
+# corners of the limits file
+case corners_of_limits {
+    set corners [read_corners [file join $::test_root signoff sc_integrator.limits.toml]]
+    expect {[llength $corners] == 5} "[llength $corners] corners"
+    set names [lmap corner $corners {dict get $corner name}]
+    expect {$names eq {tt ss_cold ss_hot ff_hot ff_cold}} "names $names"
+    set ss_hot [lindex $corners 2]
+    expect {[dict get $ss_hot process] eq "ss" && [dict get $ss_hot res] eq "high"} "ss_hot $ss_hot"
+    expect_near [dict get $ss_hot iref_scale] 0.8 1e-9 "ss_hot iref_scale"
+    expect_near [dict get $ss_hot temp] 125 1e-9 "ss_hot temp"
+    expect {[dict get [lindex $corners 0] res] eq "nom"} "tt res"
+}
+case corner_without_scale {
+    expect_error {read_corners [file join $cases no_scale.toml]} "*no iref_scale*"
+}
+case corner_without_params {
+    expect_error {read_corners [file join $cases no_params.toml]} "*has no iref_scale"
+}
+case file_without_corners {
+    expect_error {read_corners [file join $cases no_corner.toml]} "no corners in *"
+}
+case missing_limits_file {
+    expect_error {read_corners [file join $cases no_such_file.toml]} "*no_such_file.toml*"
+}
+
+# candidate schematics
+case variant_sets_values {
+    set text ".param pair_w=4 pair_l=2.5 pair_nf=4\n.param pull_p_w=0.5 pull_p_l=1 pull_p_nf=1"
+    set sizes [schematic_sizes [variant $text {pair {w 5 nf 2} pull_p {l 2}}]]
+    expect {[dict get $sizes pair] eq {w 5 l 2.5 nf 2}} "pair [dict get $sizes pair]"
+    expect {[dict get $sizes pull_p] eq {w 0.5 l 2 nf 1}} "pull_p [dict get $sizes pull_p]"
+}
+case variant_unknown_group {
+    expect_error {variant ".param pair_w=4 pair_l=2.5 pair_nf=4" {tail {nf 6}}} "*no .param line for group tail*"
+}
+
+# statistics and the picks of the summary
+case mean_and_sigma {
+    lassign [mean_sigma {1 2 3 4}] mean sigma
+    expect_near $mean 2.5 1e-12 "mean"
+    expect_near $sigma [expr {sqrt(5.0 / 3)}] 1e-12 "sample sigma"
+}
+case least_and_most_both_orders {
+    foreach entries {{{3 a} {1 b} {2 c}} {{2 c} {1 b} {3 a}}} {
+        expect {[extreme $entries least] eq {1 b}} "least of $entries"
+        expect {[extreme $entries most] eq {3 a}} "most of $entries"
+    }
+}
+case extreme_of_nothing {
+    expect_error {extreme {} least} "no values*"
+}
+
+# Pair of 40 um2, pfets of 4 um2, nfet mirror of 4 um2, gm2 and gm4 half of gm1:
+# 2 (8.2^2/40) + 2 (0.5^2) (12^2/4 + 12^2/4) + 2 (0.5^2) (8.2^2/4) = 3.362 + 36 + 8.405
+# = 47.767 mV^2, so 3 sigma is 3 sqrt(47.767) = 20.734 mV.
+case pelgrom_estimate {
+    set mismatch {nfet 8.2 pfet 12.0}
+    set sizes {pair {w 5 l 2 nf 4} pmirror {w 1 l 2 nf 2} pout {w 1 l 2 nf 2} nmirror {w 1 l 2 nf 2}}
+    expect_near [offset_estimate $sizes 40e-6 20e-6 20e-6] 20.734 0.001 "3 sigma"
+}
+case kit_mismatch_coefficients {
+    set coefficients [read_mismatch]
+    expect_near [dict get $coefficients nfet] 8.2 1e-9 "nfet"
+    expect_near [dict get $coefficients pfet] 12.0 1e-9 "pfet"
+}
+
+finish
