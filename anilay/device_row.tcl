@@ -167,9 +167,8 @@ proc anilay::arrange {command sequence devices rail dummies} {
 
 # one row of fingers; local v runs from the diffusion edge under the S/D tracks
 # towards the gate heads, and a flipped row puts the gate heads below; risers
-# stop at their own track unless the row asks for equal wires (the pair)
+# stop at their own track unless the cell asks for equal wires (the one-row pair)
 proc anilay::plan_row {row} {
-    set equal 0
     dict with row {}
     set layer [layers $kind]
     set sd [rule strip]
@@ -331,34 +330,28 @@ proc anilay::assemble {spec} {
     }
 
     set buses [dict create]
-    set left {}
     set right {}
     foreach info $planned {
         foreach item [dict get $info tracks] {
             lassign $item net side y
             dict lappend buses $net $y
         }
-        lappend left [dict get $info x0]
         lappend right [dict get $info x1]
     }
-    set x0 [tcl::mathfunc::min {*}$left]
     set x1 [tcl::mathfunc::max {*}$right]
 
-    # join columns
+    # join columns on the right, where the buses leave the cell
     set riser [expr {[rule riser] / 2}]
     set via [expr {[rule via1] / 2}]
     set track [expr {[rule track_width] / 2}]
-    set placed {left 0 right 0}
-    foreach join $joins {
-        lassign $join net side
+    set index 0
+    foreach net $joins {
         set ys [lsort -integer -unique [dict get $buses $net]]
         if {[llength $ys] < 2} {
             continue
         }
-        set index [dict get $placed $side]
-        dict incr placed $side
-        set offset [expr {[rule column_offset] + $index * [rule column_pitch]}]
-        set cx [expr {$side eq "left" ? $x0 - $offset : $x1 + $offset}]
+        set cx [expr {$x1 + [rule column_offset] + $index * [rule column_pitch]}]
+        incr index
         rect metal1 [expr {$cx - $riser}] [expr {[lindex $ys 0] - $track}] \
             [expr {$cx + $riser}] [expr {[lindex $ys end] + $track}]
         foreach y $ys {
@@ -553,7 +546,7 @@ proc anilay::device_row {args} {
     set joins {}
     foreach net $gate_tracks {
         if {$net in $sd_tracks && !($ring && $net eq $rail)} {
-            lappend joins [list $net right]
+            lappend joins $net
         }
     }
     set row [dict create slots $slots strips $strips x 0 y 0 flip 0 \

@@ -68,10 +68,9 @@ proc anilay::diffpair {args} {
                 gate_tracks [list $ga $gb] sd_tracks [concat [list $da $source $db] $rail_track]] \
             [dict create slots $slots2 strips $strips2 x 0 y [expr {$w + $gap}] flip 1 \
                 gate_tracks [list $gb $ga] sd_tracks [concat [list $db $source $da] $rail_track]]]
-        set joins [list [list $da right] [list $db right] [list $source right] \
-            [list $ga right] [list $gb right]]
+        set joins [list $da $db $source $ga $gb]
         if {!$ring && $rail_track ne {}} {
-            lappend joins [list $rail right]
+            lappend joins $rail
         }
     }
     return [assemble [dict create name $name kind $kind width [du $width] length [du $length] \

@@ -108,7 +108,7 @@ proc anilay::mirror {args} {
     lassign [track_order $slots $strips $devices $rail] gate_tracks sd_tracks
     set joins {}
     if {$gate in $sd_tracks} {
-        lappend joins [list $gate right]
+        lappend joins $gate
     }
     set row [dict create slots $slots strips $strips x 0 y 0 flip 0 \
         gate_tracks $gate_tracks sd_tracks $sd_tracks]
