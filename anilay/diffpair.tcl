@@ -42,14 +42,14 @@ proc anilay::diffpair {args} {
         A [dict create gate [lindex $gates 0] drain [lindex $drains 0] source $source] \
         B [dict create gate [lindex $gates 1] drain [lindex $drains 1] source $source]]
     set all [dict merge $devices [dict create dummy [dict create gate $rail drain $rail source $rail]]]
-    lassign $gates ga gb
-    lassign $drains da db
+    lassign $gates gate_a gate_b
+    lassign $drains drain_a drain_b
 
     if {$rows == 1} {
         set sequence [abba [expr {2 * $fingers}] A B]
         lassign [arrange $command $sequence $devices $rail $dummies] slots strips
         set row [dict create slots $slots strips $strips x 0 y 0 flip 0 \
-            gate_tracks [list $ga $gb] sd_tracks [concat [list $source $da $db] \
+            gate_tracks [list $gate_a $gate_b] strip_tracks [concat [list $source $drain_a $drain_b] \
                 [expr {$rail in $strips ? [list $rail] : {}}]]]
         set rows_spec [list $row]
         set joins {}
@@ -61,19 +61,18 @@ proc anilay::diffpair {args} {
         lassign [arrange $command $first $devices $rail $dummies] slots1 strips1
         lassign [arrange $command $second $devices $rail $dummies] slots2 strips2
         set rail_track [expr {$rail in $strips1 ? [list $rail] : {}}]
-        set w [du $width]
-        set gap [expr {[rule track_offset] + 3 * [rule track_pitch] + [rule track_offset]}]
+        set row_gap [expr {[rule track_offset] + 3 * [rule track_pitch] + [rule track_offset]}]
         set rows_spec [list \
             [dict create slots $slots1 strips $strips1 x 0 y 0 flip 0 \
-                gate_tracks [list $ga $gb] sd_tracks [concat [list $da $source $db] $rail_track]] \
-            [dict create slots $slots2 strips $strips2 x 0 y [expr {$w + $gap}] flip 1 \
-                gate_tracks [list $gb $ga] sd_tracks [concat [list $db $source $da] $rail_track]]]
-        set joins [list $da $db $source $ga $gb]
+                gate_tracks [list $gate_a $gate_b] strip_tracks [concat [list $drain_a $source $drain_b] $rail_track]] \
+            [dict create slots $slots2 strips $strips2 x 0 y [expr {[internal_units $width] + $row_gap}] flip 1 \
+                gate_tracks [list $gate_b $gate_a] strip_tracks [concat [list $drain_b $source $drain_a] $rail_track]]]
+        set joins [list $drain_a $drain_b $source $gate_a $gate_b]
         if {!$ring && $rail_track ne {}} {
             lappend joins $rail
         }
     }
-    return [assemble [dict create name $name kind $kind width [du $width] length [du $length] \
-        rail $rail ring $ring clearance [du $clearance] devices $all rows $rows_spec joins $joins \
+    return [device_cell [dict create name $name kind $kind width [internal_units $width] length [internal_units $length] \
+        rail $rail ring $ring clearance [internal_units $clearance] devices $all rows $rows_spec joins $joins \
         equal [expr {$rows == 1}]]]
 }

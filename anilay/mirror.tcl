@@ -105,13 +105,13 @@ proc anilay::mirror {args} {
     set sequence [mirror_sequence $command $counts]
     lassign [arrange $command $sequence $devices $rail $dummies] slots strips
     set all [dict merge $devices [dict create dummy [dict create gate $rail drain $rail source $rail]]]
-    lassign [track_order $slots $strips $devices $rail] gate_tracks sd_tracks
+    lassign [track_order $slots $strips $devices $rail] gate_tracks strip_tracks
     set joins {}
-    if {$gate in $sd_tracks} {
+    if {$gate in $strip_tracks} {
         lappend joins $gate
     }
     set row [dict create slots $slots strips $strips x 0 y 0 flip 0 \
-        gate_tracks $gate_tracks sd_tracks $sd_tracks]
-    return [assemble [dict create name $name kind $kind width [du $width] length [du $length] \
-        rail $rail ring $ring clearance [du $clearance] devices $all rows [list $row] joins $joins]]
+        gate_tracks $gate_tracks strip_tracks $strip_tracks]
+    return [device_cell [dict create name $name kind $kind width [internal_units $width] length [internal_units $length] \
+        rail $rail ring $ring clearance [internal_units $clearance] devices $all rows [list $row] joins $joins]]
 }

@@ -1,5 +1,4 @@
 namespace eval anilay {
-    variable scale 200
     variable rules [dict create]
 
     # devices
@@ -40,11 +39,21 @@ namespace eval anilay {
     dict set rules ring_clearance_pfet 0.27 ;# diff/tap.3
     dict set rules nwell_pdiff 0.33         ;# diff/tap.17
     dict set rules nwell_ntap 0.33          ;# diff/tap.19
+
+    # placement of cells in a block
+    dict set rules stack_well_gap 0.5       ;# diff/tap.20 asks 0.76 from an n tap to a p tap, less nwell_ntap, rounded up
+    dict set rules channel_offset 1.0       ;# first trunk edge from the rightmost cell
+    dict set rules trunk_width 0.4
+    dict set rules trunk_pitch 1.6
+    dict set rules via2 0.2                 ;# via2.1a
+    dict set rules via2_m2_end 0.085        ;# via2.4a
+    dict set rules via2_m3_end 0.065        ;# met3.4
+    dict set rules stub_overlap 0.2         ;# a trunk stub starts this far inside the bus end
 }
 
 proc anilay::rule {name} {
     variable rules
-    return [du [dict get $rules $name]]
+    return [internal_units [dict get $rules $name]]
 }
 
 proc anilay::rule_um {name} {

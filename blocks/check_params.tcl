@@ -4,7 +4,7 @@ namespace eval check_params {
     variable least_length 0.5
 }
 
-proc check_params::slurp {path} {
+proc check_params::read_text {path} {
     if {![file isfile $path]} {
         error "no file $path"
     }
@@ -16,7 +16,7 @@ proc check_params::slurp {path} {
 
 # params.tcl runs in a safe interpreter and must leave a dict in params
 proc check_params::read_dict {path} {
-    set text [slurp $path]
+    set text [read_text $path]
     set child [interp create -safe]
     set failed [catch {
         $child eval $text
@@ -34,7 +34,7 @@ proc check_params::read_dict {path} {
 
 # .param GROUP_KEY=VALUE lines and the kit transistors that use them
 proc check_params::read_spice {path} {
-    set text [slurp $path]
+    set text [read_text $path]
     set lines {}
     set number 0
     foreach line [split $text \n] {

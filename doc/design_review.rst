@@ -1,11 +1,20 @@
 Design review
 =============
 
-This table carries every finding of the review of the first plan (R1 to R11)
-and the cases of the second reading of the plan (R12 to R14). Each row gives
-the failing case, its severity, what the design does about it, and the test
-or run that covers it. A row whose part is not built yet says so. The pending
-rows named here are printed by ``.ci/run`` from ``signoff/pending``.
+This table carries every finding of the review of the first plan (R1 to R11),
+the cases of the second reading of the plan (R12 to R14), the two cases found
+on the first extracted OTA of commit 8bab0a2 (R15, R16) and the cases of a
+further reading of the changed plan (R17 to R21). The figures in the failing
+cases of R17 to R21 come from schematic runs made for that reading, with the
+OTA's drawn wiring as lumped capacitors inside an integrator of ideal 2 kOhm
+switches and ideal capacitors. They are not figures of this project's runs.
+
+Each row gives the failing case, its severity, what the design does about it,
+and the test or run that covers it. A row whose part is not built yet says so.
+The pending rows named here are printed by ``.ci/run`` from
+``signoff/pending``. The run of 2026-12-25 named below is the
+``signoff run signoff/sc_integrator.toml`` whose figures ``doc/ota.rst``
+gives.
 
 .. list-table::
    :header-rows: 1
@@ -34,11 +43,13 @@ rows named here are printed by ``.ci/run`` from ``signoff/pending``.
        sensing inverter switches at 1.2 V to 1.6 V while the bias line sits
        at 0.79 V to 1.01 V. Every mirror then runs 3 to 5 times high.
      - medium
-     - No kick. The bias line carries only the diode and the tail gates and
-       settles on the reference alone, and a ``pd``-driven park switch holds
-       ``out`` at ``vcm`` through power-down.
-     - The OTA has no kick (``blocks/ota/ota.spice``). The wake and power
-       rows are not built yet (pending rows ``sc_integrator:spec:wake``,
+     - The self-limiting kick is dropped. A ``pd``-driven park switch holds
+       ``out`` at ``vcm`` through power-down. The bias line is still too slow
+       on the reference alone, and the kick of R19, timed by logic, takes the
+       place of this one.
+     - The OTA cell has no kick (``blocks/ota/ota.spice``). The park switch,
+       the kick and the wake and power rows belong to the integrator, which
+       is not built yet (pending rows ``sc_integrator:spec:wake``,
        ``sc_integrator:spec:supply_current``).
    * - R3
      - At b = 2 the mirror pole falls as 1/(b(1+b)) while the pfet mirror's
@@ -49,11 +60,11 @@ rows named here are printed by ``.ci/run`` from ``signoff/pending``.
      - b = 1, drawn as two pfet fingers to two, so that b/2 is one finger.
        One sizing that meets phase margin and offset at every CI corner with
        15 fF per mirror node is shown on the schematic before layout.
-     - ``study/ota_sizing`` and ``doc/ota.rst``. Before layout the sizing
-       met 60.01 degrees and 10.13 mV (40 samples) with 15 fF per node. The
-       drawn layout carries about 24 fF, so the sizing was rechosen with
-       25 fF. ``signoff run`` gives 57.93 degrees at ff_cold and 13.25 mV at
-       tt after extraction.
+     - ``study/ota_sizing/results.md``. The sizing chosen before layout met
+       both with 15 fF per node. The drawn layout carries more, so the
+       sizing was chosen again with 25 fF. After extraction, the run of
+       2026-12-25 meets phase margin at every CI corner and misses the
+       offset row at ss_hot and ff_hot (R15).
    * - R4
      - With an ideal reference the worst corner is only 1.2 to 1.45 times as
        slow as tt, so the b/2 fault stays under 400 ns at I0 of 4 uA to 6 uA.
@@ -101,8 +112,8 @@ rows named here are printed by ``.ci/run`` from ``signoff/pending``.
        about 11%.
      - low
      - Leakage taken as 0.035 nA per um at ff, 3.6 V and 125 C, with every
-       blocking device at L of 1 um or more. The offset target is 12 mV at
-       3 sigma.
+       blocking device at L of 1 um or more. The offset target was 12 mV at
+       3 sigma and is now that of R18.
      - ``ota_offset`` (40 samples). The disabled current is not built yet
        (pending row ``sc_integrator:spec:disabled_current``).
    * - R9
@@ -127,8 +138,10 @@ rows named here are printed by ``.ci/run`` from ``signoff/pending``.
      - medium
      - Gain target of 45 dB at the worst extracted corner. The sizing is
        shown on the schematic before the layout is drawn.
-     - ``study/ota_sizing``, ``doc/ota.rst``. ``signoff run`` gives at
-       least 48.35 dB (ff_hot) after extraction.
+     - ``study/ota_sizing/results.md``, and ``ota_ac`` in ``signoff run``.
+       The run of 2026-12-25 meets 45 dB at every corner with ``out`` at
+       ``vcm``. With ``out`` at ``vcm`` + 0.75 V it falls below 45 dB at
+       ss_hot and ff_hot and stays above the 40 dB row (R16).
    * - R12
      - The wake bench switches an ideal current onto ``ibias`` when ``pd``
        falls, while a chip-level reference powered down with the block must
@@ -140,7 +153,8 @@ rows named here are printed by ``.ci/run`` from ``signoff/pending``.
        largest line capacitance that the block accepts, and
        ``integrator_wake`` must apply both. If the first ``phi1`` phase is
        too short, ``rst`` is held through the second, which still ends within
-       2 us.
+       2 us. R19 found that this fallback ends later than 2 us and replaces
+       it with a kick timed by logic.
      - Not built yet (pending row ``sc_integrator:spec:wake``).
    * - R13
      - No ``vin`` range is set, so the settling row can pass on small steps
@@ -163,3 +177,108 @@ rows named here are printed by ``.ci/run`` from ``signoff/pending``.
        on ``out``.
      - Not built yet (pending rows ``sc_integrator:spec:settling``,
        ``sc_integrator:spec:wake``).
+   * - R15
+     - The offset row was judged as mean + 3 sigma at tt only. The first
+       extracted OTA passed it, but its mean offset is negative (-0.7 mV to
+       -2.4 mV, because M3b works at a larger source-drain voltage than
+       M3a), so mean - 3 sigma reached -15.5 mV at ff_hot over the CI seeds,
+       and -13.9 mV at tt, -15.2 mV at ss_hot and -15.6 mV at ff_hot over
+       300 further samples.
+     - high
+     - The row has a minimum of -15 mV as well as a maximum of 15 mV and is
+       judged at every CI corner. The design target is tightened by R18. The
+       first lever is a floorplan that shortens the mirror nodes, which carry
+       about 24 fF as drawn against the 15 fF planned.
+     - ``ota_offset`` at every CI corner in ``signoff run`` (40 samples). The
+       run of 2026-12-25 misses the row at ss_hot and ff_hot, and the row is
+       open (pending row ``sc_integrator:spec:offset``) until the OTA is
+       resized.
+   * - R16
+     - The gain row was judged with ``out`` at ``vcm`` only. The
+       integrator's output moves up to 0.75 V from ``vcm``, where the first
+       extracted OTA gave 42.5 dB at ss_hot (33.6 dB at 1.0 V), so a sizing
+       that meets 40 dB at ``vcm`` can miss it inside the output range.
+     - medium
+     - The ``dc_gain`` row is judged at ``out_shift`` of -0.75 V, 0 and
+       +0.75 V. ``benches/ota_ac.sp`` holds ``out`` at ``vcm`` +
+       ``out_shift`` with a source in the feedback path while both inputs sit
+       at ``vcm``, and prints ``out_dc_v``.
+     - ``ota_ac`` at the three values of ``out_shift`` and every CI corner in
+       ``signoff run``. The run of 2026-12-25 meets the row, with the least
+       gain at ss_hot and ``out_shift`` of +0.75 V.
+   * - R17
+     - With CS connected through phase 2 the transfer load is about 1.5 pF.
+       At ss_hot the full-range transfer then settles in 380 ns at 8 tail
+       fingers, 5% short of the limit before real switches and extraction.
+       Reaching 293 ns takes 12 fingers, where the gain at ``vcm`` - 0.75 V
+       falls to 38.4 dB (41.6 dB at 8 fingers, 40.0 dB at 10), so more I0
+       fails the gain row.
+     - high
+     - CS is connected only while ``phi2`` is low, and in phase 2 the
+       external load takes its place. At 8 fingers and ss_hot the transfer
+       then settles in 262 ns, and the b/2 fault still takes 458 ns. The gain
+       target is 42 dB at both ends of the output range.
+     - Not built yet: ``integrator_step`` at ss_hot (pending row
+       ``sc_integrator:spec:settling``). The gain half is ``ota_ac`` with
+       ``out_shift`` of -0.75 V and +0.75 V at the drawn tail of 8 fingers.
+       The run of 2026-12-25 meets 42 dB at both ends at every CI corner.
+   * - R18
+     - A target of 13 mV at 3 sigma about the mean leaves the mean out. With
+       a mean of -2.4 mV at ff_hot it allows -15.4 mV, which is the failing
+       first layout again. The 40-sample estimate in CI also scatters by
+       about 1.4 mV on 3 sigma and 0.7 mV on the mean.
+     - high
+     - The target is mean - 3 sigma and mean + 3 sigma within 12.5 mV at
+       every corner over 200 samples of the extracted netlist. The mean is to
+       be lowered by matching the drain voltages of M3a and M3b, and the
+       phase margin checked again after that.
+     - ``doc/ota.rst`` gives the mean and 3 sigma of each corner apart, from
+       the 40-sample ``ota_offset`` runs of 2026-12-25. Not built yet: the
+       200-sample run of the extracted netlist, which comes with the OTA
+       resize (pending row ``sc_integrator:spec:offset``).
+   * - R19
+     - The bias cannot settle inside the first ``phi1``. With 0.5 pF on the
+       ``ibias`` line and no reference delay, the supply current settles to
+       1% 746 ns (tt) to 946 ns (ss_hot) after ``pd`` falls, while the first
+       ``phi1`` ends at about 480 ns. Holding ``rst`` through the second
+       ``phi1`` instead puts the first sample at 1.98 us without a reference
+       delay and at 2.98 us with one.
+     - high
+     - ``pd`` falls at a rising edge of ``phi2``, and ``rst`` is held through
+       that ``phi2`` and the following ``phi1``. A kick timed by logic
+       (``pd`` low, ``rst`` and ``phi2`` high) sources about 10 uA into the
+       bias line, and the block accepts a reference delay of at least 200 ns.
+       The first sample then ends about 1.5 us after ``pd`` falls. With a
+       0.42/10 um kick pfet, a 200 ns reference delay and 0.5 pF on the line,
+       the bias node was within 0.03% of its final value when ``rst`` fell at
+       every CI corner, against 1.2% low at ss_cold without the kick.
+     - Not built yet: ``integrator_wake`` at ss_cold and ss_hot with the
+       stated reference delay and line capacitance (pending row
+       ``sc_integrator:spec:wake``). The kick belongs to the integrator, not
+       to the OTA cell.
+   * - R20
+     - The disabled current was judged with the clocks held low, but shared
+       clocks keep running in power-down. A clocked transmission gate's
+       inverter draws about 134 nA at 1 MHz and ff_hot (with assumed sizes),
+       so four of them draw 0.54 uA against the 50 nA row. Stopped, an
+       inverter at L = 0.5 um still leaks about 2.7 nA.
+     - medium
+     - ``phi1`` and ``phi2`` are gated by ``pd`` inside the block, with one
+       NOR gate per clock line. The gating devices and the switches'
+       inverters are drawn at L of 1 um or more, and the disabled case runs
+       with the clocks running.
+     - Not built yet: ``integrator_power`` at ff_hot with the clocks running
+       (pending rows ``sc_integrator:spec:disabled_current`` and
+       ``anilay:cell:tgate``).
+   * - R21
+     - The external load kept its charge from one phase to the next. A real
+       sampling capacitor is reset in ``phi1`` and shares charge with
+       ``out`` when ``phi2`` starts. At ss_hot and 8 tail fingers this raises
+       the settling time from 380 ns to 409 ns with CS on through phase 2,
+       and from 262 ns to 296 ns with CS switched.
+     - medium
+     - In ``integrator_step`` and ``integrator_wake`` the load is reset to
+       ``vcm`` in ``phi1`` and joins ``out`` in ``phi2``, and the datasheet
+       states the load that way.
+     - Not built yet: ``integrator_step`` at ss_hot with the reset load
+       (pending row ``sc_integrator:spec:settling``).

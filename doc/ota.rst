@@ -2,15 +2,55 @@ OTA
 ===
 
 The OTA is the load-compensated current-output amplifier of *The CMOS
-amplifier in switched-capacitor circuits*, section 6.3.1. An nfet input pair
-(M1a, M1b) on an nfet tail carries I0. M1a drives the diode-connected pfet M2a,
-which M3a mirrors 1:b into ``out``. M1b drives the diode M2b, which M3b
-mirrors 1:b into the nfet mirror M4 (diode) and M5 (output, 1:1), so M5 sinks
-the second half of the signal current from ``out``. With b = 1 the output
-current is gm1 times the differential input, and ``out`` is the only
-high-impedance node, so the 0.5 pF load sets the dominant pole. The
-schematic is ``blocks/ota/ota.spice`` and its sizes are kept in
-``blocks/ota/params.tcl``, from which the layout is drawn.
+amplifier in switched-capacitor circuits*, section 6.3.1. It is the amplifier
+of the switched-capacitor integrator. The schematic is
+``blocks/ota/ota.spice``, its sizes are kept in ``blocks/ota/params.tcl``,
+and the layout is drawn from the same sizes by ``blocks/ota/layout.tcl``.
+
+Design
+------
+
+An nfet input pair (M1a, M1b) on an nfet tail carries I0. M1a drives the
+diode-connected pfet M2a, which M3a mirrors into ``out``. M1b drives the diode
+M2b, which M3b mirrors into the nfet mirror M4 (diode) and M5 (output, 1:1),
+so M5 sinks the other half of the signal current from ``out``. Both pfet
+mirrors have the ratio b, so the output current is b gm1 times the
+differential input.
+
+The mirror ratio b is the finger count of the output group ``pout`` over that
+of the diode group ``pmirror``. It is 1, drawn as two fingers to two. The
+mirror pole falls as b(1+b) grows while the pfet mirror's share of the offset
+grows by the same factor, so b = 2 could not meet phase margin and offset
+together (design review R3). With two fingers per side, the b/2 fault draws
+``pout`` with one finger. That fault is not added yet (pending row
+``anilay:fault:mirror_half_ratio``).
+
+``out`` is the only high-impedance node, so the load capacitance sets the
+dominant pole and compensates the amplifier. No compensation capacitor is
+drawn. The non-dominant poles are at the mirror nodes ``pa`` and ``pb`` and,
+in the M1b half only, at ``nm``. Their capacitance is the gate capacitance of
+the mirror plus the wiring, which is why the layout keeps these nodes short.
+The relations of the reference paper that the sizing uses are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - figure
+     - relation
+   * - DC gain
+     - A0 = gm1 gm3 rout / gm2, with rout = ro3 ∥ ro5
+   * - unity-gain frequency
+     - wT = b gm1 / Cout
+   * - mirror pole
+     - wp2 = gm2 / C1, with C1 = CGD1 + CDB1 + CDB2 + CGS2 + CGS3 plus wiring
+   * - slew rate into the load
+     - SR = b I0 / Cout
+
+M3b drives the diode M4, whose node ``nm`` sits one gate-source voltage above
+``vss``, while M3a drives ``out`` at ``vcm``. M3b therefore works at a larger
+source-drain voltage than M3a, and the input offset has a negative mean, which
+grows at the hot and fast corners.
 
 Only ``sky130_fd_pr__nfet_g5v0d10v5`` and ``sky130_fd_pr__pfet_g5v0d10v5``
 are used. The instance parameter ``w`` is the total width of all fingers, as
@@ -61,10 +101,10 @@ layout is drawn.
    * - group
      - instances
      - kind
-     - W (um)
-     - L (um)
+     - w (um)
+     - l (um)
      - nf
-     - function
+     - role
    * - bias
      - XMbias
      - nfet
@@ -78,7 +118,7 @@ layout is drawn.
      - 2
      - 2
      - 8
-     - tail, I0 = 8 times ``ibias``
+     - tail, I0 of eight bias fingers
    * - pair
      - XM1a, XM1b
      - nfet
@@ -144,294 +184,114 @@ layout is drawn.
      - inverter that makes ``pdb``
 
 The inner nets are ``nbias``, ``tail``, ``pa`` (gates of M2a and M3a), ``pb``
-(gates of M2b and M3b), ``nm`` (gates of M4 and M5) and ``pdb``. The fault
-b/2 draws ``pout`` with one finger.
+(gates of M2b and M3b), ``nm`` (gates of M4 and M5) and ``pdb``. How these
+sizes were reached is recorded in ``study/ota_sizing/results.md``.
 
 Bias and power-down
 -------------------
 
 The reference current enters at ``ibias`` and flows through the series
-switch into the bias diode. Only the tail shares the bias line. M4 is a diode
-on its own node, driven by M3b. The tail is eight fingers of the bias
-diode's size, so I0 is 7.8 uA at tt with 1 uA at ``ibias`` (the tail sits at
-a lower drain voltage than the diode). An even tail count keeps the bias
-mirror in common centroid with a single reference finger.
+switch XMsw into the bias diode. Only the tail shares the bias line. M4 is a
+diode on its own node, driven by M3b. The tail is eight fingers of the bias
+diode's size, and I0 comes out slightly below eight times ``ibias`` because
+the tail sits at a lower drain voltage than the diode. An even tail count
+keeps the bias mirror in common centroid around a single reference finger.
 
-When ``pd`` is high, the series switch opens and ``nbias`` is pulled to
-``vss``, both pfet mirror gates are pulled to ``vdd`` and ``nm`` is pulled
-to ``vss``. Every path from ``vdd`` to ``vss`` then holds a device with zero
-gate drive, and every such blocking device has L of 1 um or more.
+When ``pd`` is high, XMsw opens and XMpb pulls ``nbias`` to ``vss``, XMppa
+and XMppb pull both pfet mirror gates to ``vdd``, and XMpn pulls ``nm`` to
+``vss``. Every path from ``vdd`` to ``vss`` then holds a device with zero
+gate drive. Every such blocking device has L of 1 um or more, because the
+off current of a g5v0d10v5 device at L = 0.5 um is too high for the
+disabled-current row at ff and 125 C.
+
+The park switch that holds ``out`` at ``vcm`` in power-down, the gating of
+``phi1`` and ``phi2`` and the kick that charges the bias line on wake belong
+to the integrator and are not part of this cell. The integrator is not built
+yet.
 
 Layout
 ------
 
-``blocks/ota/layout.tcl`` draws the OTA from the library's generators only.
-Each transistor group is its own cell inside its own guard ring: the
-power-down nfets (two rows, one per device size), the bias mirror, the nfet
-mirror, the input pair (cross-coupled in two rows), the two pfet mirrors and
-the power-down pfets (two rows). The cells are stacked with their rings
-right-aligned, nfet rings abutting, the pfet rings overlapping so that their
-taps merge, and 0.5 um between the last nfet ring and the first nwell. Every
-bus leaves its cell on metal2 towards a channel on the right, where each net
-has one metal3 trunk. The mirror nodes take the trunks nearest the cells,
-with ``out`` between ``pa`` and ``pb``. The ports ``inp``, ``inn``, ``out``,
-``ibias`` and ``pd`` are labelled at the top of their trunks, and ``vss`` and
-``vdd`` on the rings.
+``blocks/ota/layout.tcl`` holds only the OTA's own choices: which groups go
+into which cell, the order of the stack, the order of the trunks and which
+nets are ports. Every shape is drawn by the procedures of the ``anilay``
+package, which ``doc/anilay.rst`` describes. The script refuses to draw a
+mirror whose two groups differ in kind, w or l, and it draws each mirror ratio
+as the ratio of the groups' finger counts.
 
-The extracted wiring capacitance of each net, summed over the coupling
-capacitors of ``build/signoff/sc_integrator/netlists/ota.spice`` from
-``signoff run signoff/sc_integrator.toml``, is:
+Each transistor group is its own cell inside its own guard ring. The cells
+are stacked from bottom to top as follows:
 
 .. list-table::
    :header-rows: 1
+   :widths: 18 26 56
 
-   * - net
-     - ``pa``
-     - ``pb``
-     - ``nm``
-     - ``out``
-     - ``tail``
-     - ``inp``
-     - ``inn``
-   * - wiring (fF)
-     - 23.9
-     - 24.4
-     - 20.4
-     - 14.0
-     - 21.6
-     - 16.7
-     - 16.9
+   * - cell
+     - procedure
+     - devices
+   * - ``ota_pdn_0``
+     - ``rows_by_size``
+     - XMsw and XMin, each on an island of its own
+   * - ``ota_pdn_1``
+     - ``rows_by_size``
+     - XMpb and XMpn, one island on their common ``vss`` source
+   * - ``ota_tail``
+     - ``mirror``
+     - XMbias as the reference, with four XMtail fingers on each side
+   * - ``ota_nmirror``
+     - ``mirror``
+     - XM4 as the reference, XM5 as the output
+   * - ``ota_pair``
+     - ``diffpair``, two rows
+     - XM1a and XM1b, cross-coupled
+   * - ``ota_pmirror_a``
+     - ``mirror``
+     - XM2a as the reference, XM3a as the output to ``out``
+   * - ``ota_pmirror_b``
+     - ``mirror``
+     - XM2b as the reference, XM3b as the output to ``nm``
+   * - ``ota_pup_0``
+     - ``rows_by_size``
+     - XMppa and XMppb, one island on their common ``vdd`` source
+   * - ``ota_pup_1``
+     - ``rows_by_size``
+     - XMip
 
-Performance after extraction
-----------------------------
+Every row has one dummy finger at each end. The cells are right-aligned on
+the outer edges of their rings. The nfet rings abut, and so do the pfet rings,
+which share their nwell. 0.5 um separates the pair's ring from the first
+nwell. The rings of each kind therefore form one ``vss`` and one ``vdd`` net.
 
-The figures below come from ``signoff run signoff/sc_integrator.toml`` on
-the extracted layout (``build/signoff/sc_integrator/spec/values.csv`` and the
-run logs of ``ota_ac``). The offset is judged at tt over 40 fixed-seed
-mismatch samples. ``signoff`` reports mean - 3 sigma and mean + 3 sigma and
-judges the upper value against the row's maximum.
+Every bus leaves its cell on metal2 towards a channel on the right, where each
+net has one metal3 trunk. From the cells outward the trunks are ``pa``,
+``out``, ``pb``, ``nm``, ``tail``, ``inp``, ``inn``, ``nbias``, ``pdb``,
+``pd`` and ``ibias``. The mirror nodes take the trunks nearest the cells, so
+their stubs are the shortest, and ``out`` lies between ``pa`` and ``pb`` so
+that the two mirror-node trunks are not neighbours. The ports ``inp``,
+``inn``, ``out``, ``ibias`` and ``pd`` are labelled on metal3 at the top of
+their trunks, and ``vss`` and ``vdd`` on metal1 at the lower-left corner of
+the lowest nfet ring and the lowest pfet ring.
 
-.. list-table::
-   :header-rows: 1
+``make`` runs the script in Magic and writes the cells to ``build/mag`` and
+the layout to ``build/gds/ota.gds``.
 
-   * - corner
-     - dc_gain_db
-     - phase_margin_deg
-     - unity_gain_mhz
-   * - tt
-     - 51.23
-     - 60.02
-     - 15.11
-   * - ss_cold
-     - 53.64
-     - 59.59
-     - 15.58
-   * - ss_hot
-     - 49.25
-     - 62.94
-     - 10.02
-   * - ff_hot
-     - 48.35
-     - 60.95
-     - 13.77
-   * - ff_cold
-     - 52.63
-     - 57.93
-     - 21.47
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - limit
-     - figure
-   * - dc_gain
-     - at least 40 dB
-     - 48.35 dB (ff_hot)
-   * - phase_margin
-     - at least 55 deg
-     - 57.93 deg (ff_cold)
-   * - offset
-     - at most 15 mV
-     - 13.25 mV (mean + 3 sigma at tt, the mean - 3 sigma value is -13.79 mV)
-
-Sizing
-------
-
-Before layout
-^^^^^^^^^^^^^
-
-The first sizing (``before_layout`` in ``study/ota_sizing/chosen.tcl``) was
-chosen on the schematic with 15 fF from each mirror node to ground, from a
-grid of 480 candidates and a finer grid of 144 around its best rows
-(``study/ota_sizing/grid.tcl`` and ``local.tcl``, tail at 6 fingers). It had
-the pair at 16/2.5 um per side, the pfets at 1.25/2.7 um per finger and the
-tail at 6 fingers. With 15 fF per node it met phase margin and offset at
-every CI corner: 60.01 degrees at ff_cold and a 3-sigma offset of at most
-10.13 mV over 40 samples (12.04 mV Pelgrom, ss_hot). The figures are in
-``study/ota_sizing/results.md``.
-
-After layout
-^^^^^^^^^^^^
-
-The drawn layout carries 24 fF on ``pa`` and ``pb`` and 20 fF on ``nm``,
-not 15 fF. With the first sizing it gave 54.29 degrees at ff_cold after
-extraction (``signoff sim signoff/sc_integrator.toml ota_ac --corner
-ff_cold`` on the layout drawn with those sizes), below the 55-degree row.
-The sizing was then rechosen
-on the schematic with 25 fF per mirror node over the 72 candidates of
-``study/ota_sizing/after_layout.tcl`` (section "Sizing after layout" of
-``study/ota_sizing/results.md``). The chosen row has the highest least
-phase margin of those that keep 46 dB of gain, 9 MHz of unity-gain
-frequency at every corner and a Pelgrom offset of 13 mV or less.
-
-With 15 fF per mirror node the chosen sizing gives (``tclsh
-study/ota_sizing/sweep.tcl study/ota_sizing/chosen.tcl RUNDIR -samples 40
--only chosen``, and ``-samples 200`` for the last column):
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - gain (dB)
-     - gain at +1 V / -1 V (dB)
-     - phase margin (deg)
-     - unity gain (MHz)
-     - Pelgrom 3 sigma (mV)
-     - 3 sigma, 40 samples (mV)
-     - 3 sigma, 200 samples (mV)
-   * - tt
-     - 51.23
-     - 43.88 / 45.72
-     - 64.93
-     - 15.99
-     - 11.88
-     - 9.98
-     - 12.46
-   * - ss_cold
-     - 52.56
-     - 43.94 / 44.49
-     - 64.33
-     - 17.08
-     - 11.61
-     - 9.65
-     - 12.06
-   * - ss_hot
-     - 48.12
-     - 32.91 / 33.35
-     - 67.41
-     - 10.81
-     - 12.91
-     - 10.96
-     - 13.70
-   * - ff_hot
-     - 49.24
-     - 41.58 / 44.93
-     - 65.85
-     - 14.29
-     - 12.33
-     - 10.52
-     - 13.14
-   * - ff_cold
-     - 53.50
-     - 48.09 / 50.84
-     - 63.16
-     - 22.13
-     - 11.31
-     - 9.42
-     - 11.74
-
-With 25 fF per node its least phase margin is 58.87 degrees (ff_cold),
-against 55.63 degrees for the first sizing. The offset is above the
-12 mV design target at tt, ss_hot and ff_hot over 200 samples (13.70 mV at
-most)
-and stays under the 15 mV row. Gain at ±1 V from vcm falls to 32.91 dB at
-ss_hot, which is not a row of the specification. The supply current of the
-OTA, without the reference, is 15.78 uA at tt and 12.97 uA to 18.80 uA over
-the corners.
-
-Shape of the sizing
-^^^^^^^^^^^^^^^^^^^
-
-* The pfets are 2.4 um long. In the kit's pfet model the impact-ionisation
-  parameter beta0 of the 2 um to 4 um bin falls steeply as L approaches
-  2 um, and the substrate current of M3a then lowers the output resistance
-  at 3.6 V. The review's sketch (pair 20/2 um, pfets 4/2 um per finger, nfet
-  mirror 6/3 um) gives 40.46 dB at ff_hot and 57.43 degrees at ff_cold with
-  15 fF per node.
-* The pfet mirror's share of the offset grows with gm2/gm1, while the mirror
-  pole needs a high gm2 over the node capacitance. Once the node holds about
-  25 fF of wiring, a shorter pfet raises gm2 more than it adds gate
-  capacitance, which moved the pfets from 2.7 um to 2.4 um.
-* The pair is 14/3 um per side. Raising I0 raises gm1 nearly in proportion
-  (weak inversion) but gm2 only as its square root (strong inversion), so at
-  a fixed pair the phase margin falls as I0 rises. The longer pair moves gm1
-  towards its strong-inversion value, so a larger I0 (8 fingers) keeps the
-  unity-gain frequency at ss_hot above the first sizing's (10.81 MHz
-  against 9.46 MHz) while the phase margin at ff_cold rises.
-* The nfet mirror (0.75/3 um per finger) is small, because its node adds a
-  pole in the M1b half of the signal path only, and its share of the offset
-  stays under that of the pfet mirrors.
-
-Tail current
-------------
-
-The tail ratio sets I0 as a whole number of bias fingers. The summary run
-``tclsh study/ota_sizing/sweep.tcl study/ota_sizing/chosen.tcl RUNDIR
--samples 40 -table summary`` gives, with 15 fF per mirror node:
-
-.. list-table::
-   :header-rows: 1
-
-   * - tail nf
-     - least phase margin (deg, ff_cold)
-     - most Pelgrom 3 sigma (mV, ss_hot)
-     - most 3 sigma, 40 samples (mV, ss_hot)
-     - least gain at ±1 V (dB, ss_hot)
-     - unity gain (MHz)
-   * - 4
-     - 66.17
-     - 15.47
-     - 13.01
-     - 40.32
-     - 6.6 to 14.1
-   * - 6
-     - 64.30
-     - 13.83
-     - 11.68
-     - 36.94
-     - 8.9 to 18.5
-   * - 8
-     - 63.16
-     - 12.91
-     - 10.96
-     - 32.91
-     - 10.8 to 22.1
-   * - 10
-     - 62.41
-     - 12.34
-     - 10.52
-     - 28.71
-     - 12.5 to 25.2
-
-Each step of two fingers moves the least phase margin by 0.8 to 1.9 degrees
-and the Pelgrom offset by 0.6 to 1.6 mV. The integrator's settling runs will set
-the tail for least power.
+Figures by run
+--------------
 
 Testbenches
------------
+^^^^^^^^^^^
 
 ``benches/ota_ac.sp`` places the OTA in unity-gain feedback with 0.5 pF at
-``out``, ``inp`` at vdd/2, ``pd`` low and 1 uA times ``iref_scale`` sunk
-into ``ibias``. A 100 MH inductor from ``out`` to ``inn`` closes the loop for
-the operating point, and a 1 uF capacitor from ``inn`` to an ac source opens
-it from 10 Hz up. The sweep runs from 10 Hz to 1 GHz at 50 points per
-decade, and the return ratio ``-v(out)/v(inn)`` is handed to
-``benches/measure/loop_gain.sp``. Larger elements (1 GH and 1 GF) left the
-ac matrix ill-conditioned at the lowest points.
-
-``benches/ota_offset.sp`` is a unity-gain follower at vdd/2 and prints
-``offset_mv``, the output minus ``inp``, for one mismatch sample.
+``out``, ``inp`` at ``vcm`` (vdd/2), ``pd`` low and 1 uA times the corner
+parameter ``iref_scale`` sunk into ``ibias``. The source ``Vshift`` in the
+feedback path holds ``out`` at ``vcm`` plus the bench parameter
+``out_shift`` (0 unless set) while both inputs sit at ``vcm``. A 100 MH
+inductor closes the loop for the operating point, and a 1 uF capacitor from
+``inn`` to an ac source opens it from 10 Hz up. Larger elements (1 GH and
+1 GF) left the ac matrix ill-conditioned at the lowest points. The bench
+prints ``out_dc_v``, the operating point of ``out``, sweeps from 10 Hz to
+1 GHz at 50 points per decade, and hands the return ratio
+``-v(out)/v(inn)`` to ``benches/measure/loop_gain.sp``.
 
 ``benches/measure/loop_gain.sp`` is an ngspice script (first line
 ``*ng_script``) that reads the complex vector ``loop_gain`` of the current ac
@@ -445,3 +305,165 @@ reaches it with ``source $ROOT/benches/measure/loop_gain.sp``, because
 ``signoff`` replaces ``$ROOT`` in a deck with the project's root before the
 run. The script is tested on ideal two-pole networks in
 ``tests/tcl/loop_gain.test``.
+
+``benches/ota_offset.sp`` is a unity-gain follower at ``vcm`` and prints
+``offset_mv``, the output minus ``inp``, for one mismatch sample.
+``signoff`` runs it over 40 fixed-seed samples at every CI corner and reports
+mean - 3 sigma and mean + 3 sigma.
+
+Sign-off run of 2026-12-25
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Every figure below comes from ``signoff run signoff/sc_integrator.toml`` of
+2026-12-25, on the extracted netlist of the layout drawn after the package
+was split into one file per job. Its ``.mag`` files are identical to those of
+commit 8bab0a2. DRC passes, LVS
+matches 17 devices and 7 ports, PEX passes, and the verdict is
+``SIGNOFF OPEN``. The figures are read from
+``build/signoff/sc_integrator/spec/values.csv`` and from the ``run.log`` of
+each ``ota_ac`` run. The OTA's area is 3771.4 um2.
+
+The extracted wiring capacitance of each net is the sum of the coupling and
+ground capacitors on that net in
+``build/signoff/sc_integrator/netlists/ota.spice``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - ``pa``
+     - ``pb``
+     - ``nm``
+     - ``out``
+     - ``tail``
+     - ``inp``
+     - ``inn``
+     - ``nbias``
+     - ``pdb``
+     - ``pd``
+     - ``ibias``
+   * - wiring (fF)
+     - 23.89
+     - 24.44
+     - 20.35
+     - 13.96
+     - 21.58
+     - 16.73
+     - 16.89
+     - 21.47
+     - 16.74
+     - 15.86
+     - 10.47
+
+The mirror nodes carry more than the 15 fF per node with which the sizing was
+first chosen on the schematic.
+
+The ``dc_gain`` row asks for at least 40 dB at every corner with ``out`` at
+``vcm`` and at ``vcm`` ± 0.75 V, the integrator's output range. Every value
+meets it, and the least is at ss_hot with ``out_shift`` of +0.75 V. The
+``out_dc_v`` of every run lies within 6 mV of ``vcm`` plus ``out_shift``. The
+table gives the gain in dB for each ``out_shift``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - -0.75 V
+     - 0 V
+     - +0.75 V
+   * - tt
+     - 50.32
+     - 51.23
+     - 47.21
+   * - ss_cold
+     - 53.12
+     - 53.64
+     - 48.83
+   * - ss_hot
+     - 46.94
+     - 49.25
+     - 42.51
+   * - ff_hot
+     - 47.30
+     - 48.35
+     - 44.38
+   * - ff_cold
+     - 51.82
+     - 52.63
+     - 49.73
+
+The ``phase_margin`` row asks for at least 55 degrees with ``out`` at
+``vcm``. Every corner meets it, and the least is at ff_cold. The unity-gain
+frequency has no row of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - phase margin (deg)
+     - unity-gain frequency (MHz)
+   * - tt
+     - 60.02
+     - 15.11
+   * - ss_cold
+     - 59.59
+     - 15.58
+   * - ss_hot
+     - 62.94
+     - 10.02
+   * - ff_hot
+     - 60.95
+     - 13.77
+   * - ff_cold
+     - 57.93
+     - 21.47
+
+The ``offset`` row asks that mean - 3 sigma and mean + 3 sigma of 40 samples
+both lie within ±15 mV at every CI corner. The mean and 3 sigma columns are
+half the sum and half the difference of the two reported values. The row is
+missed at ss_hot on both sides and at ff_hot on the negative side, and it is
+open on ``signoff/pending`` until the OTA is resized (design review R15,
+R18).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mean - 3 sigma (mV)
+     - mean + 3 sigma (mV)
+     - mean (mV)
+     - 3 sigma (mV)
+     - row
+   * - tt
+     - -13.79
+     - +13.25
+     - -0.27
+     - 13.52
+     - met
+   * - ss_cold
+     - -12.90
+     - +13.51
+     - +0.31
+     - 13.20
+     - met
+   * - ss_hot
+     - -15.12
+     - +15.07
+     - -0.03
+     - 15.09
+     - missed
+   * - ff_hot
+     - -15.48
+     - +12.88
+     - -1.30
+     - 14.18
+     - missed
+   * - ff_cold
+     - -13.11
+     - +12.05
+     - -0.53
+     - 12.58
+     - met
+
+No 200-sample run of the extracted netlist has been made, and no figure of
+the integrator exists yet.

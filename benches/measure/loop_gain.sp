@@ -1,8 +1,4 @@
 *ng_script
-* Needs the complex vector loop_gain, the return ratio (positive at the lowest
-* frequency), in the current ac plot. Prints dc_gain_db, phase_margin_deg and
-* unity_gain_mhz, or an error and no figure, and then quits with status 1.
-
 * inputs
 let loop_points = 0
 let loop_points = length(frequency)
@@ -46,20 +42,20 @@ if loop_cross < 0
 end
 
 * interpolation in log frequency
-let loop_a = loop_db[loop_cross]
-let loop_b = loop_db[loop_cross + 1]
-let loop_x = loop_a/(loop_a - loop_b)
-let loop_fa = loop_f[loop_cross]
-let loop_fb = loop_f[loop_cross + 1]
-let loop_fu = loop_fa*exp(loop_x*ln(loop_fb/loop_fa))
-let loop_pa = loop_deg[loop_cross]
-let loop_pb = loop_deg[loop_cross + 1]
-let loop_pu = loop_pa + loop_x*(loop_pb - loop_pa)
+let loop_db_before = loop_db[loop_cross]
+let loop_db_after = loop_db[loop_cross + 1]
+let loop_fraction = loop_db_before/(loop_db_before - loop_db_after)
+let loop_f_before = loop_f[loop_cross]
+let loop_f_after = loop_f[loop_cross + 1]
+let loop_f_unity = loop_f_before*exp(loop_fraction*ln(loop_f_after/loop_f_before))
+let loop_deg_before = loop_deg[loop_cross]
+let loop_deg_after = loop_deg[loop_cross + 1]
+let loop_deg_unity = loop_deg_before + loop_fraction*(loop_deg_after - loop_deg_before)
 
 * figures
 let dc_gain_db = loop_db[0]
-let phase_margin_deg = 180 + loop_pu
-let unity_gain_mhz = loop_fu/1e6
+let phase_margin_deg = 180 + loop_deg_unity
+let unity_gain_mhz = loop_f_unity/1e6
 print dc_gain_db
 print phase_margin_deg
 print unity_gain_mhz

@@ -25,5 +25,5 @@ set candidates {
     }
 }
 foreach tail {4 6 10} {
-    lappend candidates chosen_i$tail [list tail [list nf $tail]]
+    lappend candidates chosen_tail$tail [list tail [list nf $tail]]
 }

@@ -1,21 +1,22 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-set jobs 4
+set jobs 2
+set spice_init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 proc usage {} {
     puts stderr "usage: tclsh study/ota_sizing/sweep.tcl CANDIDATES RUNDIR\
-        \[-samples N\] \[-corners LIST\] \[-only NAMES\] \[-wiring CAP\] \[-table corners|summary\]"
+        \[-samples N\] \[-corners LIST\] \[-only NAMES\] \[-wiring CAP\] \[-table corners|summary\] \[-jobs N\]"
     exit 2
 }
 
-proc slurp {path} {
+proc read_text {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
     return $text
 }
 
-proc spit {path text} {
+proc write_text {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
@@ -25,7 +26,7 @@ proc spit {path text} {
 proc read_corners {path} {
     set corners {}
     set corner {}
-    foreach line [concat [split [slurp $path] \n] {{[end]}}] {
+    foreach line [concat [split [read_text $path] \n] {{[end]}}] {
         set line [string trim $line]
         if {[string match {\[*} $line]} {
             if {[dict size $corner]} {
@@ -58,7 +59,7 @@ proc read_corners {path} {
 # threshold mismatch coefficients of the kit, in mV um
 proc read_mismatch {} {
     global kit
-    set text [slurp [file join $kit continuous models_global.spice]]
+    set text [read_text [file join $kit continuous models_global.spice]]
     foreach kind {nfet pfet} {
         if {![regexp "sw_mm_vth0_sky130_fd_pr__${kind}_g5v0d10v5\\s*=\\s*(\\S+)" $text -> value]} {
             error "no mismatch coefficient for the $kind in models_global.spice"
@@ -74,7 +75,7 @@ proc header {corner mismatch seed} {
     set process [dict get $corner process]
     set res [dict get $corner res]
     set cap [dict get $corner cap]
-    set rescap res_[expr {$res eq "nom" ? "typical" : $res}]__cap_[expr {$cap eq "nom" ? "typical" : $cap}]
+    set passive_corner res_[expr {$res eq "nom" ? "typical" : $res}]__cap_[expr {$cap eq "nom" ? "typical" : $cap}]
     set lines [list \
         ".param MC_MM_SWITCH=$mismatch MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1" \
         ".include $kit/continuous/parameters_fet_$process.spice" \
@@ -86,8 +87,8 @@ proc header {corner mismatch seed} {
     lappend lines \
         ".include $kit/corners/$process.spice" \
         ".include $kit/corners/$process/specialized_cells.spice" \
-        ".include $kit/rescap/$rescap.spice" \
-        ".include $kit/rescap/${rescap}__lin.spice" \
+        ".include $kit/rescap/$passive_corner.spice" \
+        ".include $kit/rescap/${passive_corner}__lin.spice" \
         ".option seed=$seed" \
         ".temp [dict get $corner temp]" \
         ".param vdd=[dict get $corner vdd] iref_scale=[dict get $corner iref_scale]"
@@ -129,13 +130,13 @@ proc variant {text sizes} {
     return [join $out \n]
 }
 
-# a bench of benches/ with the kit header, the candidate's schematic and extra lines
+# a bench with the kit header, the candidate's schematic and extra lines
 proc deck {bench title corner mismatch seed schematic extra_net extra_control} {
     global root
-    set body [lrange [split [slurp [file join $root benches $bench.sp]] \n] 1 end]
+    set body [lrange [split [read_text $bench] \n] 1 end]
     set body [string map [list {$ROOT} $root] \n[join $body \n]]
     if {![string match "*\n.control\n*" $body]} {
-        error "benches/$bench.sp has no .control line"
+        error "$bench has no .control line"
     }
     set body [string map [list "\n.control\n" "\n$extra_net\n.control\n$extra_control\n"] $body]
     return "$title\n[header $corner $mismatch $seed]\n.include $schematic$body\n"
@@ -150,10 +151,23 @@ set probes {
     vdsat5 m.xdut.xm5.msky130_fd_pr__nfet_g5v0d10v5 vdsat
 }
 
+# the deck with its one out_shift line set to the given shift
+proc set_out_shift {text shift} {
+    set pattern {^\.param[ \t]+out_shift[ \t]*=[ \t]*\S+[ \t]*$}
+    set count [regsub -all -line $pattern $text ".param out_shift=$shift" text]
+    if {$count == 0} {
+        error "no line '.param out_shift=...' to set the output shift"
+    }
+    if {$count > 1} {
+        error "$count lines '.param out_shift=...', want one"
+    }
+    return $text
+}
+
 # Wiring on the three mirror nodes, in the study only. A shift puts the
 # output that far from vcm while the inputs stay at vcm.
 proc ac_deck {corner schematic shift} {
-    global wiring probes
+    global root wiring probes
     set net [join [list \
         "Cwire_pa xdut.pa 0 $wiring" \
         "Cwire_pb xdut.pb 0 $wiring" \
@@ -162,19 +176,18 @@ proc ac_deck {corner schematic shift} {
     foreach {name device parameter} $probes {
         lappend control "let $name = @$device\[$parameter\]" "print $name"
     }
-    set text [deck ota_ac "sizing study, loop gain at [dict get $corner name], output at vcm + $shift V" \
+    set text [deck [file join $root benches ota_ac.sp] \
+        "sizing study, loop gain at [dict get $corner name], output at vcm + $shift V" \
         $corner 0 1 $schematic $net [join $control \n]]
-    if {$shift != 0} {
-        if {![string match "*\nLloop out inn *" $text]} {
-            error "benches/ota_ac.sp has no line 'Lloop out inn ...'"
-        }
-        set text [string map [list "\nLloop out inn " "\nVshift shifted inn dc $shift\nLloop out shifted "] $text]
+    if {[catch {set_out_shift $text $shift} text]} {
+        error "benches/ota_ac.sp: $text"
     }
     return $text
 }
 
 proc offset_deck {corner schematic seed} {
-    deck ota_offset "sizing study, offset at [dict get $corner name], sample $seed" \
+    global root
+    deck [file join $root benches ota_offset.sp] "sizing study, offset at [dict get $corner name], sample $seed" \
         $corner 1 $seed $schematic {} {}
 }
 
@@ -211,7 +224,7 @@ proc collect {channel key path} {
     if {[catch {close $channel}]} {
         dict set ::results $key failed 1
     }
-    spit [file rootname $path].log $::output($key)
+    write_text [file rootname $path].log $::output($key)
     unset ::output($key)
     incr ::running -1
     launch
@@ -224,13 +237,13 @@ proc run_all {} {
 }
 
 proc mean_sigma {values} {
-    set n [llength $values]
+    set count [llength $values]
     set sum 0.0
     foreach value $values { set sum [expr {$sum + $value}] }
-    set mean [expr {$sum / $n}]
+    set mean [expr {$sum / $count}]
     set square 0.0
     foreach value $values { set square [expr {$square + ($value - $mean)**2}] }
-    return [list $mean [expr {sqrt($square / ($n - 1))}]]
+    return [list $mean [expr {sqrt($square / ($count - 1))}]]
 }
 
 # Pelgrom estimate of the input offset, 3 sigma in mV, with the total width of
@@ -255,7 +268,7 @@ proc figures {name sizes corner_name} {
     global results samples
     set ac [dict get $results [list $name $corner_name ac]]
     set row [dict create]
-    foreach {figure key scale} {dc_gain_db gain 1 phase_margin_deg pm 1 unity_gain_mhz ugf 1
+    foreach {figure key scale} {dc_gain_db gain 1 phase_margin_deg phase_margin 1 unity_gain_mhz unity_gain 1
                                 supply supply 1e6 tail tail 1e6} {
         if {[dict exists $ac $figure] && ![dict exists $ac failed]} {
             dict set row $key [expr {[dict get $ac $figure] * $scale}]
@@ -299,7 +312,7 @@ proc cell {row key {digits 2}} {
 }
 
 proc main {arguments} {
-    global root samples wiring mismatch full queue results
+    global root samples wiring mismatch full_sizes queue results spice_init
     if {[llength $arguments] < 2 || [llength $arguments] % 2} usage
     lassign $arguments candidate_file rundir
     set samples 0
@@ -314,10 +327,12 @@ proc main {arguments} {
             -only { set only $value }
             -wiring { set wiring $value }
             -table { set table $value }
+            -jobs { set ::jobs $value }
             default usage
         }
     }
     if {$table ni {corners summary}} usage
+    if {![string is integer -strict $::jobs] || $::jobs < 1} usage
 
     set corners [read_corners [file join $root signoff sc_integrator.limits.toml]]
     if {[llength $corner_names]} {
@@ -330,8 +345,7 @@ proc main {arguments} {
     }
     set mismatch [read_mismatch]
     source $candidate_file
-    set schematic_text [slurp [file join $root blocks ota ota.spice]]
-    set init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+    set schematic_text [read_text [file join $root blocks ota ota.spice]]
 
     # decks, one folder per candidate
     set chosen {}
@@ -340,21 +354,21 @@ proc main {arguments} {
         lappend chosen $name
         set folder [file join $rundir $name]
         file mkdir $folder
-        spit [file join $folder .spiceinit] $init
+        write_text [file join $folder .spiceinit] $spice_init
         set text [variant $schematic_text $sizes]
         set schematic [file join $folder ota.spice]
-        spit $schematic $text
-        set full($name) [schematic_sizes $text]
+        write_text $schematic $text
+        set full_sizes($name) [schematic_sizes $text]
         foreach corner $corners {
             set corner_name [dict get $corner name]
             foreach {kind shift} {ac 0 high 1.0 low -1.0} {
                 set path [file join $folder ${kind}_$corner_name.sp]
-                spit $path [ac_deck $corner $schematic $shift]
+                write_text $path [ac_deck $corner $schematic $shift]
                 lappend queue [list [list $name $corner_name $kind] $path]
             }
             for {set seed 1} {$seed <= $samples} {incr seed} {
                 set path [file join $folder offset_${corner_name}_$seed.sp]
-                spit $path [offset_deck $corner $schematic $seed]
+                write_text $path [offset_deck $corner $schematic $seed]
                 lappend queue [list [list $name $corner_name $seed] $path]
             }
         }
@@ -364,31 +378,31 @@ proc main {arguments} {
 
     # tables
     if {$table eq "corners"} {
-        set format "| %-12s | %-8s | %7s | %7s | %7s | %7s | %7s | %7s | %7s | %8s | %7s | %7s | %7s |"
-        puts [format $format candidate corner gain_dB +1V_dB -1V_dB pm_deg ugf_MHz I0_uA ota_uA pelgrom mean_mV 3sig_mV samples]
+        set format "| %-12s | %-8s | %7s | %7s | %7s | %16s | %14s | %7s | %7s | %8s | %7s | %9s | %7s |"
+        puts [format $format candidate corner gain_dB +1V_dB -1V_dB phase_margin_deg unity_gain_MHz I0_uA ota_uA pelgrom mean_mV 3sigma_mV samples]
         puts [format $format {*}[lrepeat 13 ---]]
         foreach name $chosen {
             foreach corner $corners {
                 set corner_name [dict get $corner name]
-                set row [figures $name $full($name) $corner_name]
+                set row [figures $name $full_sizes($name) $corner_name]
                 puts [format $format $name $corner_name [cell $row gain] [cell $row high] [cell $row low] \
-                    [cell $row pm] [cell $row ugf] \
+                    [cell $row phase_margin] [cell $row unity_gain] \
                     [cell $row tail] [cell $row supply] [cell $row estimate] \
                     {*}[if {$samples} {list [cell $row mean] [cell $row spread]} else {list - -}] \
                     [dict get $row count]/$samples]
             }
         }
     } else {
-        set format "| %-32s | %13s | %19s | %13s | %11s | %15s | %15s |"
-        puts [format $format candidate "least gain_dB" "least ±1V gain_dB" "least pm_deg" ugf_MHz "most pelgrom_mV" "most 3sig_mV"]
+        set format "| %-32s | %13s | %19s | %22s | %14s | %15s | %15s |"
+        puts [format $format candidate "least gain_dB" "least ±1V gain_dB" "least phase_margin_deg" unity_gain_MHz "most pelgrom_mV" "most 3sigma_mV"]
         puts [format $format {*}[lrepeat 7 ---]]
         foreach name $chosen {
             set worst [dict create]
             set failed 0
             foreach corner $corners {
                 set corner_name [dict get $corner name]
-                set row [figures $name $full($name) $corner_name]
-                foreach key {gain pm ugf estimate} {
+                set row [figures $name $full_sizes($name) $corner_name]
+                foreach key {gain phase_margin unity_gain estimate} {
                     if {![dict exists $row $key]} { set failed 1; continue }
                     dict lappend worst $key [list [dict get $row $key] $corner_name]
                 }
@@ -406,9 +420,9 @@ proc main {arguments} {
             }
             set least_gain [extreme [dict get $worst gain] least]
             set least_swing [extreme [dict get $worst swing] least]
-            set least_pm [extreme [dict get $worst pm] least]
-            set least_ugf [extreme [dict get $worst ugf] least]
-            set most_ugf [extreme [dict get $worst ugf] most]
+            set least_phase_margin [extreme [dict get $worst phase_margin] least]
+            set least_unity_gain [extreme [dict get $worst unity_gain] least]
+            set most_unity_gain [extreme [dict get $worst unity_gain] most]
             set most_estimate [extreme [dict get $worst estimate] most]
             set spread -
             if {[dict exists $worst spread]} {
@@ -418,8 +432,8 @@ proc main {arguments} {
             puts [format $format $name \
                 "[format %.2f [lindex $least_gain 0]] [lindex $least_gain 1]" \
                 "[format %.2f [lindex $least_swing 0]] [join [lindex $least_swing 1] { }]" \
-                "[format %.2f [lindex $least_pm 0]] [lindex $least_pm 1]" \
-                "[format %.1f [lindex $least_ugf 0]]-[format %.1f [lindex $most_ugf 0]]" \
+                "[format %.2f [lindex $least_phase_margin 0]] [lindex $least_phase_margin 1]" \
+                "[format %.1f [lindex $least_unity_gain 0]]-[format %.1f [lindex $most_unity_gain 0]]" \
                 "[format %.2f [lindex $most_estimate 0]] [lindex $most_estimate 1]" $spread]
         }
     }

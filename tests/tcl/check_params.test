@@ -5,7 +5,7 @@ set base [file join $::test_root tests cases check_params match]
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] check_params_[pid]]
 set count 0
 
-proc slurp {path} {
+proc read_text {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
@@ -18,7 +18,7 @@ proc variant {file from to} {
     set folder [file join $scratch [incr count] match]
     file mkdir $folder
     foreach name {params.tcl match.spice} {
-        set text [slurp [file join $base $name]]
+        set text [read_text [file join $base $name]]
         if {$name eq $file && $from ne ""} {
             if {[string first $from $text] < 0} {
                 error "test set-up: '$from' is not in $name"
@@ -116,7 +116,7 @@ case kind_unknown {
 case width_least {
     set folder [variant params.tcl "w 0.5 l 1" "w 0.42 l 1"]
     set spice [file join $folder match.spice]
-    set text [string map {pull_bias_w=0.5 pull_bias_w=0.42} [slurp $spice]]
+    set text [string map {pull_bias_w=0.5 pull_bias_w=0.42} [read_text $spice]]
     set channel [open $spice w]
     puts -nonewline $channel $text
     close $channel

@@ -2,6 +2,7 @@ source [file join [file dirname [info script]] .. lib.tcl]
 source [file join $::test_root study ota_sizing sweep.tcl]
 
 set cases [file join $::test_root tests cases ota_sizing]
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] ota_sizing_[pid]]
 
 # corners of the limits file
 case corners_of_limits {
@@ -39,6 +40,41 @@ case variant_unknown_group {
     expect_error {variant ".param pair_w=4 pair_l=2.5 pair_nf=4" {tail {nf 6}}} "*no .param line for group tail*"
 }
 
+# output shift of the loop-gain deck
+case ac_deck_sets_shift {
+    set wiring 15f
+    set corner [lindex [read_corners [file join $::test_root signoff sc_integrator.limits.toml]] 0]
+    set text [ac_deck $corner [file join $::test_root blocks ota ota.spice] -1.0]
+    expect {[regexp -all -line {^\.param out_shift=} $text] == 1} "not one out_shift line"
+    expect {[regexp -line {^\.param out_shift=-1\.0$} $text]} "out_shift not set to -1.0"
+    expect {[regexp -line {^Vshift out shifted \{out_shift\}$} $text]} "Vshift changed"
+}
+case ac_deck_without_shift_line {
+    set wiring 15f
+    set corner [lindex [read_corners [file join $::test_root signoff sc_integrator.limits.toml]] 0]
+    set copy [file join $scratch copy]
+    file mkdir [file join $copy benches]
+    set text [read_text [file join $root benches ota_ac.sp]]
+    expect {[regsub -line {^\.param out_shift=0\n} $text {} text]} "test set-up: no out_shift line in the bench"
+    write_text [file join $copy benches ota_ac.sp] $text
+    set saved $root
+    set root $copy
+    set failed [catch {ac_deck $corner [file join $saved blocks ota ota.spice] 1.0} message]
+    set root $saved
+    expect {$failed} "no error without the out_shift line"
+    expect {[string match "benches/ota_ac.sp: no line '.param out_shift=...'*" $message]} "error '$message'"
+}
+case shift_line_twice {
+    expect_error {set_out_shift ".param out_shift=0\nV1 a 0 1\n.param out_shift=0\n" 1.0} "2 lines '.param out_shift=...'*"
+}
+case shift_line_spaced {
+    set text [set_out_shift "V1 a 0 1\n.param  out_shift = 0 \n\n.end\n" 0.75]
+    expect {$text eq "V1 a 0 1\n.param out_shift=0.75\n\n.end\n"} "text '$text'"
+}
+case shift_line_without_value {
+    expect_error {set_out_shift ".param out_shift=\n.end\n" 0.75} "no line '.param out_shift=...'*"
+}
+
 # statistics and the picks of the summary
 case mean_and_sigma {
     lassign [mean_sigma {1 2 3 4}] mean sigma
@@ -69,4 +105,5 @@ case kit_mismatch_coefficients {
     expect_near [dict get $coefficients pfet] 12.0 1e-9 "pfet"
 }
 
+file delete -force $scratch
 finish

@@ -1,0 +1,516 @@
+anilay
+======
+
+anilay is a Tcl package that draws SKY130 3.3 V transistor cells in Magic
+with Magic's own device layers (``mvndiff``, ``mvnfet``, ``mvpdiff``,
+``mvpfet``, their contacts and taps) and places them into a block. It calls
+none of the kit's device generators. Four generators each make one cell: a
+finger row (``device_row``), a differential pair (``diffpair``), a current
+mirror (``mirror``) and a tap ring (``guard_ring``). Five placement
+procedures build a block from those cells: ``rows_by_size`` makes rows of
+single devices, ``stack`` places the cells in a column, ``channel`` runs one
+metal3 trunk per net beside them, ``supply_labels`` labels the supplies and
+``write_layout`` saves the cells and writes the GDS.
+
+The package runs inside Magic, started in batch mode with the kit's rc file
+(``magic -dnull -noconsole -rcfile
+$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc``). A layout script loads
+it with::
+
+    lappend auto_path /path/to/anilay
+    package require anilay
+
+The nine procedures are called as ``anilay::NAME`` with options in pairs
+(``-width 2``). An unknown option is refused with the list of known ones, and
+a required option that is missing is refused by name.
+
+Units
+-----
+
+Every length at the interface is in um, in the options and in the returned
+dicts. Inside the package lengths are whole numbers of Magic's internal unit,
+which is 0.005 um with the sky130A technology (200 units per um). A length
+that is not on the 0.005 um grid is refused, never rounded. While a cell is
+drawn, Magic's ``units`` and ``snap`` are set to internal and are restored
+afterwards.
+
+The rule values (minimum width and length, contact sizes, track and trunk
+pitches, ring clearances) are kept in ``anilay/rules.tcl``, each with the
+name of the DRC rule it comes from where there is one.
+
+Drawing
+-------
+
+A generator checks every option before anything is drawn. The shapes, labels
+and subcell instances are planned first and drawn into a new cell in one step
+at the end, so a refused call leaves no cell behind. ``rows_by_size`` draws
+one row after another and deletes the rows it has drawn when a later row is
+refused. A cell name must be a word
+of letters, digits and underscores and must not name a cell that already
+exists. The generators make cells in Magic's memory only. ``write_layout``
+saves them.
+
+The plan of a block is kept between ``stack``, ``channel``,
+``supply_labels`` and ``write_layout``. Every generator starts a new plan, so
+all cells must be generated before ``stack`` is called. A generator called
+after ``stack`` discards the placed instances and trunks.
+
+Device cells
+------------
+
+``device_row``, ``diffpair`` and ``mirror`` draw device cells of one kind
+(``nfet`` for ``sky130_fd_pr__nfet_g5v0d10v5``, ``pfet`` for
+``sky130_fd_pr__pfet_g5v0d10v5``). A row holds fingers of one width and one
+length on shared diffusion, with a contacted source or drain strip between
+every two gates and a diffusion break (``|`` in a finger sequence) where two
+islands meet. The finger pitch is the gate length plus 0.29 um.
+
+Every gate has a poly contact above the diffusion and rises on metal1 to a
+metal2 gate track above the row. Every strip falls on metal1 to a metal2
+strip track below the row. The tracks are 0.32 um wide at a pitch of 1 um,
+and the centre of the first lies 0.65 um from the diffusion edge. Gate tracks
+follow the order of the fingers. Strip tracks come in the order sources,
+drains, rail. Each track becomes a metal2 bus that starts at its first via
+and runs right to 0.07 um inside the ring's outer edge, where ``channel``
+picks it up. The 0.07 um keeps met2.2 between the buses of abutting cells. A
+net that has two tracks in one cell (a diode, or the two rows of a
+cross-coupled pair) is joined by a metal1 join column to the right of the
+rows.
+
+Dummy fingers sit at both ends of every row, with gate, source and drain on
+the rail. They share the end strip when it is on the rail and get an island
+of their own otherwise. The cell is enclosed in a guard ring of the
+``guard_ring`` kind (p+ tap for nfets, n+ tap in an nwell for pfets) on the
+rail, and the rail buses are tied to both sides of the ring.
+
+Each bus is labelled as a port on metal2 at its left end. The rail is
+labelled on metal1 at the lower-left corner of the ring, or on its bus when
+the cell has no ring. The cell's origin is the lower-left corner of its
+bounding box.
+
+The three generators share these options:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 64
+
+   * - option
+     - default
+     - meaning
+   * - ``-name``
+     - required
+     - name of the new cell
+   * - ``-kind``
+     - ``nfet``
+     - ``nfet`` or ``pfet``
+   * - ``-width``
+     - required
+     - width of one finger in um, at least 0.42 (diff/tap.2)
+   * - ``-length``
+     - required
+     - gate length in um, at least 0.5 (poly.13)
+   * - ``-rail``
+     - ``vss`` for nfets, ``vdd`` for pfets
+     - net of the dummies and of the ring
+   * - ``-dummies``
+     - 1
+     - dummy fingers at each end of each row, 0 or more
+   * - ``-ring``
+     - 1
+     - draw the guard ring (boolean)
+   * - ``-clearance``
+     - 0.4
+     - space in um from the cell's content to the ring's inner edge, at
+       least 0.37 for nfets (diff/tap.15b) and 0.27 for pfets (diff/tap.3)
+
+They return a dict with these keys:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - key
+     - value
+   * - ``cell``
+     - cell name
+   * - ``kind``
+     - ``nfet`` or ``pfet``
+   * - ``width``, ``length``
+     - finger width and gate length
+   * - ``pitch``
+     - finger pitch
+   * - ``bbox``
+     - bounding box ``{x0 y0 x1 y1}``, with x0 and y0 at 0
+   * - ``ports``
+     - for each labelled net, ``{x y layer}`` of the label's centre
+   * - ``rail``
+     - rail net
+   * - ``devices``
+     - for each device label, its ``gate``, ``drain`` and ``source`` nets,
+       its finger count ``fingers`` and the ``centroid {x y}`` of its gates
+   * - ``fingers``
+     - one ``{label x y row}`` per active finger, at the gate's centre, with
+       the row's index from 0
+   * - ``dummies``
+     - one ``{x y}`` per dummy finger
+   * - ``buses``
+     - for each net, a list of ``{metal2 y start end width}``, one per
+       track, lowest first
+   * - ``rows``
+     - one ``{slots diff}`` per row, with the row's slots and its diffusion
+       box ``{x0 y0 x1 y1}``
+   * - ``sequence``
+     - one list of slots per row (device labels, ``dummy`` and ``|``)
+   * - ``ring``
+     - present when the ring is drawn: ``net``, the ``inner`` and ``outer``
+       edges of the tap as boxes, and ``nwell`` for a pfet ring
+
+device_row
+----------
+
+``anilay::device_row`` draws one row of fingers of one or more devices. A
+single device is given by ``-fingers``. Several devices are given by
+``-devices`` and placed in the order of ``-sequence``. Two neighbouring
+fingers of different devices share the strip between them, which must be the
+source of both. A sequence that cannot meet this is refused with the two
+fingers named, so a break (``|``) must be put between such devices. For each
+island the finger-order solver picks the orientation that puts the rail, or
+else a source, on the outer strips of the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - option
+     - default
+     - meaning
+   * - ``-fingers``
+     - 0
+     - fingers of a single device, given instead of ``-sequence``
+   * - ``-sequence``
+     - empty
+     - finger order as device labels, with ``|`` for a diffusion break
+   * - ``-devices``
+     - ``M {gate g drain d source s}``
+     - dict of device labels, each with exactly ``gate``, ``drain`` and
+       ``source`` nets, drain and source different
+
+Exactly one of ``-fingers`` and ``-sequence`` must be given. ``-fingers``
+needs a single device. Every device must have a finger in the sequence, a
+sequence must neither start nor end with a break nor hold two breaks
+together, and ``dummy`` and ``|`` cannot be device labels. The shared options
+and the returned dict are those of the device cells above.
+
+diffpair
+--------
+
+``anilay::diffpair`` draws two devices, A and B, on one source in common
+centroid. With one row the fingers follow ABBA order, every riser reaches
+the farthest track and every bus spans the whole cell, so both devices get
+wires of equal length. With two
+rows the lower row is ABBA and the upper row is BAAB, drawn flipped above it
+with its gate heads down. The two rows are cross-coupled, each has its own
+gate tracks, their track orders are mirrored so that A and B get equal wires,
+and join columns tie the drains, the source and the gates of both rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 70
+
+   * - option
+     - default
+     - meaning
+   * - ``-fingers``
+     - 2
+     - fingers per device, an even count
+   * - ``-rows``
+     - 1
+     - 1 or 2
+   * - ``-gates``
+     - ``ga gb``
+     - gate nets of A and B
+   * - ``-drains``
+     - ``da db``
+     - drain nets of A and B
+   * - ``-source``
+     - ``s``
+     - common source net
+
+The two gates, the two drains and the source must be five different nets,
+none of them the rail. The device labels in the returned dict are ``A`` and
+``B``.
+
+mirror
+------
+
+``anilay::mirror`` draws a reference device R and one or more outputs O1,
+O2 and so on, all on one gate and one source, with whole-number finger
+ratios. The finger order is a palindrome with the reference next to the
+centre and the outputs outward, so that the centroids coincide. At most one
+device may have an odd finger count, and it takes the centre. A run of odd length inside
+the row cannot have the source on both ends, so it gets a diffusion break on
+each side. With ``-fingers 1 -ratio 8`` the row is ``O1 O1 O1 O1 | R | O1 O1
+O1 O1`` between its dummies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 58
+
+   * - option
+     - default
+     - meaning
+   * - ``-fingers``
+     - 1
+     - fingers of the reference
+   * - ``-ratio``
+     - 1
+     - one ratio b per output. Each output has b times the reference's
+       fingers, which must be a whole number
+   * - ``-gate``
+     - ``g``
+     - common gate net
+   * - ``-reference``
+     - the gate net
+     - drain of the reference. The default makes the reference a diode,
+       joined to the gate by a join column
+   * - ``-outputs``
+     - ``out`` for one ratio, ``out1``, ``out2`` and so on for several
+     - drain nets of the outputs, one per ratio
+   * - ``-source``
+     - the rail
+     - common source net
+
+The reference drain, the output drains and the source must all differ, and
+the gate may be neither an output nor the source.
+
+guard_ring
+----------
+
+``anilay::guard_ring`` draws a closed tap ring around a box, in a cell of its
+own. The tap, its local interconnect and its metal1 strap are drawn full
+width on all four sides, with tap contacts and mcons inset by 0.12 um
+(licon.7). A pfet ring lies in an nwell that reaches 0.33 um beyond its outer
+edge (diff/tap.19). The ring's net is labelled on metal1 at its lower-left
+corner. The ring is drawn where ``-box`` puts it, with no shift to the
+origin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 64
+
+   * - option
+     - default
+     - meaning
+   * - ``-name``
+     - required
+     - name of the new cell
+   * - ``-kind``
+     - required
+     - ``nfet`` for a p+ tap ring in the substrate, ``pfet`` for an n+ tap
+       ring in an nwell
+   * - ``-box``
+     - required
+     - the enclosed box ``{x0 y0 x1 y1}`` in um
+   * - ``-clearance``
+     - 0.4
+     - space from the box to the ring's inner edge, at least 0.37 for nfets
+       and 0.27 for pfets
+   * - ``-width``
+     - 0.41
+     - tap width, at least 0.41 (a contact with 0.12 of tap each side)
+   * - ``-net``
+     - ``vss`` for nfets, ``vdd`` for pfets
+     - net of the ring's label
+
+The returned dict holds ``cell``, ``kind``, ``bbox``, ``box`` (as given),
+``ports``, ``net``, the ``inner`` and ``outer`` edges of the tap as boxes,
+and ``nwell`` for a pfet ring.
+
+rows_by_size
+------------
+
+``anilay::rows_by_size`` draws single devices of one kind, such as the
+switches and pull-downs of a power-down path, as rows of ``device_row``. The
+devices are grouped by width and length, in the order in which each size
+first appears, and each size becomes one row with ``device_row``'s defaults
+(rail, one dummy at each end, ring, clearance). Within a row the devices on
+one source net share an island in pairs, the first device's fingers followed
+by the second's. Every other device gets an island of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - option
+     - default
+     - meaning
+   * - ``-prefix``
+     - required
+     - the rows are named ``PREFIX_0``, ``PREFIX_1`` and so on
+   * - ``-kind``
+     - required
+     - ``nfet`` or ``pfet``
+   * - ``-devices``
+     - required
+     - label and device pairs. Each device is a dict of exactly ``width``,
+       ``length``, ``fingers``, ``gate``, ``drain`` and ``source``
+
+A label given twice is refused. The result is a list of ``device_row``
+dicts, one per row, in the order of the sizes.
+
+stack
+-----
+
+``anilay::stack`` starts the plan of a new top cell and places the given
+cells in it as instances, from bottom to top, right-aligned on the outer
+right edges of their rings. Two cells of one kind are placed with their rings
+abutting outer edge to outer edge, so that their taps and straps merge and
+pfet cells share their nwell. Where the kind changes, the next cell's
+bounding box is placed ``-gap`` above the previous one's. Above an nfet cell
+the bounding box of a pfet cell is its nwell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - option
+     - default
+     - meaning
+   * - ``-cells``
+     - required
+     - cell dicts from the generators, bottom first. Every cell must have a
+       ring and must still exist in Magic
+   * - ``-gap``
+     - 0.5
+     - space in um between cells of different kind, at least 0.5. The
+       default keeps diff/tap.20 (0.76 um from an n tap to a p tap) with the
+       0.33 um of nwell beyond the n tap
+
+The result is a list with one dict per cell, in the order given: ``cell``
+(the generator's dict) and the instance offset ``x`` and ``y``.
+
+channel
+-------
+
+``anilay::channel`` draws one metal3 trunk per listed net to the right of the
+stack, in the order given, from the cells outward. The trunks are 0.4 um wide
+at a pitch of 1.6 um, and the first trunk's left edge is 1 um from the
+rightmost cell. In every placed cell that has a bus of a listed net, the
+lowest bus of that net is extended on metal2 from 0.2 um inside its end to
+the trunk and lands there on a via2. Only one bus per cell is picked up,
+which is enough because the device cells join every track of a net inside
+the cell (the rail's tracks through the ring). A trunk runs from its lowest to its highest via. The trunk of a
+port net runs up to the top of the stack and is labelled there on metal3.
+Nets that are not listed, such as the rails carried by the rings, get no
+trunk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - option
+     - default
+     - meaning
+   * - ``-placed``
+     - required
+     - the list that ``stack`` returned
+   * - ``-nets``
+     - required
+     - trunk nets, in order from the cells outward, each named once
+   * - ``-ports``
+     - empty
+     - nets whose trunks carry a port label at the top of the stack. Each
+       must also be in ``-nets``
+
+A listed net that has no bus in any cell is refused. The result is a dict
+with one entry per net: the trunk's centre ``x``, its ``span {y0 y1}`` and
+``taps``, the number of cells connected to it.
+
+supply_labels
+-------------
+
+``anilay::supply_labels`` labels the supplies of the top cell. For each kind,
+the lowest placed cell of that kind gets a 0.41 um metal1 square with its
+ring's net as a port label, at the lower-left corner of its ring. The rings
+of one kind abut in the stack, so one label per kind names the whole supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - option
+     - default
+     - meaning
+   * - ``-placed``
+     - required
+     - the list that ``stack`` returned
+
+The result is the list of labelled nets, the nfet ring's first (for example
+``vss vdd``).
+
+write_layout
+------------
+
+``anilay::write_layout`` loads and saves every placed cell, draws the top cell
+from the plan (instances, stubs, trunks and labels), saves it and writes a
+GDS file of the top cell and its hierarchy. The ``.mag`` files are written to
+Magic's current folder, so a layout script changes to its output folder
+first. A call with nothing placed is refused.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - option
+     - default
+     - meaning
+   * - ``-name``
+     - required
+     - name of the top cell
+   * - ``-gds``
+     - required
+     - path of the GDS file
+
+The result holds ``cell``, ``bbox`` (the top cell with its placed cells) and
+``ports``.
+
+Parameter groups
+----------------
+
+A block keeps its sizes in ``blocks/NAME/params.tcl`` as a dict of groups,
+each ``{kind nfet w 2 l 2 nf 1}`` with w the width per finger. Three
+procedures read that dict for a layout script. They take positional
+arguments, and each refuses a group that lacks a key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - call
+     - result
+   * - ``anilay::group_size PARAMS GROUP``
+     - dict of ``width``, ``length`` and ``fingers``, the group's w, l and nf
+   * - ``anilay::group_ratio PARAMS REFERENCE OUTPUT``
+     - the output group's nf over the reference group's nf, for ``mirror``'s
+       ``-ratio``
+   * - ``anilay::same_size PARAMS FIRST SECOND``
+     - nothing. It raises an error when the two groups differ in kind, w
+       or l, because a mirror needs one device size
+
+Example
+-------
+
+The OTA (``blocks/ota/layout.tcl``) is drawn with these procedures only. In
+outline, with the sizes of its ``params.tcl`` written out::
+
+    set cells [anilay::rows_by_size -prefix ota_pdn -kind nfet -devices $switches]
+    lappend cells [anilay::mirror -name ota_tail -kind nfet -width 2 -length 2 \
+        -fingers 1 -ratio 8 -gate nbias -outputs tail]
+    lappend cells [anilay::diffpair -name ota_pair -kind nfet -width 3.5 -length 3 \
+        -fingers 4 -rows 2 -gates {inp inn} -drains {pa pb} -source tail]
+    ...
+    set placed [anilay::stack -cells $cells]
+    anilay::channel -placed $placed -nets {pa out pb nm tail inp inn nbias pdb pd ibias} \
+        -ports {inp inn out ibias pd}
+    anilay::supply_labels -placed $placed
+    anilay::write_layout -name ota -gds build/gds/ota.gds

@@ -1,0 +1,244 @@
+source [file join [file dirname [info script]] .. lib.tcl]
+lappend auto_path [file join $::test_root anilay]
+package require anilay
+source [file join [file dirname [info script]] readback.tcl]
+
+set scratch [file join /tmp anilay_placement_[pid]]
+file mkdir $scratch
+cd $scratch
+
+# the written GDS extracted flat in a fresh Magic, as sign-off reads it;
+# extraction in this session finds no devices once a GDS has been written
+proc extract_gds {top} {
+    set script [file join [pwd] extract_$top.tcl]
+    set channel [open $script w]
+    puts $channel "gds read $top.gds\nload $top\nextract all\next2spice lvs\next2spice hierarchy off\next2spice -o ${top}_flat.spice\nquit -noprompt"
+    close $channel
+    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    exec magic -dnull -noconsole -rcfile $rcfile $script < /dev/null >& extract_$top.txt
+    set channel [open ${top}_flat.spice]
+    set text [read $channel]
+    close $channel
+    set devices {}
+    foreach line [split [string map [list "\n+" ""] $text] \n] {
+        if {[string match X* $line]} {
+            lassign $line name drain gate source body model
+            lappend devices [dict create drain $drain gate $gate source $source body $body model $model]
+        }
+    }
+    return $devices
+}
+
+proc placement_of {placed name} {
+    foreach item $placed {
+        if {[dict get $item cell cell] eq $name} {
+            return $item
+        }
+    }
+    error "no placement of $name"
+}
+
+# outer ring edges and bbox of a placed cell, moved to the top cell
+proc placed_box {item key} {
+    set cell [dict get $item cell]
+    lassign [expr {$key eq "bbox" ? [dict get $cell bbox] : [dict get $cell ring outer]}] x0 y0 x1 y1
+    set x [dict get $item x]
+    set y [dict get $item y]
+    return [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
+}
+
+# cells under test
+
+case draw_cells {
+    set n_low [anilay::mirror -name n_low -kind nfet -width 2 -length 1 -fingers 2 -ratio 1 -gate g -outputs out]
+    set n_high [anilay::device_row -name n_high -kind nfet -width 2 -length 1 -fingers 2 \
+        -devices {M {gate g drain out source vss}}]
+    set p_low [anilay::mirror -name p_low -kind pfet -width 2 -length 1 -fingers 2 -ratio 1 -gate pg -outputs pout]
+    set p_high [anilay::device_row -name p_high -kind pfet -width 3 -length 1 -fingers 2 \
+        -devices {M {gate pg drain pout source vdd}}]
+    set bare [anilay::device_row -name bare -kind nfet -width 2 -length 1 -fingers 2 -ring 0]
+}
+
+# stacks
+
+case nfet_rings_abut {
+    set placed [anilay::stack -cells [list $n_low $n_high]]
+    lassign [placed_box [placement_of $placed n_low] ring] low_x0 low_y0 low_x1 low_y1
+    lassign [placed_box [placement_of $placed n_high] ring] high_x0 high_y0 high_x1 high_y1
+    expect_near $high_y0 $low_y1 1e-9 "n_high ring bottom against n_low ring top"
+    expect_near $high_x1 $low_x1 1e-9 "right ring edges"
+    expect_near $low_y0 0 1e-9 "first cell at the bottom"
+}
+
+case pfet_rings_overlap_wells {
+    set placed [anilay::stack -cells [list $p_low $p_high]]
+    lassign [placed_box [placement_of $placed p_low] ring] - - - low_ring_top
+    lassign [placed_box [placement_of $placed p_high] ring] - high_ring_bottom
+    lassign [placed_box [placement_of $placed p_low] bbox] - - - low_top
+    lassign [placed_box [placement_of $placed p_high] bbox] - high_bottom
+    expect_near $high_ring_bottom $low_ring_top 1e-9 "p_high ring bottom against p_low ring top"
+    expect_near [expr {$low_top - $high_bottom}] [expr {2 * [anilay::rule_um nwell_ntap]}] 1e-9 "nwell overlap"
+}
+
+case well_gap_between_kinds {
+    set placed [anilay::stack -cells [list $n_low $p_low]]
+    lassign [placed_box [placement_of $placed n_low] bbox] - - - low_top
+    lassign [placed_box [placement_of $placed p_low] bbox] - high_bottom
+    expect_near [expr {$high_bottom - $low_top}] 0.5 1e-9 "gap between kinds"
+    set placed [anilay::stack -cells [list $n_low $p_low] -gap 0.8]
+    lassign [placed_box [placement_of $placed p_low] bbox] - high_bottom
+    expect_near [expr {$high_bottom - $low_top}] 0.8 1e-9 "given gap"
+}
+
+# a block of all four, its channel and its written layout
+
+case block_written {
+    set placed [anilay::stack -cells [list $n_low $n_high $p_low $p_high]]
+    set trunks [anilay::channel -placed $placed -nets {out g pout pg} -ports {out pg}]
+    set supplies [anilay::supply_labels -placed $placed]
+    set top [anilay::write_layout -name block -gds block.gds]
+    expect {$supplies eq {vss vdd}} "supply labels $supplies"
+    expect {[lsort [dict keys [dict get $top ports]]] eq {out pg vdd vss}} "ports [dict keys [dict get $top ports]]"
+    expect {[file exists block.gds]} "no block.gds"
+    set top_y [tcl::mathfunc::max {*}[lmap item $placed {lindex [placed_box $item bbox] 3}]]
+    lassign [dict get $top bbox] x0 y0 x1 y1
+    expect {$x0 == 0 && $y0 == 0} "block bbox starts at $x0 $y0"
+    expect_near $x1 [expr {[dict get $trunks pg x] + 0.25}] 1e-9 "block bbox right edge at the last metal2 landing"
+    expect_near $y1 [expr {$top_y + 0.2}] 1e-9 "block bbox top"
+}
+
+case trunks_at_pitch {
+    set right [tcl::mathfunc::max {*}[lmap item $placed {lindex [placed_box $item bbox] 2}]]
+    set previous {}
+    foreach net {out g pout pg} {
+        set x [dict get $trunks $net x]
+        if {$previous eq {}} {
+            expect_near $x [expr {$right + 1.0 + 0.2}] 1e-9 "first trunk centre"
+        } else {
+            expect_near [expr {$x - $previous}] 1.6 1e-9 "pitch before $net"
+        }
+        set previous $x
+        expect {[dict get $trunks $net taps] == 2} "$net has [dict get $trunks $net taps] taps"
+    }
+    set widths {}
+    foreach piece [components [layer_rects [mag_rects block] {metal3 via2}]] {
+        lassign [bbox_of $piece] x0 y0 x1 y1
+        if {$y1 - $y0 > 400} {
+            lappend widths [expr {($x1 - $x0) / 200.0}] [expr {($x0 + $x1) / 400.0}]
+        }
+    }
+    foreach net {out g pout pg} {
+        expect {[lsearch -exact $widths [dict get $trunks $net x]] % 2 == 1} "no metal3 trunk at $net"
+    }
+    expect {[llength $widths] == 8} "metal3 trunks $widths"
+    foreach {width x} $widths {
+        expect_near $width 0.4 1e-9 "trunk width at $x"
+    }
+}
+
+case ports_reach_the_top {
+    set top_y [tcl::mathfunc::max {*}[lmap item $placed {lindex [placed_box $item bbox] 3}]]
+    foreach net {out pg} {
+        expect_near [lindex [dict get $trunks $net span] 1] [expr {$top_y + 0.2}] 1e-9 "$net trunk top"
+    }
+    expect {[lindex [dict get $trunks g span] 1] < $top_y} "g trunk runs to the top"
+}
+
+case block_connected {
+    set devices [extract_gds block]
+    expect {[llength $devices] == 20} "[llength $devices] devices, want 20"
+    set nets [dict create]
+    foreach device $devices {
+        set model [dict get $device model]
+        set gate [dict get $device gate]
+        set channel [lsort [list [dict get $device drain] [dict get $device source]]]
+        if {[string match *nfet* $model] && $gate ne "vss"} {
+            dict lappend nets gate_n $gate
+            dict lappend nets drain_n [lindex [lsearch -all -inline -not $channel vss] 0]
+        }
+        if {[string match *pfet* $model] && $gate ne "vdd"} {
+            dict lappend nets gate_p $gate
+            dict lappend nets drain_p [lindex [lsearch -all -inline -not $channel vdd] 0]
+        }
+    }
+    expect {[llength [lsort -unique [dict get $nets gate_n]]] == 1} "nfet gates on [lsort -unique [dict get $nets gate_n]]"
+    expect {[lsort -unique [dict get $nets gate_p]] eq "pg"} "pfet gates on [lsort -unique [dict get $nets gate_p]]"
+    set drains [lsort -unique [dict get $nets drain_p]]
+    expect {[llength $drains] == 2 && "pg" in $drains} "pfet drains on $drains"
+    set drains [lsort -unique [dict get $nets drain_n]]
+    expect {$drains eq [lsort -unique [list [lindex [dict get $nets gate_n] 0] out]]} "nfet drains on $drains"
+}
+
+case block_drc_clean {
+    set reasons [drc_reasons block]
+    expect {[llength $reasons] == 0} "block has DRC errors: $reasons"
+}
+
+# rows by size
+
+case rows_by_size_islands {
+    set rows [anilay::rows_by_size -prefix sized -kind nfet -devices {
+        A {width 1 length 1 fingers 1 gate a drain x source vss}
+        B {width 1 length 1 fingers 2 gate b drain y source vss}
+        C {width 2 length 1 fingers 1 gate c drain z source vss}
+        D {width 1 length 1 fingers 1 gate d drain w source s}
+        E {width 1 length 1 fingers 1 gate e drain v source vss}
+    }]
+    expect {[llength $rows] == 2} "[llength $rows] rows"
+    set first [lindex [dict get [lindex $rows 0] sequence] 0]
+    set labels [string trim [string map {dummy {}} $first] " |"]
+    expect {[join $labels] eq {A B B | E | D}} "first row $first"
+    expect {[dict get [lindex $rows 1] devices C fingers] == 1} "second row [dict get [lindex $rows 1] sequence]"
+    expect_near [dict get [lindex $rows 1] width] 2.0 1e-9 "second row width"
+}
+
+# bad input
+
+case stack_bad_input {
+    expect_error {anilay::stack -cells {}} "*-cells is empty*"
+    expect_error {anilay::stack -cells [list $n_low $bare]} "*bare has no guard ring*"
+    expect_error {anilay::stack -cells {{cell}}} "*not a cell dict*"
+    expect_error {anilay::stack -cells [list $n_low $p_low] -gap 0.495} "*gap 0.495 um is below*"
+    expect_error {anilay::stack -cells [list $n_low] -gap 0.5001} "*off the 0.005 um grid*"
+    expect_error {anilay::stack -cells [list [dict replace $n_low cell gone]]} "*gone does not exist*"
+}
+
+case channel_bad_input {
+    set placed [anilay::stack -cells [list $n_low $n_high]]
+    expect_error {anilay::channel -placed $placed -nets {out nothere}} "*nothere has no bus in any cell*"
+    expect_error {anilay::channel -placed $placed -nets {out g} -ports {pd}} "*port pd has no trunk*"
+    expect_error {anilay::channel -placed $placed -nets {out g out}} "*names a net twice*"
+    expect_error {anilay::channel -placed $placed -nets {}} "*-nets is empty*"
+    expect_error {anilay::channel -placed {} -nets {out}} "*-placed is empty*"
+    expect_error {anilay::channel -placed {{x 1}} -nets {out}} "*the list that stack returns*"
+    expect_error {anilay::channel -placed $placed -nets {out g.1}} "*must be a word*"
+}
+
+case rows_by_size_bad_input {
+    expect_error {anilay::rows_by_size -prefix bad -kind nfet -devices {A {width 1 length 1 gate a drain x source vss}}} \
+        "*A needs width, length, fingers*"
+    expect_error {anilay::rows_by_size -prefix bad -kind nfet -devices {A}} "*label and device pairs*"
+    expect_error {anilay::rows_by_size -prefix bad -kind nokit -devices {A {}}} "*unknown device kind*"
+    expect_error {anilay::rows_by_size -prefix bad -kind nfet -devices {
+        A {width 1 length 1 fingers 1 gate a drain x source vss}
+        A {width 1 length 1 fingers 1 gate b drain y source vss}
+    }} "*label twice*"
+    expect_error {anilay::rows_by_size -prefix bad -kind nfet -devices {A {width 1 length 1 fingers 0 gate a drain x source vss}}} \
+        "*at least 1*"
+    expect_error {anilay::rows_by_size -prefix late -kind nfet -devices {
+        A {width 1 length 1 fingers 1 gate a drain x source vss}
+        B {width 0.415 length 1 fingers 1 gate b drain y source vss}
+    }} "*width 0.415 um is below*"
+    expect {[lsearch -all -inline [cellname list allcells] late_*] eq {}} "rows left: [lsearch -all -inline [cellname list allcells] late_*]"
+}
+
+case write_layout_bad_input {
+    anilay::begin
+    expect_error {anilay::write_layout -name empty -gds empty.gds} "*nothing placed*"
+    anilay::stack -cells [list $n_low]
+    expect_error {anilay::write_layout -name block -gds again.gds} "*'block' already exists*"
+    expect {![file exists again.gds]} "again.gds was written"
+}
+
+file delete -force $scratch
+finish

@@ -5,7 +5,10 @@ devices (`sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5` and
 `sky130_fd_pr__cap_mim_m3_1`), with hand-written SPICE schematics and ngspice
 testbenches beside it. The generators draw thick-oxide finger rows,
 common-centroid differential pairs with dummies, ratioed current mirrors and
-guard rings with Magic's own layers. The first block built from them is the
+guard rings with Magic's own layers. Placement procedures in the same package
+stack the cells of a block, run its metal3 trunks and write its layout, so a
+block's layout script holds only the block's own choices. `doc/anilay.rst` is
+the package's reference. The first block built with the package is the
 load-compensated current-output OTA of *The CMOS amplifier in
 switched-capacitor circuits* (section 6.3.1), which will serve a
 parasitic-insensitive switched-capacitor integrator with power-down and a fast
@@ -23,10 +26,10 @@ root:
 
 ## Tools
 
-The project needs Magic, Netgen, ngspice, Tcl 8.6, GNU Make, the sky130A kit
+The project needs Magic, Netgen, ngspice, Tcl 8.6, GNU Make, GNU patch, the sky130A kit
 under `PDK_ROOT` and the machine's sign-off command, `signoff`. `signoff`
-judges the layouts, the extracted netlists and the specification rows; the
-project builds what it judges. Only a last line of `SIGNOFF PASS` from
+judges the layouts, the extracted netlists and the specification rows, and
+the project builds what it judges. Only a last line of `SIGNOFF PASS` from
 `signoff run` means signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, which `.ci/run` prints.
 
@@ -41,10 +44,11 @@ built, are listed in `signoff/pending`.
 
 | folder | holds |
 | --- | --- |
-| `anilay/` | the Tcl package: generators and their rule values |
-| `blocks/` | per block: `params.tcl`, the layout script and the schematic |
+| `anilay/` | the Tcl package: generators, placement procedures and rule values |
+| `blocks/` | one folder per block with its `params.tcl`, layout script and schematic, and `check_params.tcl`, which compares each schematic with its `params.tcl` |
 | `benches/` | ngspice testbenches, and `benches/measure/` for the shared measurement scripts |
 | `study/` | sizing sweeps and their result tables |
 | `signoff/` | the sign-off configuration, the locked limits copy and `pending` |
-| `tests/` | Tcl tests, `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere, `tests/misses` for failing cases that are kept |
-| `doc/` | datasheets and the design review table |
+| `tests/` | `run.tcl`, which runs `tests/tcl/` under tclsh and `tests/magic/` under Magic, `tests/cases/` for inputs written here, and `tests/misses` for failing cases that are kept |
+| `doc/` | the package reference, the OTA's reference and the design review table |
+| `build/` | everything `make` and `signoff` write, not kept in git |

@@ -1,13 +1,23 @@
-# OTA sizing sweep
+# OTA sizing study
 
-Every table below was printed by `study/ota_sizing/sweep.tcl` (ngspice-45,
-sky130A from `$PDK_ROOT`, four runs at a time, one thread each). The script
-runs the project's own benches `benches/ota_ac.sp` and `benches/ota_offset.sp`
-on a copy of `blocks/ota/ota.spice` with the candidate's sizes, at the five
-CI corners of `signoff/sc_integrator.limits.toml`. In the loop-gain runs,
-15 fF of wiring is placed from each mirror node (`pa`, `pb`, `nm`) to ground
-unless a `-wiring` value is given. RUNDIR is any empty folder, and no
-figure depends on it.
+The sizing of the OTA was chosen on the schematic with `study/ota_sizing/sweep.tcl`
+(ngspice-45, sky130A from `$PDK_ROOT`, one thread per run). The script runs the project's own
+benches `benches/ota_ac.sp` and `benches/ota_offset.sp` on a copy of `blocks/ota/ota.spice` with
+each candidate's sizes, at the five CI corners of `signoff/sc_integrator.limits.toml`. In the
+loop-gain runs, 15 fF of wiring is placed from each mirror node (`pa`, `pb`, `nm`) to ground
+unless a `-wiring` value is given. RUNDIR is any empty folder, and no figure depends on it, nor
+on the number of runs at a time. The candidates are listed in `chosen.tcl` (the block as drawn,
+named `chosen`, and the sizings it is compared with), `grid.tcl`, `local.tcl` and
+`after_layout.tcl`.
+
+Each table below names the command that printed it. The table of the section "Tail ratio" was
+printed on 2026-12-25 by the script as it stands, two runs at a time. Every other table is as
+committed in 19a21be, printed four runs at a time, before `benches/ota_ac.sp` held `out`
+through its own `out_shift` source, and has not been printed again. Those tables keep the
+column and candidate names of that time: `pm_deg`, `ugf_MHz` and `3sig_mV` are now printed as `phase_margin_deg`,
+`unity_gain_MHz` and `3sigma_mV`, and `chosen_i4` is now `chosen_tail4`. On 2026-12-25 the
+loop-gain columns of `sketch` and `small_pfet` at ss_hot, ff_hot and ff_cold in the first table
+were printed again by the present script without mismatch samples and came out identical.
 
 | column | meaning |
 | --- | --- |
@@ -16,6 +26,64 @@ figure depends on it.
 | I0_uA, ota_uA | tail current, and supply current of the OTA without the 1 uA reference |
 | pelgrom | 3-sigma offset in mV from the operating point and the kit's threshold-mismatch coefficients |
 | mean_mV, 3sig_mV | mean and 3 sigma about the mean of `offset_mv` over the mismatch samples (seeds 1 to N) |
+
+The ±1 V gain columns are the study's own and belong to no row of the specification. The
+`dc_gain` row is judged at vcm and vcm ± 0.75 V on the extracted OTA, whose figures are in
+`doc/ota.rst`.
+
+## How the sizing was reached
+
+### Before layout
+
+The first sizing (`before_layout` in `chosen.tcl`) was chosen with 15 fF per mirror node from
+the 480 candidates of `grid.tcl` and then the 144 of `local.tcl` around its best rows, all with
+the tail at 6 fingers (section "Grids"). It had the pair at 16/2.5 um per side and the pfets at
+1.25/2.7 um per finger, and it met phase margin and offset at every CI corner (the
+`before_layout` rows of the first table), as design review R3 asks before layout.
+
+### After layout
+
+The drawn layout carries more wiring on `pa`, `pb` and `nm` than the 15 fF planned. With the
+first sizing the extracted OTA gave 54.29 degrees at ff_cold, below the 55-degree row
+(`signoff sim signoff/sc_integrator.toml ota_ac --corner ff_cold` on the layout drawn with those
+sizes). The sizing was then chosen again with 25 fF per mirror node over the 72 candidates of
+`after_layout.tcl` (section "Sizing after layout"). The chosen row has the highest least phase
+margin of those that keep 46 dB of gain at vcm, 9 MHz of unity-gain frequency at every corner
+and a Pelgrom offset of 13 mV or less. It is the sizing that `blocks/ota/params.tcl` now holds.
+With 25 fF per node it keeps about 3 degrees more phase margin at ff_cold than the first sizing
+(section "25 fF of wiring per mirror node").
+
+Over 200 samples on the schematic (section "200 mismatch samples"), mean - 3 sigma of the chosen
+sizing lies beyond -12.5 mV at every corner except ss_cold, and the mean is most negative at
+ff_hot, where the 3 sigma alone exceeds 12.5 mV. Design review R18 sets 12.5 mV on both sides
+over 200 extracted samples, so on these figures the resize that the open offset row needs must
+lower both the mean and the 3 sigma.
+
+### Shape of the sizing
+
+* The pfets are 2.4 um long. In the kit's pfet model the impact-ionisation parameter beta0 of
+  the 2 um to 4 um bin falls steeply as L approaches 2 um, and the substrate current of M3a then
+  lowers the output resistance at 3.6 V. The review's sketch (`sketch`: pair 20/2 um, pfets
+  4/2 um per finger, nfet mirror 6/3 um) has the least gain at ff_hot and the least phase margin
+  of the first table.
+* The pfet mirror's share of the offset grows with gm2/gm1, while the mirror pole needs a high
+  gm2 over the node capacitance. Once the node holds about 25 fF of wiring, a shorter pfet
+  raises gm2 more than it adds gate capacitance, which moved the pfets from 2.7 um to 2.4 um.
+* The pair is 14/3 um per side. Raising I0 raises gm1 nearly in proportion (weak inversion) but
+  gm2 only as its square root (strong inversion), so at a fixed pair the phase margin falls as
+  I0 rises. The longer pair moves gm1 towards its strong-inversion value, so the larger I0 of
+  8 fingers keeps the unity-gain frequency at ss_hot above that of the first sizing while the
+  phase margin at ff_cold rises.
+* The nfet mirror (0.75/3 um per finger) is small, because its node adds a pole in the M1b half
+  of the signal path only, and its share of the offset stays under that of the pfet mirrors.
+
+### Tail current
+
+The tail ratio sets I0 as a whole number of bias fingers. Each step of two fingers moves the
+least phase margin by 0.8 to 1.9 degrees and the Pelgrom offset by 0.6 to 1.6 mV, and lowers
+the gain at vcm ± 1 V (section "Tail ratio"). The integrator's settling runs will set the tail
+for least power, and design review R17 bounds it from above through the gain at vcm - 0.75 V.
+Those runs are not built yet.
 
 ## Chosen sizing, the sizing chosen before layout, the review's sketch and an earlier pick
 
@@ -46,17 +114,20 @@ figure depends on it.
 
 ## Tail ratio
 
-`tclsh study/ota_sizing/sweep.tcl study/ota_sizing/chosen.tcl RUNDIR -samples 40 -table summary`
+Printed on 2026-12-25 by `tclsh study/ota_sizing/sweep.tcl study/ota_sizing/chosen.tcl RUNDIR -samples 40 -table summary`.
+Every row of the table of commit 19a21be came out again except `sketch` and `small_pfet`, whose
+old rows did not match the first table, which was printed with the same options. The new rows
+match it.
 
-| candidate                        | least gain_dB |   least ±1V gain_dB |  least pm_deg |     ugf_MHz | most pelgrom_mV |    most 3sig_mV |
-| ---                              |           --- |                 --- |           --- |         --- |             --- |             --- |
-| chosen                           |  48.12 ss_hot |   32.91 ss_hot high | 63.16 ff_cold |   10.8-22.1 |    12.91 ss_hot |    10.96 ss_hot |
-| before_layout                    |  50.87 ss_hot |   37.13 ss_hot high | 60.01 ff_cold |    9.5-20.0 |    12.04 ss_hot |    10.13 ss_hot |
-| sketch                           |  40.26 ff_hot |    36.82 ff_hot low | 55.77 ff_cold |   13.0-28.7 |    12.53 ss_hot |    10.40 ss_hot |
-| small_pfet                       |  47.49 ss_hot |   21.35 ss_hot high | 62.32 ff_cold |   10.5-21.7 |    11.94 ss_hot |    10.33 ss_hot |
-| chosen_i4                        |  49.79 ss_hot |   40.32 ss_hot high | 66.17 ff_cold |    6.6-14.1 |    15.47 ss_hot |    13.01 ss_hot |
-| chosen_i6                        |  48.96 ss_hot |   36.94 ss_hot high | 64.30 ff_cold |    8.9-18.5 |    13.83 ss_hot |    11.68 ss_hot |
-| chosen_i10                       |  47.31 ss_hot |   28.71 ss_hot high | 62.41 ff_cold |   12.5-25.2 |    12.34 ss_hot |    10.52 ss_hot |
+| candidate                        | least gain_dB |   least ±1V gain_dB | least phase_margin_deg | unity_gain_MHz | most pelgrom_mV |  most 3sigma_mV |
+| ---                              |           --- |                 --- |                    --- |            --- |             --- |             --- |
+| chosen                           |  48.12 ss_hot |   32.91 ss_hot high |          63.16 ff_cold |      10.8-22.1 |    12.91 ss_hot |    10.96 ss_hot |
+| before_layout                    |  50.87 ss_hot |   37.13 ss_hot high |          60.01 ff_cold |       9.5-20.0 |    12.04 ss_hot |    10.13 ss_hot |
+| sketch                           |  40.46 ff_hot |    37.26 ff_hot low |          57.43 ff_cold |      10.3-23.5 |    13.28 ss_hot |    11.02 ss_hot |
+| small_pfet                       |  49.32 ss_hot |   26.06 ss_hot high |          61.17 ff_cold |       9.3-19.9 |    11.98 ss_hot |    10.26 ss_hot |
+| chosen_tail4                     |  49.79 ss_hot |   40.32 ss_hot high |          66.17 ff_cold |       6.6-14.1 |    15.47 ss_hot |    13.01 ss_hot |
+| chosen_tail6                     |  48.96 ss_hot |   36.94 ss_hot high |          64.30 ff_cold |       8.9-18.5 |    13.83 ss_hot |    11.68 ss_hot |
+| chosen_tail10                    |  47.31 ss_hot |   28.71 ss_hot high |          62.41 ff_cold |      12.5-25.2 |    12.34 ss_hot |    10.52 ss_hot |
 
 ## 200 mismatch samples
 
