@@ -1,5 +1,4 @@
-# a device cell: rows of fingers, join columns, a guard ring, buses and ports;
-# the spec gives lengths in internal units and the returned dict gives them in um
+# the spec gives lengths in internal units, the returned dict gives them in um
 proc anilay::device_cell {spec} {
     set equal 0
     dict with spec {}

@@ -1,7 +1,3 @@
-# placement of generated cells in a block: a stack of ringed cells, a channel of
-# metal3 trunks on its right, supply labels and the written layout; stack starts
-# a new top cell, the others add to it, and write_layout draws it once
-
 proc anilay::check_cells {command cells} {
     if {[llength $cells] == 0} {
         error "$command: -cells is empty"
@@ -37,7 +33,8 @@ proc anilay::box_internal {box} {
 
 # cells from bottom to top, right-aligned on their rings' outer right edges;
 # rings of one kind abut outer edge to outer edge (pfet rings share their
-# nwell), a change of kind leaves stack_well_gap between the cells
+# nwell), a change of kind leaves stack_well_gap between the cells; stack
+# starts a new top cell, which write_layout draws once
 proc anilay::stack {args} {
     set command anilay::stack
     variable required
@@ -75,9 +72,10 @@ proc anilay::stack {args} {
     return $placed
 }
 
-# one metal3 trunk a net, in the given order from the cells outward; every
-# cell bus of a listed net gets a metal2 stub and a via2 on the trunk, and a
-# port net's trunk runs up to the top of the stack with its label there
+# one metal3 trunk a net, in the given order from the cells outward; the
+# lowest bus of a listed net in each cell gets a metal2 stub and a via2 on the
+# trunk (a device cell joins its own tracks), and a port net's trunk runs up
+# to the top of the stack with its label there
 proc anilay::channel {args} {
     set command anilay::channel
     variable required
