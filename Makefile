@@ -22,7 +22,7 @@ build/spice/%.spice: blocks/$$*/$$*.spice build/params/%.ok
 	@mkdir -p $(@D)
 	cp $< $@
 
-layouts: $(BLOCKS:%=build/gds/%.gds)
+layouts: $(BLOCKS:%=build/gds/%.gds) build/gallery.ok
 
 build/gds/%.gds: blocks/$$*/layout.tcl blocks/$$*/params.tcl $(ANILAY) build/params/%.ok
 	@mkdir -p build/gds build/mag build/log
@@ -30,6 +30,14 @@ build/gds/%.gds: blocks/$$*/layout.tcl blocks/$$*/params.tcl $(ANILAY) build/par
 		|| { tail -20 build/log/$*.layout.txt; exit 1; }
 	@grep -q '^layout written' build/log/$*.layout.txt \
 		|| { tail -20 build/log/$*.layout.txt; echo "layout script for $* did not finish"; exit 1; }
+
+build/gallery.ok: blocks/gallery/layout.tcl $(ANILAY)
+	@mkdir -p build/gds build/mag build/log
+	ANILAY_ROOT=$(CURDIR) $(MAGIC) blocks/gallery/layout.tcl < /dev/null > build/log/gallery.layout.txt 2>&1 \
+		|| { tail -20 build/log/gallery.layout.txt; exit 1; }
+	@grep -q '^layout written' build/log/gallery.layout.txt \
+		|| { tail -20 build/log/gallery.layout.txt; echo "layout script for the gallery did not finish"; exit 1; }
+	@touch $@
 
 test: all
 	tclsh tests/run.tcl

@@ -3,7 +3,7 @@ proc anilay::device_cell {spec} {
     set equal 0
     dict with spec {}
     begin
-    set planned [plan_rows $rows $kind $width $length $devices $equal]
+    set planned [plan_rows $rows $kind $width $length $rail $devices $equal]
     set buses [row_tracks $planned]
     draw_joins $joins $buses [rows_right $planned]
 
@@ -36,11 +36,11 @@ proc anilay::device_cell {spec} {
 
 # drawing steps
 
-proc anilay::plan_rows {rows kind width length devices equal} {
+proc anilay::plan_rows {rows kind width length rail devices equal} {
     set planned {}
     foreach row $rows {
         lappend planned [plan_row [dict merge $row [dict create kind $kind width $width \
-            length $length devices $devices equal $equal]]]
+            length $length rail $rail devices $devices equal $equal]]]
     }
     return $planned
 }

@@ -112,9 +112,13 @@ proc anilay::row_fingers {geometry} {
         lappend local [list locali [expr {$centre - $pad}] $head_bottom [expr {$centre + $pad}] $head_top]
         lappend fingers [list $label $k $centre]
         if {$label eq "dummy"} {
-            continue
+            if {[dummy_on_rail $slots $strips $rail $k]} {
+                continue
+            }
+            set net $rail
+        } else {
+            set net [dict get $devices $label gate]
         }
-        set net [dict get $devices $label gate]
         lappend local [list mcon [expr {$centre - $contact}] $head_bottom \
             [expr {$centre + $contact}] [expr {$head_bottom + 2 * $contact}]]
         set v [dict get $gate_y $net]
@@ -152,7 +156,7 @@ proc anilay::row_strips {geometry} {
     return [list $local $strip_list]
 }
 
-# dummy gates tied on li to the outer strip of their group
+# dummy gates on the rail strips tied on li to the outer strip of their group
 proc anilay::row_dummy_ties {geometry} {
     dict with geometry {}
     set local {}
@@ -167,9 +171,13 @@ proc anilay::row_dummy_ties {geometry} {
             incr k
         }
         set last [expr {$k - 1}]
-        set outer [expr {$first == 0 ? $first : $last + 1}]
+        if {![dummy_on_rail $slots $strips $rail $first]} {
+            continue
+        }
+        set left_end [expr {$first == 0 || [lindex $slots $first-1] eq "|"}]
+        set outer [expr {$left_end ? $first : $last + 1}]
+        set far [expr {$left_end ? $last : $first}]
         set strip_x [expr {$x + $outer * $pitch + $strip_width / 2}]
-        set far [expr {$outer == $first ? $last : $first}]
         set gate_x [expr {$x + $far * $pitch + $strip_width + $length / 2}]
         set reach [expr {$gate_x > $strip_x ? $gate_x + $pad : $gate_x - $pad}]
         set edge [expr {$gate_x > $strip_x ? $strip_x - $contact : $strip_x + $contact}]

@@ -1,8 +1,9 @@
-# A and B in ABBA order: finger i is A when i mod 4 is 0 or 3
-proc anilay::abba {count first second} {
+# A and B in ABBA order of units of one or two fingers; units of two put the
+# source on both ends of the row, so the dummies share the source
+proc anilay::abba {count first second unit} {
     set sequence {}
     for {set i 0} {$i < $count} {incr i} {
-        lappend sequence [expr {($i % 4) in {0 3} ? $first : $second}]
+        lappend sequence [expr {($i / $unit % 4) in {0 3} ? $first : $second}]
     }
     return $sequence
 }
@@ -46,29 +47,38 @@ proc anilay::diffpair {args} {
     lassign $drains drain_a drain_b
 
     if {$rows == 1} {
-        set sequence [abba [expr {2 * $fingers}] A B]
+        set sequence [abba [expr {2 * $fingers}] A B [expr {$fingers % 4 ? 1 : 2}]]
         lassign [arrange $command $sequence $devices $rail $dummies] slots strips
+        set rail_gate [expr {[dummy_gate_track $slots $strips $rail] ? [list $rail] : {}}]
+        set rail_strip [expr {$rail in $strips ? [list $rail] : {}}]
         set row [dict create slots $slots strips $strips x 0 y 0 flip 0 \
-            gate_tracks [list $gate_a $gate_b] strip_tracks [concat [list $source $drain_a $drain_b] \
-                [expr {$rail in $strips ? [list $rail] : {}}]]]
+            gate_tracks [concat [list $gate_a $gate_b] $rail_gate] \
+            strip_tracks [concat [list $source $drain_a $drain_b] $rail_strip]]
         set rows_spec [list $row]
-        set joins {}
+        set joins [expr {!$ring && $rail_gate ne {} && $rail_strip ne {} ? [list $rail] : {}}]
     } else {
         # cross-coupled rows, the upper one flipped, each with its own gate tracks
-        # and the track orders mirrored so that both sides get equal wires
-        set first [abba $fingers A B]
-        set second [abba $fingers B A]
+        # and the track orders mirrored so that both sides get equal wires; the
+        # rail tracks of the dummy gates meet at one height between the rows
+        set unit [expr {$fingers % 4 ? 1 : 2}]
+        set first [abba $fingers A B $unit]
+        set second [abba $fingers B A $unit]
         lassign [arrange $command $first $devices $rail $dummies] slots1 strips1
         lassign [arrange $command $second $devices $rail $dummies] slots2 strips2
-        set rail_track [expr {$rail in $strips1 ? [list $rail] : {}}]
-        set row_gap [expr {[rule track_offset] + 3 * [rule track_pitch] + [rule track_offset]}]
+        set rail_gate [expr {[dummy_gate_track $slots1 $strips1 $rail] \
+            || [dummy_gate_track $slots2 $strips2 $rail] ? [list $rail] : {}}]
+        set rail_strip [expr {$rail in $strips1 ? [list $rail] : {}}]
+        set gate_pitches [expr {$rail_gate ne {} ? 4 : 3}]
+        set row_gap [expr {2 * [rule track_offset] + $gate_pitches * [rule track_pitch]}]
         set rows_spec [list \
             [dict create slots $slots1 strips $strips1 x 0 y 0 flip 0 \
-                gate_tracks [list $gate_a $gate_b] strip_tracks [concat [list $drain_a $source $drain_b] $rail_track]] \
+                gate_tracks [concat [list $gate_a $gate_b] $rail_gate] \
+                strip_tracks [concat [list $drain_a $source $drain_b] $rail_strip]] \
             [dict create slots $slots2 strips $strips2 x 0 y [expr {[internal_units $width] + $row_gap}] flip 1 \
-                gate_tracks [list $gate_b $gate_a] strip_tracks [concat [list $drain_b $source $drain_a] $rail_track]]]
+                gate_tracks [concat [list $gate_b $gate_a] $rail_gate] \
+                strip_tracks [concat [list $drain_b $source $drain_a] $rail_strip]]]
         set joins [list $drain_a $drain_b $source $gate_a $gate_b]
-        if {!$ring && $rail_track ne {}} {
+        if {!$ring && $rail_strip ne {}} {
             lappend joins $rail
         }
     }

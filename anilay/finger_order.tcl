@@ -60,8 +60,6 @@ proc anilay::arrange {command sequence devices rail dummies} {
     }
 
     set solved {}
-    set count [llength $islands]
-    set index 0
     foreach island $islands {
         lassign [solve_island $island $devices] solutions failures
         if {[llength $solutions] == 0} {
@@ -74,38 +72,26 @@ proc anilay::arrange {command sequence devices rail dummies} {
         set best {}
         set best_score -1
         foreach strips $solutions {
-            set score 0
-            if {$index == 0} {
-                incr score [end_score [lindex $strips 0] $rail $sources]
-            }
-            if {$index == $count - 1} {
-                incr score [end_score [lindex $strips end] $rail $sources]
-            }
+            set score [expr {[end_score [lindex $strips 0] $rail $sources] \
+                + [end_score [lindex $strips end] $rail $sources]}]
             if {$score > $best_score} {
                 set best $strips
                 set best_score $score
             }
         }
         lappend solved [list $island $best]
-        incr index
     }
 
-    # dummies share an end strip on the rail, otherwise they get an island of their own
+    # dummies at both ends of every island, on the net of the strip they share
     if {$dummies > 0} {
         set group [lrepeat $dummies dummy]
-        set rails [lrepeat $dummies $rail]
-        lassign [lindex $solved 0] labels strips
-        if {[lindex $strips 0] eq $rail} {
-            lset solved 0 [list [concat $group $labels] [concat $rails $strips]]
-        } else {
-            set solved [linsert $solved 0 [list $group [concat $rails [list $rail]]]]
+        set padded {}
+        foreach item $solved {
+            lassign $item labels strips
+            lappend padded [list [concat $group $labels $group] \
+                [concat [lrepeat $dummies [lindex $strips 0]] $strips [lrepeat $dummies [lindex $strips end]]]]
         }
-        lassign [lindex $solved end] labels strips
-        if {[lindex $strips end] eq $rail} {
-            lset solved end [list [concat $labels $group] [concat $strips $rails]]
-        } else {
-            lappend solved [list $group [concat [list $rail] $rails]]
-        }
+        set solved $padded
     }
 
     set slots {}
@@ -132,6 +118,9 @@ proc anilay::track_order {slots strips devices rail} {
             }
         }
     }
+    if {[dummy_gate_track $slots $strips $rail]} {
+        lappend gates $rail
+    }
     set sources {}
     set drains {}
     dict for {label nets} $devices {
@@ -145,4 +134,18 @@ proc anilay::track_order {slots strips devices rail} {
         }
     }
     return [list $gates $tracks]
+}
+
+# a dummy on a strip that is not the rail reaches the rail through a gate track
+proc anilay::dummy_on_rail {slots strips rail k} {
+    return [expr {[lindex $slots $k] eq "dummy" && [lindex $strips $k] eq $rail && [lindex $strips $k+1] eq $rail}]
+}
+
+proc anilay::dummy_gate_track {slots strips rail} {
+    for {set k 0} {$k < [llength $slots]} {incr k} {
+        if {[lindex $slots $k] eq "dummy" && ![dummy_on_rail $slots $strips $rail $k]} {
+            return 1
+        }
+    }
+    return 0
 }

@@ -194,14 +194,16 @@ proc anilay::supply_labels {args} {
     return $labelled
 }
 
-# single devices of one kind in rows by size; devices on one source share an
-# island in pairs; each device is {width w length l fingers n gate g drain d source s}
+# single devices of one kind in rows by size, with no dummies unless asked;
+# devices on one source share an island in pairs; each device is
+# {width w length l fingers n gate g drain d source s}
 proc anilay::rows_by_size {args} {
     set command anilay::rows_by_size
     variable required
-    set values [options $command [dict create prefix $required kind $required devices $required] $args]
+    set values [options $command [dict create prefix $required kind $required devices $required dummies 0] $args]
     dict with values {}
     check_kind $command $kind
+    check_count $command dummies $dummies 0
     if {[llength $devices] == 0 || [llength $devices] % 2} {
         error "$command: -devices must be label and device pairs, got '$devices'"
     }
@@ -250,7 +252,7 @@ proc anilay::rows_by_size {args} {
     set status [catch {
         foreach plan $plans {
             lassign $plan name width length sequence nets
-            lappend rows [device_row -name $name -kind $kind \
+            lappend rows [device_row -name $name -kind $kind -dummies $dummies \
                 -width $width -length $length -sequence $sequence -devices $nets]
         }
     } message options]

@@ -80,8 +80,19 @@ proc check_params::read_spice {path} {
                 }
                 continue
             }
+            set sizes [string trim $sizes]
+
+            # dummies take the group's finger size with their own finger count
+            if {[regexp {^w=\{(\w+)_w\*(\d+)\}\s+l=\{(\w+)_l\}\s+nf=(\d+)$} $sizes -> group count third fingers]} {
+                if {$group ne $third || $count != $fingers || $count < 1} {
+                    lappend problems "$path:$number: cannot parse '$line', a dummy wants w={GROUP_w*N} l={GROUP_l} nf=N"
+                    continue
+                }
+                lappend uses [list $number [lindex [split $line] 0] $group $kind]
+                continue
+            }
             if {![regexp {^w=\{(\w+)_w\*(\w+)_nf\}\s+l=\{(\w+)_l\}\s+nf=\{(\w+)_nf\}$} \
-                    [string trim $sizes] -> group second third fourth]
+                    $sizes -> group second third fourth]
                     || $group ne $second || $group ne $third || $group ne $fourth} {
                 lappend problems "$path:$number: cannot parse '$line', want w={GROUP_w*GROUP_nf} l={GROUP_l} nf={GROUP_nf}"
                 continue

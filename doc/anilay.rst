@@ -77,11 +77,9 @@ net that has two tracks in one cell (a diode, or the two rows of a
 cross-coupled pair) is joined by a metal1 join column to the right of the
 rows.
 
-Dummy fingers sit at both ends of every row, with gate, source and drain on
-the rail. They share the end strip when it is on the rail and get an island
-of their own otherwise. The cell is enclosed in a guard ring of the
-``guard_ring`` kind (p+ tap for nfets, n+ tap in an nwell for pfets) on the
-rail, and the rail buses are tied to both sides of the ring.
+The cell is enclosed in a guard ring of the ``guard_ring`` kind (p+ tap for
+nfets, n+ tap in an nwell for pfets) on the rail, and the rail buses are tied
+to both sides of the ring.
 
 Each bus is labelled as a port on metal2 at its left end. The rail is
 labelled on metal1 at the lower-left corner of the ring, or on its bus when
@@ -111,10 +109,10 @@ The three generators share these options:
      - gate length in um, at least 0.5 (poly.13)
    * - ``-rail``
      - ``vss`` for nfets, ``vdd`` for pfets
-     - net of the dummies and of the ring
+     - gate net of the dummies, and net of the ring
    * - ``-dummies``
      - 1
-     - dummy fingers at each end of each row, 0 or more
+     - dummy fingers at each end of each island, 0 or more
    * - ``-ring``
      - 1
      - draw the guard ring (boolean)
@@ -165,6 +163,37 @@ They return a dict with these keys:
      - present when the ring is drawn: ``net``, the ``inner`` and ``outer``
        edges of the tap as boxes, and ``nwell`` for a pfet ring
 
+Dummies
+-------
+
+Dummy fingers sit at both ends of every island, on the island's diffusion at
+the finger pitch, so every active finger has a gate of its own length at the
+finger pitch on both sides. A dummy's gate is on the rail, and both of its
+strips are on the net of the end strip that it shares with the island. Where
+that strip is the rail, the dummy's gate is tied on local interconnect to its
+outer strip and the dummy has every terminal on the rail. Otherwise its gate
+rises to a rail gate track, the last gate track of the row, which is tied to
+both sides of the ring. The finger-order solver prefers the rail, then a
+source, on the end strips of every island, to keep dummies on the rail.
+
+A dummy with every terminal on the rail is dropped by LVS as a shorted
+device, and the schematic leaves it out. A dummy on any other net is an off
+transistor with its source and drain on that net, and the schematic must
+list it, with the finger size of the island and its own finger count
+(``XMd tail vss tail vss sky130_fd_pr__nfet_g5v0d10v5 w={pair_w*4}
+l={pair_l} nf=4``). ``blocks/check_params.tcl`` accepts that form.
+
+A dummy adds to the net of the strip that it shares one strip of diffusion
+(0.29 um by the finger width W), 0.58 um of field-edge perimeter and 2 W of
+gate-edge perimeter, because the shared strip moves inside the island and
+the outer strip takes the island's edge. The dummy's gate also overlaps both
+strips. With the kit's typical models at zero bias this is about
+0.97 W + 0.05 fF for an nfet (cjs 0.85 fF/um², cjsws 0.085 fF/um, cjswgs
+0.054 fF/um, cgdo 0.31 fF/um) and 0.91 W + 0.06 fF for a pfet (0.78 fF/um²,
+0.099 fF/um, 0.146 fF/um, 0.20 fF/um), with W in um. About two thirds of it
+is the gate overlap to the rail. Reverse bias on the junction lowers the
+rest.
+
 device_row
 ----------
 
@@ -175,7 +204,7 @@ fingers of different devices share the strip between them, which must be the
 source of both. A sequence that cannot meet this is refused with the two
 fingers named, so a break (``|``) must be put between such devices. For each
 island the finger-order solver picks the orientation that puts the rail, or
-else a source, on the outer strips of the row.
+else a source, on the island's end strips.
 
 .. list-table::
    :header-rows: 1
@@ -205,13 +234,20 @@ diffpair
 --------
 
 ``anilay::diffpair`` draws two devices, A and B, on one source in common
-centroid. With one row the fingers follow ABBA order, every riser reaches
-the farthest track and every bus spans the whole cell, so both devices get
-wires of equal length. With two
-rows the lower row is ABBA and the upper row is BAAB, drawn flipped above it
+centroid. The fingers follow ABBA order in units of two fingers where the
+finger count allows it (a multiple of four fingers per device), and in units
+of one otherwise. Units of two put the source on both ends of every row, so
+the dummies share the source. Units of one put a drain at the ends: with two
+fingers per device in one row (``A B B A``) both dummies sit on A's drain.
+
+With one row every riser reaches the farthest track and every bus spans the
+whole cell, so both devices get wires of equal length. With two rows the
+lower row starts with A and the upper row with B (``A A B B`` below ``B B A
+A`` for four fingers per device), and the upper row is drawn flipped above it
 with its gate heads down. The two rows are cross-coupled, each has its own
 gate tracks, their track orders are mirrored so that A and B get equal wires,
-and join columns tie the drains, the source and the gates of both rows.
+and join columns tie the drains, the source and the gates of both rows. A
+rail gate track for the dummies lies between the rows, shared by both.
 
 .. list-table::
    :header-rows: 1
@@ -249,8 +285,11 @@ ratios. The finger order is a palindrome with the reference next to the
 centre and the outputs outward, so that the centroids coincide. At most one
 device may have an odd finger count, and it takes the centre. A run of odd length inside
 the row cannot have the source on both ends, so it gets a diffusion break on
-each side. With ``-fingers 1 -ratio 8`` the row is ``O1 O1 O1 O1 | R | O1 O1
-O1 O1`` between its dummies.
+each side, and each of the three islands gets its dummies. With ``-fingers 1
+-ratio 8`` the row is ``D O1 O1 O1 O1 D | D R D | D O1 O1 O1 O1 D``, where D
+is a dummy. With two fingers on each device (``O1 R R O1``) the dummies sit
+on the output's drain. Even runs on both ends (``O1 O1 R R O1 O1`` for a
+ratio of 2) put the source at the ends, so the dummies are on the rail.
 
 .. list-table::
    :header-rows: 1
@@ -333,8 +372,9 @@ rows_by_size
 switches and pull-downs of a power-down path, as rows of ``device_row``. The
 devices are grouped by width and length, in the order in which each size
 first appears, and each size becomes one row with ``device_row``'s defaults
-(rail, one dummy at each end, ring, clearance). Within a row the devices on
-one source net share an island in pairs, the first device's fingers followed
+for the rail, the ring and the clearance, and with no dummies unless
+``-dummies`` asks for them, because these devices are not matched. Within a
+row the devices on one source net share an island in pairs, the first device's fingers followed
 by the second's. Every other device gets an island of its own.
 
 .. list-table::
@@ -354,6 +394,9 @@ by the second's. Every other device gets an island of its own.
      - required
      - label and device pairs. Each device is a dict of exactly ``width``,
        ``length``, ``fingers``, ``gate``, ``drain`` and ``source``
+   * - ``-dummies``
+     - 0
+     - dummy fingers at each end of each island
 
 A label given twice is refused. The result is a list of ``device_row``
 dicts, one per row, in the order of the sizes.

@@ -190,9 +190,12 @@ gives.
        first lever is a floorplan that shortens the mirror nodes, which carry
        about 24 fF as drawn against the 15 fF planned.
      - ``ota_offset`` at every CI corner in ``signoff run`` (40 samples). The
-       run of 2026-12-25 misses the row at ss_hot and ff_hot, and the row is
-       open (pending row ``sc_integrator:spec:offset``) until the OTA is
-       resized.
+       first run of 2026-12-25, with each dummy on an island of its own,
+       misses the row at ss_hot and ff_hot. The later run of that day, with
+       the dummies on the active diffusion, meets it at every CI corner
+       (least -13.23 mV at ff_hot) on another draw of the 40 samples
+       (``doc/ota.rst``), and its pending row was removed. The resize does
+       not count on that margin.
    * - R16
      - The gain row was judged with ``out`` at ``vcm`` only. The
        integrator's output moves up to 0.75 V from ``vcm``, where the first
@@ -235,7 +238,7 @@ gives.
      - ``doc/ota.rst`` gives the mean and 3 sigma of each corner apart, from
        the 40-sample ``ota_offset`` runs of 2026-12-25. Not built yet: the
        200-sample run of the extracted netlist, which comes with the OTA
-       resize (pending row ``sc_integrator:spec:offset``).
+       resize.
    * - R19
      - The bias cannot settle inside the first ``phi1``. With 0.5 pF on the
        ``ibias`` line and no reference delay, the supply current settles to

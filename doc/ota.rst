@@ -187,6 +187,40 @@ The inner nets are ``nbias``, ``tail``, ``pa`` (gates of M2a and M3a), ``pb``
 (gates of M2b and M3b), ``nm`` (gates of M4 and M5) and ``pdb``. How these
 sizes were reached is recorded in ``study/ota_sizing/results.md``.
 
+The schematic also lists the layout's dummies that do not have every
+terminal on a rail, each with its gate on the rail and both channel ends on
+the net of the strip it shares, so that LVS matches them and the schematic
+testbenches see their capacitance:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 12 56
+
+   * - instance
+     - size group
+     - nf
+     - net and cell
+   * - XMdt
+     - pair
+     - 4
+     - ``tail``, two at the ends of each row of ``ota_pair``
+   * - XMdb
+     - bias
+     - 1
+     - ``nbias``, beside the reference finger of ``ota_tail``
+   * - XMdn
+     - nmirror
+     - 2
+     - ``out``, at the ends of ``ota_nmirror``
+   * - XMda
+     - pmirror
+     - 2
+     - ``out``, at the ends of ``ota_pmirror_a``
+   * - XMdm
+     - pmirror
+     - 2
+     - ``nm``, at the ends of ``ota_pmirror_b``
+
 Bias and power-down
 -------------------
 
@@ -237,13 +271,14 @@ are stacked from bottom to top as follows:
      - XMpb and XMpn, one island on their common ``vss`` source
    * - ``ota_tail``
      - ``mirror``
-     - XMbias as the reference, with four XMtail fingers on each side
+     - XMbias as the reference on an island of its own, with an island of
+       four XMtail fingers on each side
    * - ``ota_nmirror``
      - ``mirror``
      - XM4 as the reference, XM5 as the output
    * - ``ota_pair``
      - ``diffpair``, two rows
-     - XM1a and XM1b, cross-coupled
+     - XM1a and XM1b, cross-coupled as ``A A B B`` below ``B B A A``
    * - ``ota_pmirror_a``
      - ``mirror``
      - XM2a as the reference, XM3a as the output to ``out``
@@ -257,7 +292,9 @@ are stacked from bottom to top as follows:
      - ``rows_by_size``
      - XMip
 
-Every row has one dummy finger at each end. The cells are right-aligned on
+Every island of the tail, the pair and the mirrors has one dummy finger at
+each end on its own diffusion. The rows of ``rows_by_size`` hold unmatched
+switches and have no dummies. The cells are right-aligned on
 the outer edges of their rings. The nfet rings abut, and so do the pfet rings,
 which share their nwell. 0.5 um separates the pair's ring from the first
 nwell. The rings of each kind therefore form one ``vss`` and one ``vdd`` net.
@@ -316,57 +353,76 @@ run. The script is tested on ideal two-pole networks in
 ``signoff`` runs it over 40 fixed-seed samples at every CI corner and reports
 mean - 3 sigma and mean + 3 sigma.
 
-Sign-off run of 2026-12-25
-^^^^^^^^^^^^^^^^^^^^^^^^^^
+Sign-off run of 2026-12-25, dummies on the diffusion
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 Every figure below comes from ``signoff run signoff/sc_integrator.toml`` of
-2026-12-25, on the extracted netlist of the layout drawn after the package
-was split into one file per job. Its ``.mag`` files are identical to those of
-commit 8bab0a2. DRC passes, LVS
-matches 17 devices and 7 ports, PEX passes, and the verdict is
-``SIGNOFF OPEN``. The figures are read from
+2026-12-25, run after the dummies were moved onto the active diffusion (the
+run that also signs off the gallery of ``doc/gallery.rst``), on the extracted
+netlist of the OTA. DRC passes, LVS matches 22 devices and 7 ports, PEX
+passes, and the verdict is ``SIGNOFF OPEN``. The figures are read from
 ``build/signoff/sc_integrator/spec/values.csv`` and from the ``run.log`` of
-each ``ota_ac`` run. The OTA's area is 3771.4 um2.
+each ``ota_ac`` run. The OTA's area is 4589.2 um2.
 
 The extracted wiring capacitance of each net is the sum of the coupling and
 ground capacitors on that net in
-``build/signoff/sc_integrator/netlists/ota.spice``:
+``build/signoff/sc_integrator/netlists/ota.spice``. The earlier run of the
+same day, on the layout with each dummy on an island of its own, is given
+beside it:
 
 .. list-table::
    :header-rows: 1
 
    * - net
-     - ``pa``
-     - ``pb``
-     - ``nm``
-     - ``out``
-     - ``tail``
-     - ``inp``
-     - ``inn``
-     - ``nbias``
-     - ``pdb``
-     - ``pd``
-     - ``ibias``
-   * - wiring (fF)
+     - separate dummy islands (fF)
+     - dummies on the diffusion (fF)
+   * - ``pa``
      - 23.89
+     - 20.98
+   * - ``pb``
      - 24.44
+     - 22.00
+   * - ``nm``
      - 20.35
+     - 20.67
+   * - ``out``
      - 13.96
+     - 16.50
+   * - ``tail``
      - 21.58
+     - 28.11
+   * - ``inp``
      - 16.73
+     - 15.98
+   * - ``inn``
      - 16.89
+     - 16.17
+   * - ``nbias``
      - 21.47
+     - 22.81
+   * - ``pdb``
      - 16.74
+     - 15.67
+   * - ``pd``
      - 15.86
+     - 15.49
+   * - ``ibias``
      - 10.47
+     - 10.57
 
-The mirror nodes carry more than the 15 fF per node with which the sizing was
-first chosen on the schematic.
+The tail row is the widest cell, 53.98 um against 44.83 um before, because
+the single reference finger now sits on an island of its own with a dummy on
+each side, and each of the three islands has its two dummies. The stack takes
+the width of its widest cell, so the area grew from 3771.4 um2 to 4589.2 um2
+although every other cell became 4 to 7 um narrower. ``tail`` gained the four
+dummies of the pair, and ``out`` those of the nfet mirror and of the first
+pfet mirror. ``pa`` and ``pb`` lost wiring with the narrower pair and mirror
+rows. The mirror nodes still carry more than the 15 fF per node with which
+the sizing was first chosen on the schematic.
 
 The ``dc_gain`` row asks for at least 40 dB at every corner with ``out`` at
 ``vcm`` and at ``vcm`` ± 0.75 V, the integrator's output range. Every value
 meets it, and the least is at ss_hot with ``out_shift`` of +0.75 V. The
-``out_dc_v`` of every run lies within 6 mV of ``vcm`` plus ``out_shift``. The
 table gives the gain in dB for each ``out_shift``.
 
 .. list-table::
@@ -389,7 +445,7 @@ table gives the gain in dB for each ``out_shift``.
      - 49.25
      - 42.51
    * - ff_hot
-     - 47.30
+     - 47.29
      - 48.35
      - 44.38
    * - ff_cold
@@ -398,8 +454,8 @@ table gives the gain in dB for each ``out_shift``.
      - 49.73
 
 The ``phase_margin`` row asks for at least 55 degrees with ``out`` at
-``vcm``. Every corner meets it, and the least is at ff_cold. The unity-gain
-frequency has no row of its own.
+``vcm``. Every corner meets it, and the least is at ff_cold (57.93 degrees in
+the earlier run). The unity-gain frequency has no row of its own.
 
 .. list-table::
    :header-rows: 1
@@ -408,27 +464,34 @@ frequency has no row of its own.
      - phase margin (deg)
      - unity-gain frequency (MHz)
    * - tt
-     - 60.02
-     - 15.11
+     - 60.80
+     - 14.96
    * - ss_cold
-     - 59.59
-     - 15.58
+     - 60.42
+     - 15.43
    * - ss_hot
-     - 62.94
-     - 10.02
+     - 63.69
+     - 9.91
    * - ff_hot
-     - 60.95
-     - 13.77
+     - 61.66
+     - 13.63
    * - ff_cold
-     - 57.93
-     - 21.47
+     - 58.71
+     - 21.28
 
 The ``offset`` row asks that mean - 3 sigma and mean + 3 sigma of 40 samples
 both lie within ±15 mV at every CI corner. The mean and 3 sigma columns are
 half the sum and half the difference of the two reported values. The row is
-missed at ss_hot on both sides and at ff_hot on the negative side, and it is
-open on ``signoff/pending`` until the OTA is resized (design review R15,
-R18).
+met at every corner in this run, and its row on ``signoff/pending`` was
+removed. In the earlier run it was missed at ss_hot on both sides and at
+ff_hot on the negative side (least -15.48 mV). The mismatch of each device is
+drawn in netlist order, and the extracted netlist now holds other devices in
+another order (dummies on ``tail``, ``out``, ``nm`` and ``nbias``, and a new
+finger order of the pair), so the 40 samples are not those of the earlier run.
+The 3 sigma at tt fell from 13.52 mV to 10.16 mV, more than the sampling
+error of a 3 sigma estimated from 40 samples (about 11%). No change to the
+matched devices explains it, and its cause was not isolated. The margin to
+the row is therefore not counted on for the resize (design review R15, R18).
 
 .. list-table::
    :header-rows: 1
@@ -438,37 +501,31 @@ R18).
      - mean + 3 sigma (mV)
      - mean (mV)
      - 3 sigma (mV)
-     - row
    * - tt
-     - -13.79
-     - +13.25
-     - -0.27
-     - 13.52
-     - met
+     - -11.59
+     - +8.73
+     - -1.43
+     - 10.16
    * - ss_cold
-     - -12.90
-     - +13.51
-     - +0.31
-     - 13.20
-     - met
+     - -10.70
+     - +9.08
+     - -0.81
+     - 9.89
    * - ss_hot
-     - -15.12
-     - +15.07
-     - -0.03
-     - 15.09
-     - missed
+     - -12.77
+     - +10.12
+     - -1.32
+     - 11.44
    * - ff_hot
-     - -15.48
-     - +12.88
-     - -1.30
-     - 14.18
-     - missed
+     - -13.23
+     - +8.20
+     - -2.52
+     - 10.71
    * - ff_cold
-     - -13.11
-     - +12.05
-     - -0.53
-     - 12.58
-     - met
+     - -11.01
+     - +7.82
+     - -1.60
+     - 9.41
 
 No 200-sample run of the extracted netlist has been made, and no figure of
 the integrator exists yet.

@@ -35,6 +35,13 @@ XM3b nm pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={pout_w*pout_nf} l={pout_l} nf
 XM4 nm nm vss vss sky130_fd_pr__nfet_g5v0d10v5 w={nmirror_w*nmirror_nf} l={nmirror_l} nf={nmirror_nf}
 XM5 out nm vss vss sky130_fd_pr__nfet_g5v0d10v5 w={nmirror_w*nmirror_nf} l={nmirror_l} nf={nmirror_nf}
 
+* dummies on strips that are not a rail (gate on the rail, both channel ends on the shared strip)
+XMdt tail vss tail vss sky130_fd_pr__nfet_g5v0d10v5 w={pair_w*4} l={pair_l} nf=4
+XMdb nbias vss nbias vss sky130_fd_pr__nfet_g5v0d10v5 w={bias_w*1} l={bias_l} nf=1
+XMdn out vss out vss sky130_fd_pr__nfet_g5v0d10v5 w={nmirror_w*2} l={nmirror_l} nf=2
+XMda out vdd out vdd sky130_fd_pr__pfet_g5v0d10v5 w={pmirror_w*2} l={pmirror_l} nf=2
+XMdm nm vdd nm vdd sky130_fd_pr__pfet_g5v0d10v5 w={pmirror_w*2} l={pmirror_l} nf=2
+
 * power-down
 XMpb nbias pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w={pull_bias_w*pull_bias_nf} l={pull_bias_l} nf={pull_bias_nf}
 XMppa pa pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={pull_p_w*pull_p_nf} l={pull_p_l} nf={pull_p_nf}

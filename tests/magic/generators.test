@@ -75,8 +75,8 @@ case mirror_centroids {
 
 case mirror_models {
     expect_models t_pmirror sky130_fd_pr__pfet_g5v0d10v5 6
-    expect_models t_half sky130_fd_pr__pfet_g5v0d10v5 5
-    expect_models t_bias sky130_fd_pr__nfet_g5v0d10v5 9
+    expect_models t_half sky130_fd_pr__pfet_g5v0d10v5 9
+    expect_models t_bias sky130_fd_pr__nfet_g5v0d10v5 13
     lassign [extract_cell t_pmirror] devices
     foreach device $devices {
         expect {[dict get $device body] eq "vdd"} "pfet body on [dict get $device body]"

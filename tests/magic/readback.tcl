@@ -167,6 +167,12 @@ proc extract_cell {cell} {
     return [list $devices $nodes]
 }
 
+# a dummy has its gate on the rail and both channel ends on one net
+proc is_dummy {device rail} {
+    lassign [dict get $device channel] first second
+    return [expr {[dict get $device gate] eq $rail && $first eq $second}]
+}
+
 # finger centres in um, one list per device key, dummies under "dummy"
 proc fingers_by {cell key rail} {
     set fets [components [layer_rects [mag_rects $cell] {mvnmos mvpmos}]]
@@ -182,8 +188,7 @@ proc fingers_by {cell key rail} {
                 set centre [list [expr {($x0 + $x1) / 400.0}] [expr {($y0 + $y1) / 400.0}]]
             }
         }
-        set nets [concat [list [dict get $device gate]] [dict get $device channel]]
-        if {[lsort -unique $nets] eq $rail} {
+        if {[is_dummy $device $rail]} {
             set name dummy
         } elseif {$key eq "gate"} {
             set name [dict get $device gate]
@@ -274,4 +279,94 @@ proc drc_reasons {cell} {
         lappend reasons $reason [llength $boxes]
     }
     return $reasons
+}
+
+# fingers of a cell as {dummy|active x0 y0 x1 y1}, and its diffusion islands
+proc finger_islands {cell rail} {
+    if {$cell ni [cellname list allcells] && ![file exists $cell.mag]} {
+        error "$cell: no such cell in memory or in [pwd]"
+    }
+    set rects [mag_rects $cell]
+    set fets [lmap group [components [layer_rects $rects {mvnmos mvpmos}]] {bbox_of $group}]
+    set islands [lmap group [components [layer_rects $rects {mvnmos mvpmos mvndiff mvpdiff}]] {bbox_of $group}]
+    lassign [extract_cell $cell] devices
+    set fingers {}
+    foreach fet $fets {
+        lassign $fet x0 y0 x1 y1
+        set kind {}
+        foreach device $devices {
+            set x [dict get $device x]
+            set y [dict get $device y]
+            if {$x >= $x0 && $x <= $x1 && $y >= $y0 && $y <= $y1} {
+                set kind [expr {[is_dummy $device $rail] ? "dummy" : "active"}]
+            }
+        }
+        if {$kind eq {}} {
+            error "$cell: no extracted device at the gate at [expr {$x0 / 200.0}] [expr {$y0 / 200.0}] um"
+        }
+        lappend fingers [list $kind {*}$fet]
+    }
+    return [list $fingers $islands]
+}
+
+# an active finger needs a gate of its own length at the finger pitch on its
+# own island on both sides, and a dummy needs an active finger on its island
+proc dummy_faults {fingers islands strip} {
+    set placed {}
+    foreach finger $fingers {
+        lassign $finger kind x0 y0 x1 y1
+        if {$kind ni {dummy active}} {
+            error "finger '$finger' is neither dummy nor active"
+        }
+        set island {}
+        set index 0
+        foreach box $islands {
+            lassign $box left bottom right top
+            if {$x0 >= $left && $x1 <= $right && $y0 >= $bottom && $y1 <= $top} {
+                set island $index
+                break
+            }
+            incr index
+        }
+        if {$island eq {}} {
+            error "finger at [expr {$x0 / 200.0}] [expr {$y0 / 200.0}] um lies on no island"
+        }
+        lappend placed [list $kind $island $x0 $y0 $x1 $y1]
+    }
+
+    set faults {}
+    if {[llength [lsearch -all -index 0 $placed active]] == 0} {
+        lappend faults "no active finger"
+    }
+    foreach finger $placed {
+        lassign $finger kind island x0 y0 x1 y1
+        set where "[expr {$x0 / 200.0}] [expr {$y0 / 200.0}] um"
+        set on_island [lsearch -all -inline -index 1 $placed $island]
+        if {$kind eq "dummy"} {
+            if {[llength [lsearch -all -index 0 $on_island active]] == 0} {
+                lappend faults "dummy at $where is an island of its own"
+            }
+            continue
+        }
+        set pitch [expr {$x1 - $x0 + $strip}]
+        foreach side {-1 1} name {left right} {
+            set want [list [expr {$x0 + $side * $pitch}] $y0 [expr {$x1 + $side * $pitch}] $y1]
+            set found 0
+            foreach other $on_island {
+                if {[lrange $other 2 5] eq $want} {
+                    set found 1
+                }
+            }
+            if {!$found} {
+                lappend faults "finger at $where has no gate at the finger pitch on its $name"
+            }
+        }
+    }
+    return $faults
+}
+
+proc expect_dummies_shared {cell rail} {
+    lassign [finger_islands $cell $rail] fingers islands
+    set faults [dummy_faults $fingers $islands 58]
+    expect {[llength $faults] == 0} "$cell: [join $faults {, }]"
 }

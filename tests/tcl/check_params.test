@@ -148,6 +148,22 @@ case garbled_instance {
 case instance_of_two_groups {
     expect_problem [variant match.spice "l=\{inv_n_l\}" "l=\{inv_p_l\}"] "*cannot parse*"
 }
+case dummy_fingers_differ {
+    expect_problem [variant match.spice "w=\{inv_n_w*2\} l=\{inv_n_l\} nf=2" "w=\{inv_n_w*2\} l=\{inv_n_l\} nf=3"] \
+        "*a dummy wants w=\{GROUP_w*N\}*"
+}
+case dummy_of_two_groups {
+    expect_problem [variant match.spice "w=\{inv_n_w*2\} l=\{inv_n_l\} nf=2" "w=\{inv_n_w*2\} l=\{inv_p_l\} nf=2"] \
+        "*a dummy wants*"
+}
+case dummy_of_unknown_group {
+    expect_problem [variant match.spice "w=\{inv_n_w*2\} l=\{inv_n_l\} nf=2" "w=\{tail_w*2\} l=\{tail_l\} nf=2"] \
+        "*XMd uses group tail, which params.tcl does not have"
+}
+case dummy_kind_wrong {
+    expect_problem [variant match.spice "XMd y vss y vss sky130_fd_pr__nfet" "XMd y vss y vss sky130_fd_pr__pfet"] \
+        "*XMd is an pfet but group inv_n is a nfet*"
+}
 case unknown_line {
     expect_problem [variant match.spice ".ends match" "R1 y vss 1k\n.ends match"] "*cannot parse 'R1 y vss 1k'"
 }

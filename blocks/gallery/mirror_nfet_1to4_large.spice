@@ -1,0 +1,7 @@
+* nfet current mirror 1:4, large devices
+
+.subckt mirror_nfet_1to4_large g out vss
+.param mirror_w=4 mirror_l=2 ref_nf=2 out_nf=8
+XMref g g vss vss sky130_fd_pr__nfet_g5v0d10v5 w={mirror_w*ref_nf} l={mirror_l} nf={ref_nf}
+XMout out g vss vss sky130_fd_pr__nfet_g5v0d10v5 w={mirror_w*out_nf} l={mirror_l} nf={out_nf}
+.ends mirror_nfet_1to4_large

@@ -1,0 +1,10 @@
+* pfet current mirror 1:1, small devices
+
+.subckt mirror_pfet_1to1_small g out vdd
+.param mirror_w=1 mirror_l=1 ref_nf=2 out_nf=2
+XMref g g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={mirror_w*ref_nf} l={mirror_l} nf={ref_nf}
+XMout out g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={mirror_w*out_nf} l={mirror_l} nf={out_nf}
+
+* dummies on the output
+XMd out vdd out vdd sky130_fd_pr__pfet_g5v0d10v5 w={mirror_w*2} l={mirror_l} nf=2
+.ends mirror_pfet_1to1_small

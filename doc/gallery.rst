@@ -1,0 +1,192 @@
+Gallery
+=======
+
+The gallery draws each primitive of the ``anilay`` package as a cell of its
+own, at the least size and at larger ones, so that drc, lvs and pex run on
+every primitive in CI and not only inside the OTA. ``blocks/gallery/layout.tcl``
+lists the cells and their sizes in one table, and ``make`` draws them into
+``build/mag`` and ``build/gds``. Each cell has a hand-written schematic,
+``blocks/gallery/CELL.spice``, which lists every dummy that does not have all
+of its terminals on the rail (``doc/anilay.rst``, Dummies). Every cell is a
+``[[cell]]`` of ``signoff/sc_integrator.toml``. The nets are the
+generators' defaults: ``g``, ``d`` and ``s`` for a row, ``ga``, ``gb``,
+``da``, ``db`` and ``s`` for a pair, and ``g`` (the reference's drain) and
+``out`` for a mirror, with the rail ``vss`` or ``vdd``.
+
+Areas
+-----
+
+The area is ``CELL.area_um2`` and the wiring is ``CELL.wiring_fF`` of
+``signoff run signoff/sc_integrator.toml`` of 2026-12-25, the run that put the
+dummies on the active diffusion (the run of the OTA figures in
+``doc/ota.rst``). The kit column is the area that the kit's own Magic device
+generator draws for the same transistors, from ``blocks/gallery/kit_area.txt``,
+which ``blocks/gallery/kit_area.tcl`` wrote in its one run of 2026-12-25
+(Magic 8.3.629, sky130A of open_pdks 1.0.493). The ratio is the gallery
+cell's area over the kit's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 11 11 9 13
+
+   * - cell
+     - devices (W/L in um)
+     - area (um2)
+     - kit (um2)
+     - ratio
+     - wiring (fF)
+   * - ``row_nfet_least``
+     - nfet, 0.42/0.5, 1 finger
+     - 28.54
+     - 8.34
+     - 3.42
+     - 2.16
+   * - ``row_nfet_large``
+     - nfet, 5/2, 8 fingers
+     - 268.55
+     - 153.95
+     - 1.74
+     - 20.72
+   * - ``row_pfet_least``
+     - pfet, 0.42/0.5, 1 finger
+     - 35.39
+     - 10.44
+     - 3.39
+     - 7.96
+   * - ``row_pfet_large``
+     - pfet, 5/2, 8 fingers
+     - 284.82
+     - 164.26
+     - 1.73
+     - 61.33
+   * - ``pair_one_row``
+     - nfet, 2/1, 2 fingers a side, 1 row
+     - 97.17
+     - 41.86
+     - 2.32
+     - 11.69
+   * - ``pair_two_rows``
+     - nfet, 2/1, 4 fingers a side, 2 rows
+     - 247.75
+     - 65.49
+     - 3.78
+     - 24.34
+   * - ``mirror_nfet_1to1_small``
+     - nfet, 1/1, 2 to 2 fingers
+     - 81.17
+     - 32.72
+     - 2.48
+     - 6.91
+   * - ``mirror_nfet_1to2_small``
+     - nfet, 1/1, 2 to 4 fingers
+     - 87.68
+     - 41.96
+     - 2.09
+     - 7.29
+   * - ``mirror_nfet_1to4_small``
+     - nfet, 1/1, 2 to 8 fingers
+     - 121.94
+     - 60.43
+     - 2.02
+     - 11.11
+   * - ``mirror_nfet_1to1_large``
+     - nfet, 4/2, 2 to 2 fingers
+     - 176.89
+     - 86.46
+     - 2.05
+     - 12.80
+   * - ``mirror_nfet_1to2_large``
+     - nfet, 4/2, 2 to 4 fingers
+     - 204.42
+     - 116.60
+     - 1.75
+     - 13.59
+   * - ``mirror_nfet_1to4_large``
+     - nfet, 4/2, 2 to 8 fingers
+     - 292.72
+     - 176.87
+     - 1.65
+     - 21.50
+   * - ``mirror_pfet_1to1_small``
+     - pfet, 1/1, 2 to 2 fingers
+     - 88.36
+     - 38.67
+     - 2.29
+     - 19.85
+   * - ``mirror_pfet_1to2_small``
+     - pfet, 1/1, 2 to 4 fingers
+     - 94.98
+     - 48.91
+     - 1.94
+     - 20.85
+   * - ``mirror_pfet_1to4_small``
+     - pfet, 1/1, 2 to 8 fingers
+     - 130.58
+     - 69.40
+     - 1.88
+     - 29.43
+   * - ``mirror_pfet_1to1_large``
+     - pfet, 4/2, 2 to 2 fingers
+     - 187.32
+     - 95.77
+     - 1.96
+     - 38.21
+   * - ``mirror_pfet_1to2_large``
+     - pfet, 4/2, 2 to 4 fingers
+     - 215.47
+     - 127.69
+     - 1.69
+     - 41.13
+   * - ``mirror_pfet_1to4_large``
+     - pfet, 4/2, 2 to 8 fingers
+     - 306.16
+     - 191.54
+     - 1.60
+     - 60.17
+   * - ``ring_nfet``
+     - p+ tap ring around 4 by 2 um
+     - 24.32
+     - none
+     - none
+     - 0.00
+   * - ``ring_pfet``
+     - n+ tap ring in an nwell around 4 by 2 um
+     - 26.88
+     - none
+     - none
+     - 4.53
+
+The kit's generator (``sky130::sky130_fd_pr__nfet_g5v0d10v5`` and its pfet
+twin, called through ``magic::gencell`` with ``guard 1`` and its other
+parameters at their defaults) draws one device of ``nf`` fingers with a
+contacted strip and metal1 between every two gates, a poly contact at both
+ends of every gate, and a tap ring with local interconnect on all four sides.
+It draws no dummy fingers, no metal1 on the ring, no metal2 and no wiring that
+joins the fingers' gates, sources or drains. A cell of two transistors is
+counted as two devices, each in its own ring, with no space between the rings
+and no routing, so the kit column understates what a placed and wired pair or
+mirror takes. The kit paints pwell 0.18 um beyond its p-tap ring, which its
+nfet boxes include and the gallery's nfet cells, which end at the tap, do
+not. The kit has no generator for a ring alone.
+
+A gallery cell adds a dummy at each end of each island, the metal2 gate and
+strip tracks with their buses to the cell's right edge, join columns for
+diodes and for the two rows of a cross-coupled pair, and the ring's metal1
+strap, and it holds all of its transistors in one ring. The overhead is
+largest at the least size, where the ring, the tracks and two dummies
+surround a single 0.42 um finger, and falls towards 1.6 at the larger
+mirrors.
+
+Checks
+------
+
+``signoff run`` passes drc, lvs and pex on every device cell. Its lvs stops
+on the two ring cells with "the schematic holds no device", so they stand on
+``signoff/pending`` with a reason that starts with ``tool:``.
+``tests/magic/gallery.test`` stands in for them: it requires one closed tap
+and one closed metal1 strap around the box, one port on the ring's net on
+metal1 and no extracted device, and it shows that a ring cut through on one
+side fails. ``tests/magic/dummies.test`` reads back every row, pair and
+mirror of the gallery and requires every active finger to have a gate of its
+own length at the finger pitch on both sides on its own island, and every
+dummy to share an island with active fingers.

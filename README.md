@@ -21,7 +21,7 @@ root:
 
 | command | does |
 | --- | --- |
-| `make` | builds every layout (`build/mag`, `build/gds`) and netlist (`build/spice`) from source, after checking each block's schematic against its `params.tcl` |
+| `make` | builds every layout (`build/mag`, `build/gds`), the OTA's and the gallery's, and every netlist (`build/spice`) from source, after checking each block's schematic against its `params.tcl` |
 | `make test` | runs the unit tests (`tclsh tests/run.tcl`, ending with the line `N passed, N failed`), then `signoff run signoff/sc_integrator.toml` |
 
 ## Tools
@@ -45,10 +45,10 @@ built, are listed in `signoff/pending`.
 | folder | holds |
 | --- | --- |
 | `anilay/` | the Tcl package: generators, placement procedures and rule values |
-| `blocks/` | one folder per block with its `params.tcl`, layout script and schematic, and `check_params.tcl`, which compares each schematic with its `params.tcl` |
+| `blocks/` | one folder per block with its `params.tcl`, layout script and schematic, `check_params.tcl`, which compares each schematic with its `params.tcl`, and `blocks/gallery/`, the primitives drawn on their own at several sizes with their schematics |
 | `benches/` | ngspice testbenches, and `benches/measure/` for the shared measurement scripts |
 | `study/` | sizing sweeps and their result tables |
 | `signoff/` | the sign-off configuration, the locked limits copy and `pending` |
 | `tests/` | `run.tcl`, which runs `tests/tcl/` under tclsh and `tests/magic/` under Magic, `tests/cases/` for inputs written here, and `tests/misses` for failing cases that are kept |
-| `doc/` | the package reference, the OTA's reference and the design review table |
+| `doc/` | the package reference, the gallery's area table, the OTA's reference and the design review table |
 | `build/` | everything `make` and `signoff` write, not kept in git |
