@@ -5,6 +5,11 @@ proc anilay::device_cell {spec} {
     begin
     set planned [plan_rows $rows $kind $width $length $rail $devices $equal]
     set buses [row_tracks $planned]
+
+    # with no ring to tie them, the rail's gate and strip tracks share a join column
+    if {!$ring && [dict exists $buses $rail] && $rail ni $joins} {
+        lappend joins $rail
+    }
     draw_joins $joins $buses [rows_right $planned]
 
     set span [bounds]

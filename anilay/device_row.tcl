@@ -220,7 +220,7 @@ proc anilay::device_row {args} {
     lassign [track_order $slots $strips $devices $rail] gate_tracks strip_tracks
     set joins {}
     foreach net $gate_tracks {
-        if {$net in $strip_tracks && !($ring && $net eq $rail)} {
+        if {$net in $strip_tracks && $net ne $rail} {
             lappend joins $net
         }
     }

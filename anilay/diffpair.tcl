@@ -55,7 +55,7 @@ proc anilay::diffpair {args} {
             gate_tracks [concat [list $gate_a $gate_b] $rail_gate] \
             strip_tracks [concat [list $source $drain_a $drain_b] $rail_strip]]
         set rows_spec [list $row]
-        set joins [expr {!$ring && $rail_gate ne {} && $rail_strip ne {} ? [list $rail] : {}}]
+        set joins {}
     } else {
         # cross-coupled rows, the upper one flipped, each with its own gate tracks
         # and the track orders mirrored so that both sides get equal wires; the
@@ -78,9 +78,6 @@ proc anilay::diffpair {args} {
                 gate_tracks [concat [list $gate_b $gate_a] $rail_gate] \
                 strip_tracks [concat [list $drain_b $source $drain_a] $rail_strip]]]
         set joins [list $drain_a $drain_b $source $gate_a $gate_b]
-        if {!$ring && $rail_strip ne {}} {
-            lappend joins $rail
-        }
     }
     return [device_cell [dict create name $name kind $kind width [internal_units $width] length [internal_units $length] \
         rail $rail ring $ring clearance [internal_units $clearance] devices $all rows $rows_spec joins $joins \

@@ -107,10 +107,8 @@ proc anilay::mirror {args} {
     set all [dict merge $devices [dict create dummy [dict create gate $rail drain $rail source $rail]]]
     lassign [track_order $slots $strips $devices $rail] gate_tracks strip_tracks
     set joins {}
-    foreach net [list $gate $rail] {
-        if {$net in $gate_tracks && $net in $strip_tracks && !($ring && $net eq $rail)} {
-            lappend joins $net
-        }
+    if {$gate in $strip_tracks} {
+        lappend joins $gate
     }
     set row [dict create slots $slots strips $strips x 0 y 0 flip 0 \
         gate_tracks $gate_tracks strip_tracks $strip_tracks]

@@ -73,9 +73,9 @@ follow the order of the fingers. Strip tracks come in the order sources,
 drains, rail. Each track becomes a metal2 bus that starts at its first via
 and runs right to 0.07 um inside the ring's outer edge, where ``channel``
 picks it up. The 0.07 um keeps met2.2 between the buses of abutting cells. A
-net that has two tracks in one cell (a diode, or the two rows of a
-cross-coupled pair) is joined by a metal1 join column to the right of the
-rows.
+net that has two tracks in one cell (a diode, the two rows of a
+cross-coupled pair, or the rail of a cell without a ring) is joined by a
+metal1 join column to the right of the rows.
 
 The cell is enclosed in a guard ring of the ``guard_ring`` kind (p+ tap for
 nfets, n+ tap in an nwell for pfets) on the rail, and the rail buses are tied

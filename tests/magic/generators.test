@@ -21,6 +21,7 @@ set draws {
     t_bias {anilay::mirror -name t_bias -kind nfet -width 2 -length 1 -fingers 1 -ratio 6 -gate nbias -outputs tail}
     t_ring {anilay::guard_ring -name t_ring -kind pfet -box {0 0 6 3}}
     t_bare {anilay::device_row -name t_bare -kind nfet -width 2 -length 1 -fingers 2 -ring 0}
+    t_bare_mirror {anilay::mirror -name t_bare_mirror -kind nfet -width 2 -length 1 -fingers 2 -ratio 1 -ring 0}
 }
 set drawn [dict create]
 dict for {cell script} $draws {
@@ -87,6 +88,20 @@ case cross_pair_equal_wires {
     lassign [extract_cell t_cross] devices nodes
     expect {[dict get $nodes da] eq [dict get $nodes db]} "drain wires differ"
     expect {[dict get $nodes ga] eq [dict get $nodes gb]} "gate wires differ"
+}
+
+# without a ring the rail's dummy gate track and its source track are one net
+case bare_mirror_rail_joined {
+    lassign [extract_cell t_bare_mirror] devices
+    set dummies 0
+    foreach device $devices {
+        if {[is_dummy $device vss]} {
+            incr dummies
+        } else {
+            expect {"vss" in [dict get $device channel]} "source of [dict get $device gate] on [dict get $device channel]"
+        }
+    }
+    expect {$dummies == 2} "$dummies dummies with their gate on vss"
 }
 
 # metal2 is area-perimeter pair 19 of the node's resistance classes
@@ -210,7 +225,7 @@ drc style drc(full)
 
 case drc_clean {
     foreach cell [dict keys $draws] {
-        if {$cell eq "t_bare"} {
+        if {$cell in {t_bare t_bare_mirror}} {
             continue
         }
         set reasons [drc_reasons $cell]
@@ -219,10 +234,12 @@ case drc_clean {
 }
 
 case drc_without_ring_only_misses_taps {
-    set reasons [drc_reasons t_bare]
-    expect {[llength $reasons] > 0} "t_bare shows no tap fault"
-    foreach {reason count} $reasons {
-        expect {[string match *LU.2* $reason]} "t_bare: $reason"
+    foreach cell {t_bare t_bare_mirror} {
+        set reasons [drc_reasons $cell]
+        expect {[llength $reasons] > 0} "$cell shows no tap fault"
+        foreach {reason count} $reasons {
+            expect {[string match *LU.2* $reason]} "$cell: $reason"
+        }
     }
 }
 
