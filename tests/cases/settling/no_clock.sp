@@ -1,0 +1,12 @@
+output without a clock vector
+
+Vclock clock 0 pulse(0 3.3 10n 1n 1n 198n 400n)
+Bout out 0 v = 1.5 - exp(-max(time - 10.5n, 0)/5n)
+
+.control
+tran 0.5n 220n
+let settle_out = v(out)
+let settle_high = 3.3
+source $ROOT/benches/measure/settling.sp
+.endc
+.end

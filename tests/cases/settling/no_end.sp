@@ -1,0 +1,13 @@
+transient that stops while the clock is high
+
+Vclock clock 0 pulse(0 3.3 10n 1n 1n 198n 400n)
+Bout out 0 v = 1.5 - exp(-max(time - 10.5n, 0)/5n)
+
+.control
+tran 0.5n 150n
+let settle_out = v(out)
+let settle_clock = v(clock)
+let settle_high = 3.3
+source $ROOT/benches/measure/settling.sp
+.endc
+.end
