@@ -1,6 +1,7 @@
 # the spec gives lengths in internal units, the returned dict gives them in um
 proc anilay::device_cell {spec} {
     set equal 0
+    set aligned {}
     dict with spec {}
     begin
     set planned [plan_rows $rows $kind $width $length $rail $devices $equal]
@@ -19,7 +20,7 @@ proc anilay::device_cell {spec} {
         lassign [dict get $ring_plan outer] left bottom right top
         set span [list [expr {$left + [rule bus_end]}] $bottom [expr {$right - [rule bus_end]}] $top]
     }
-    set bus_list [draw_buses $buses $span $equal $rail $ring]
+    set bus_list [draw_buses $buses $span $aligned $rail $ring]
 
     lassign [bounds] origin_x origin_y
     shift [expr {-$origin_x}] [expr {-$origin_y}]
@@ -44,8 +45,8 @@ proc anilay::device_cell {spec} {
 proc anilay::plan_rows {rows kind width length rail devices equal} {
     set planned {}
     foreach row $rows {
-        lappend planned [plan_row [dict merge $row [dict create kind $kind width $width \
-            length $length rail $rail devices $devices equal $equal]]]
+        lappend planned [plan_row [dict merge [dict create rises {}] $row [dict create kind $kind \
+            width $width length $length rail $rail devices $devices equal $equal]]]
     }
     return $planned
 }
@@ -101,10 +102,11 @@ proc anilay::draw_cell_ring {kind content clearance rail buses} {
     return $ring
 }
 
-# buses leave at the right edge and start at their first via; with equal
-# wires they span the cell, so both sides of the pair get equal lengths;
-# inside a ring they stop short of its outer edge so that abutting rings keep met2.2
-proc anilay::draw_buses {buses span equal rail ring} {
+# buses leave at the right edge and start at their first via; the aligned
+# buses all start at the first via of any of them, so both sides of the pair
+# get equal lengths; inside a ring they stop short of its outer edge so that
+# abutting rings keep met2.2
+proc anilay::draw_buses {buses span aligned rail ring} {
     variable shapes
     lassign $span left bottom right top
     set track [expr {[rule track_width] / 2}]
@@ -117,11 +119,18 @@ proc anilay::draw_buses {buses span equal rail ring} {
             dict set starts $y $x0
         }
     }
+    set common {}
+    foreach net $aligned {
+        foreach y [dict get $buses $net] {
+            set start [expr {max($left, [dict get $starts $y] - [rule via1_end])}]
+            set common [expr {$common eq {} ? $start : min($common, $start)}]
+        }
+    }
     set bus_list {}
     dict for {net heights} $buses {
         set first {}
         foreach y [lsort -integer -unique $heights] {
-            set start [expr {$equal ? $left : max($left, [dict get $starts $y] - [rule via1_end])}]
+            set start [expr {$net in $aligned ? $common : max($left, [dict get $starts $y] - [rule via1_end])}]
             rect metal2 $start [expr {$y - $track}] $right [expr {$y + $track}]
             lappend bus_list [list $net $y $start]
             if {$first eq {}} {

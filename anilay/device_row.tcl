@@ -39,6 +39,7 @@ proc anilay::row_geometry {row} {
     set geometry [dict merge $row [dict create layer [layers $kind] \
         strip_width [rule strip] pitch [expr {$length + [rule strip]}] \
         contact [expr {[rule contact] / 2}] pad [expr {[rule contact] / 2 + [rule li_pc]}] \
+        neck [expr {[rule contact] / 2 + [rule pc_poly_end]}] \
         riser [expr {[rule riser] / 2}] via [expr {[rule via1] / 2}] track [expr {[rule track_width] / 2}] \
         head_bottom [expr {$width + [rule pc_diff]}] head_top [expr {$width + [rule li_pad_top]}] \
         count [llength $slots]]]
@@ -52,7 +53,9 @@ proc anilay::row_geometry {row} {
     set strip_y {}
     set index 0
     foreach net $strip_tracks {
-        dict set strip_y $net [expr {-[rule track_offset] - $index * [rule track_pitch]}]
+        if {$net ne {}} {
+            dict set strip_y $net [expr {-[rule track_offset] - $index * [rule track_pitch]}]
+        }
         incr index
     }
     set track [dict get $geometry track]
@@ -91,7 +94,8 @@ proc anilay::row_islands {geometry} {
     return $local
 }
 
-# fingers and gate heads, with risers to the gate tracks
+# fingers and gate heads, with risers to the gate tracks; past the end cap a
+# head narrows to the poly contact and its enclosure, which keeps its area small
 proc anilay::row_fingers {geometry} {
     dict with geometry {}
     set local {}
@@ -106,7 +110,9 @@ proc anilay::row_fingers {geometry} {
         set centre [expr {$gate_left + $length / 2}]
         lappend local [list [dict get $layer fet] $gate_left 0 $gate_right $width]
         lappend local [list poly $gate_left [expr {-[rule poly_end]}] $gate_right 0]
-        lappend local [list poly $gate_left $width $gate_right $head_top]
+        lappend local [list poly $gate_left $width $gate_right [expr {$width + [rule poly_end]}]]
+        lappend local [list poly [expr {$centre - $neck}] [expr {$width + [rule poly_end]}] \
+            [expr {$centre + $neck}] $head_top]
         lappend local [list polycont [expr {$centre - $contact}] $head_bottom \
             [expr {$centre + $contact}] [expr {$head_bottom + 2 * $contact}]]
         lappend local [list locali [expr {$centre - $pad}] $head_bottom [expr {$centre + $pad}] $head_top]
@@ -129,7 +135,8 @@ proc anilay::row_fingers {geometry} {
     return [list $local $fingers]
 }
 
-# source and drain strips, with risers to their tracks
+# source and drain strips, with risers to their tracks; a rising strip's
+# riser goes up past the gate heads to its net's gate track
 proc anilay::row_strips {geometry} {
     dict with geometry {}
     set local {}
@@ -147,9 +154,15 @@ proc anilay::row_strips {geometry} {
         lappend local [list [dict get $layer contact] [expr {$strip_x - $contact}] $contact_bottom \
             [expr {$strip_x + $contact}] $contact_top]
         lappend local [list mcon [expr {$strip_x - $contact}] $contact_bottom [expr {$strip_x + $contact}] $contact_top]
-        set v [dict get $strip_y $net]
-        lappend local [list metal1 [expr {$strip_x - $riser}] [expr {$equal ? $strip_bottom : $v - $track}] \
-            [expr {$strip_x + $riser}] [expr {$contact_top + [rule m1_contact_end]}]]
+        if {$net in $rises} {
+            set v [dict get $gate_y $net]
+            lappend local [list metal1 [expr {$strip_x - $riser}] [expr {$contact_bottom - [rule m1_contact_end]}] \
+                [expr {$strip_x + $riser}] [expr {$v + $track}]]
+        } else {
+            set v [dict get $strip_y $net]
+            lappend local [list metal1 [expr {$strip_x - $riser}] [expr {$equal ? $strip_bottom : $v - $track}] \
+                [expr {$strip_x + $riser}] [expr {$contact_top + [rule m1_contact_end]}]]
+        }
         lappend local [list via1 [expr {$strip_x - $via}] [expr {$v - $via}] [expr {$strip_x + $via}] [expr {$v + $via}]]
         lappend strip_list [list $k $net $strip_x]
     }
@@ -218,6 +231,8 @@ proc anilay::device_row {args} {
     lassign [arrange $command $sequence $devices $rail $dummies] slots strips
     set all [dict merge $devices [dict create dummy [dict create gate $rail drain $rail source $rail]]]
     lassign [track_order $slots $strips $devices $rail] gate_tracks strip_tracks
+    set rises [rising_nets $gate_tracks $strip_tracks $rail [internal_units $length]]
+    set strip_tracks [lmap net $strip_tracks {if {$net in $rises} continue; set net}]
     set joins {}
     foreach net $gate_tracks {
         if {$net in $strip_tracks && $net ne $rail} {
@@ -225,7 +240,7 @@ proc anilay::device_row {args} {
         }
     }
     set row [dict create slots $slots strips $strips x 0 y 0 flip 0 \
-        gate_tracks $gate_tracks strip_tracks $strip_tracks]
+        gate_tracks $gate_tracks strip_tracks $strip_tracks rises $rises]
     return [device_cell [dict create name $name kind $kind width [internal_units $width] length [internal_units $length] \
         rail $rail ring $ring clearance [internal_units $clearance] devices $all rows [list $row] joins $joins]]
 }

@@ -54,32 +54,53 @@ proc anilay::diffpair {args} {
         set row [dict create slots $slots strips $strips x 0 y 0 flip 0 \
             gate_tracks [concat [list $gate_a $gate_b] $rail_gate] \
             strip_tracks [concat [list $source $drain_a $drain_b] $rail_strip]]
-        set rows_spec [list $row]
-        set joins {}
-    } else {
-        # cross-coupled rows, the upper one flipped, each with its own gate tracks
-        # and the track orders mirrored so that both sides get equal wires; the
-        # rail tracks of the dummy gates meet at one height between the rows
-        set unit [expr {$fingers % 4 ? 1 : 2}]
-        set first [abba $fingers A B $unit]
-        set second [abba $fingers B A $unit]
-        lassign [arrange $command $first $devices $rail $dummies] slots1 strips1
-        lassign [arrange $command $second $devices $rail $dummies] slots2 strips2
-        set rail_gate [expr {[dummy_gate_track $slots1 $strips1 $rail] \
-            || [dummy_gate_track $slots2 $strips2 $rail] ? [list $rail] : {}}]
-        set rail_strip [expr {$rail in $strips1 ? [list $rail] : {}}]
-        set gate_pitches [expr {$rail_gate ne {} ? 4 : 3}]
-        set row_gap [expr {2 * [rule track_offset] + $gate_pitches * [rule track_pitch]}]
-        set rows_spec [list \
-            [dict create slots $slots1 strips $strips1 x 0 y 0 flip 0 \
-                gate_tracks [concat [list $gate_a $gate_b] $rail_gate] \
-                strip_tracks [concat [list $drain_a $source $drain_b] $rail_strip]] \
-            [dict create slots $slots2 strips $strips2 x 0 y [expr {[internal_units $width] + $row_gap}] flip 1 \
-                gate_tracks [concat [list $gate_b $gate_a] $rail_gate] \
-                strip_tracks [concat [list $drain_b $source $drain_a] $rail_strip]]]
-        set joins [list $drain_a $drain_b $source $gate_a $gate_b]
+        return [device_cell [dict create name $name kind $kind width [internal_units $width] \
+            length [internal_units $length] rail $rail ring $ring clearance [internal_units $clearance] \
+            devices $all rows [list $row] joins {} equal 1 aligned [concat $gates [list $source] $drains]]]
     }
-    return [device_cell [dict create name $name kind $kind width [internal_units $width] length [internal_units $length] \
-        rail $rail ring $ring clearance [internal_units $clearance] devices $all rows $rows_spec joins $joins \
-        equal [expr {$rows == 1}]]]
+
+    # cross-coupled rows that face each other, the lower one flipped, with the
+    # gate tracks outside and the drain tracks between the rows shared by both;
+    # B's drain track lies below A's, a spare track apart, so that trunks of the
+    # two drains can share a channel column, and the source also takes the
+    # lowest track, so that a trunk from below reaches it short of the gate buses
+    set unit [expr {$fingers % 4 ? 1 : 2}]
+    lassign [arrange $command [abba $fingers A B $unit] $devices $rail $dummies] slots1 strips1
+    lassign [arrange $command [abba $fingers B A $unit] $devices $rail $dummies] slots2 strips2
+    set shift [facing_shift $strips1 $strips2 $drain_b $drain_a]
+    set rail_gate [expr {[dummy_gate_track $slots1 $strips1 $rail] \
+        || [dummy_gate_track $slots2 $strips2 $rail] ? [list $rail] : {}}]
+    set length_units [internal_units $length]
+    set width_units [internal_units $width]
+    set row_gap [expr {2 * [rule track_offset] + 4 * [rule track_pitch]}]
+    set rows_spec [list \
+        [dict create slots $slots1 strips $strips1 x 0 y 0 flip 1 \
+            gate_tracks [concat [list $gate_a $gate_b] $rail_gate [list $source]] \
+            strip_tracks [list $source $drain_b {} $drain_a]] \
+        [dict create slots $slots2 strips $strips2 x [expr {$shift * ($length_units + [rule strip])}] \
+            y [expr {$width_units + $row_gap}] flip 0 \
+            gate_tracks [concat [list $gate_b $gate_a] $rail_gate] \
+            strip_tracks [list $source $drain_a {} $drain_b]]]
+    return [device_cell [dict create name $name kind $kind width $width_units length $length_units \
+        rail $rail ring $ring clearance [internal_units $clearance] devices $all rows $rows_spec \
+        joins [list $source $gate_a $gate_b] aligned $drains]]
+}
+
+# strips the upper row is moved right by, the fewest for which no column holds
+# a riser of the lower drain's track below a riser of the upper drain's track,
+# because those two would overlap between the tracks
+proc anilay::facing_shift {lower upper low_drain high_drain} {
+    for {set shift 0} {$shift < [llength $lower]} {incr shift} {
+        set clash 0
+        for {set k $shift} {$k < [llength $lower] && $k - $shift < [llength $upper]} {incr k} {
+            if {[lindex $lower $k] eq $high_drain && [lindex $upper $k-$shift] eq $low_drain} {
+                set clash 1
+                break
+            }
+        }
+        if {!$clash} {
+            return $shift
+        }
+    }
+    return [llength $lower]
 }

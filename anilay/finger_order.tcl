@@ -107,7 +107,8 @@ proc anilay::arrange {command sequence devices rail dummies} {
     return [list $slots $nets]
 }
 
-# gate tracks in finger order, then source, drain and rail tracks
+# gate tracks in finger order, then drain, source and rail tracks, so that
+# the drains take the shortest risers
 proc anilay::track_order {slots strips devices rail} {
     set gates {}
     foreach label $slots {
@@ -128,12 +129,28 @@ proc anilay::track_order {slots strips devices rail} {
         lappend drains [dict get $nets drain]
     }
     set tracks {}
-    foreach net [concat $sources $drains [list $rail]] {
+    foreach net [concat $drains $sources [list $rail]] {
         if {$net in $strips && $net ni $tracks} {
             lappend tracks $net
         }
     }
     return [list $gates $tracks]
+}
+
+# the strips of a net that also has a gate track (a diode) rise to that gate
+# track instead of taking a strip track and a join column, where their risers
+# keep met1.2 from the gate risers beside them
+proc anilay::rising_nets {gate_tracks strip_tracks rail length} {
+    if {$length < 2 * ([rule riser] + [rule m1_space]) - [rule strip]} {
+        return {}
+    }
+    set nets {}
+    foreach net $strip_tracks {
+        if {$net in $gate_tracks && $net ne $rail} {
+            lappend nets $net
+        }
+    }
+    return $nets
 }
 
 # a dummy on a strip that is not the rail reaches the rail through a gate track

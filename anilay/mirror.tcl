@@ -106,12 +106,14 @@ proc anilay::mirror {args} {
     lassign [arrange $command $sequence $devices $rail $dummies] slots strips
     set all [dict merge $devices [dict create dummy [dict create gate $rail drain $rail source $rail]]]
     lassign [track_order $slots $strips $devices $rail] gate_tracks strip_tracks
+    set rises [rising_nets $gate_tracks $strip_tracks $rail [internal_units $length]]
+    set strip_tracks [lmap net $strip_tracks {if {$net in $rises} continue; set net}]
     set joins {}
     if {$gate in $strip_tracks} {
         lappend joins $gate
     }
     set row [dict create slots $slots strips $strips x 0 y 0 flip 0 \
-        gate_tracks $gate_tracks strip_tracks $strip_tracks]
+        gate_tracks $gate_tracks strip_tracks $strip_tracks rises $rises]
     return [device_cell [dict create name $name kind $kind width [internal_units $width] length [internal_units $length] \
         rail $rail ring $ring clearance [internal_units $clearance] devices $all rows [list $row] joins $joins]]
 }

@@ -72,27 +72,38 @@ proc anilay::stack {args} {
     return $placed
 }
 
-# one metal3 trunk a net, in the given order from the cells outward; the
-# lowest bus of a listed net in each cell gets a metal2 stub and a via2 on the
-# trunk (a device cell joins its own tracks), and a port net's trunk runs up
-# to the top of the stack with its label there
+# one metal3 trunk a net, in the given order from the cells outward, where the
+# nets of one braced group share a column; in each cell one bus of a listed
+# net gets a metal2 stub and a via2 on the trunk (a device cell joins its own
+# tracks), and a port net's trunk runs up to the top of the stack with its
+# label there
 proc anilay::channel {args} {
     set command anilay::channel
     variable required
-    set values [options $command [dict create placed $required nets $required ports {}] $args]
+    set values [options $command [dict create placed $required nets $required ports {} taps lowest] $args]
     dict with values {}
     check_placed $command $placed
     if {[llength $nets] == 0} {
         error "$command: -nets is empty"
     }
-    foreach net $nets {
-        check_net $command trunk $net
+    if {$taps ni {lowest nearest}} {
+        error "$command: -taps must be lowest or nearest, got '$taps'"
     }
-    if {[llength [lsort -unique $nets]] != [llength $nets]} {
+    set listed {}
+    foreach column $nets {
+        if {[llength $column] == 0} {
+            error "$command: -nets '$nets' holds an empty group"
+        }
+        foreach net $column {
+            check_net $command trunk $net
+            lappend listed $net
+        }
+    }
+    if {[llength [lsort -unique $listed]] != [llength $listed]} {
         error "$command: -nets '$nets' names a net twice"
     }
     foreach net $ports {
-        if {$net ni $nets} {
+        if {$net ni $listed} {
             error "$command: port $net has no trunk in -nets"
         }
     }
@@ -107,44 +118,50 @@ proc anilay::channel {args} {
         set stack_top [expr {max($stack_top, $y + $top)}]
     }
     set trunk_half [expr {[rule trunk_width] / 2}]
+    set trunk_space [expr {[rule trunk_pitch] - [rule trunk_width]}]
     set via_half [expr {[rule via2] / 2 + [rule via2_m3_end]}]
     set landing_half [expr {$via_half + [rule via2_m2_end]}]
     set trunk_x [dict create]
     set index 0
-    foreach net $nets {
-        dict set trunk_x $net [expr {$stack_right + [rule channel_offset] \
-            + $index * [rule trunk_pitch] + $trunk_half}]
+    foreach column $nets {
+        foreach net $column {
+            dict set trunk_x $net [expr {$stack_right + [rule channel_offset] \
+                + $index * [rule trunk_pitch] + $trunk_half}]
+        }
         incr index
     }
 
-    set taps [dict create]
+    # each cell's buses of each listed net as {y end half}, lowest first
+    set cell_buses [dict create]
     foreach item $placed {
         set x [internal_units [dict get $item x]]
         set y [internal_units [dict get $item y]]
         dict for {net buses} [dict get $item cell buses] {
-            if {$net ni $nets} continue
-            lassign [lindex $buses 0] layer bus_y bus_start bus_end bus_width
-            set centre_y [expr {$y + [internal_units $bus_y]}]
-            set centre_x [dict get $trunk_x $net]
-            set bus_half [expr {[internal_units $bus_width] / 2}]
-            rect metal2 [expr {$x + [internal_units $bus_end] - [rule stub_overlap]}] \
-                [expr {$centre_y - $bus_half}] [expr {$centre_x + $landing_half}] [expr {$centre_y + $bus_half}]
-            rect metal2 [expr {$centre_x - $landing_half}] [expr {$centre_y - $via_half}] \
-                [expr {$centre_x + $landing_half}] [expr {$centre_y + $via_half}]
-            foreach layer {metal3 via2} {
-                rect $layer [expr {$centre_x - $via_half}] [expr {$centre_y - $via_half}] \
-                    [expr {$centre_x + $via_half}] [expr {$centre_y + $via_half}]
+            if {$net ni $listed} continue
+            set found {}
+            foreach bus $buses {
+                lassign $bus layer bus_y bus_start bus_end bus_width
+                lappend found [list [expr {$y + [internal_units $bus_y]}] \
+                    [expr {$x + [internal_units $bus_end]}] [expr {[internal_units $bus_width] / 2}]]
             }
-            dict lappend taps $net $centre_y
+            dict lappend cell_buses $net [lsort -integer -index 0 $found]
         }
     }
 
-    set trunks [dict create]
-    foreach net $nets {
-        if {![dict exists $taps $net]} {
+    # one bus a cell, and the trunk's ends
+    set picks [dict create]
+    set spans [dict create]
+    foreach net $listed {
+        if {![dict exists $cell_buses $net]} {
             error "$command: net $net has no bus in any cell"
         }
-        set heights [dict get $taps $net]
+        if {$taps eq "nearest"} {
+            set picked [nearest_buses [dict get $cell_buses $net]]
+        } else {
+            set picked [lmap found [dict get $cell_buses $net] {lindex $found 0}]
+        }
+        dict set picks $net $picked
+        set heights [lmap bus $picked {lindex $bus 0}]
         set low [tcl::mathfunc::min {*}$heights]
         set high [tcl::mathfunc::max {*}$heights]
         if {$net in $ports} {
@@ -153,18 +170,72 @@ proc anilay::channel {args} {
         if {$high - $low < [rule trunk_width]} {
             set high [expr {$low + [rule trunk_width]}]
         }
-        set centre_x [dict get $trunk_x $net]
-        rect metal3 [expr {$centre_x - $trunk_half}] [expr {$low - $trunk_half}] \
-            [expr {$centre_x + $trunk_half}] [expr {$high + $trunk_half}]
-        if {$net in $ports} {
-            port_label $net metal3 [expr {$centre_x - $trunk_half}] [expr {$high - $trunk_half}] \
-                [expr {$centre_x + $trunk_half}] [expr {$high + $trunk_half}]
+        dict set spans $net [list [expr {$low - $trunk_half}] [expr {$high + $trunk_half}]]
+    }
+
+    # trunks that share a column keep a column's space apart
+    foreach column $nets {
+        set previous {}
+        foreach span [lsort -integer -index 1 [lmap net $column {list $net {*}[dict get $spans $net]}]] {
+            lassign $span net low high
+            if {$previous ne {} && $low - [lindex $previous 2] < $trunk_space} {
+                error "$command: trunks [lindex $previous 0] and $net share a column\
+                    and come closer than [um $trunk_space] um"
+            }
+            set previous $span
         }
-        dict set trunks $net [dict create x [um $centre_x] \
-            span [um_list [list [expr {$low - $trunk_half}] [expr {$high + $trunk_half}]]] \
-            taps [llength $heights]]
+    }
+
+    set trunks [dict create]
+    foreach net $listed {
+        set centre_x [dict get $trunk_x $net]
+        foreach bus [dict get $picks $net] {
+            lassign $bus centre_y bus_end bus_half
+            rect metal2 [expr {$bus_end - [rule stub_overlap]}] [expr {$centre_y - $bus_half}] \
+                [expr {$centre_x + $landing_half}] [expr {$centre_y + $bus_half}]
+            rect metal2 [expr {$centre_x - $landing_half}] [expr {$centre_y - $via_half}] \
+                [expr {$centre_x + $landing_half}] [expr {$centre_y + $via_half}]
+            foreach layer {metal3 via2} {
+                rect $layer [expr {$centre_x - $via_half}] [expr {$centre_y - $via_half}] \
+                    [expr {$centre_x + $via_half}] [expr {$centre_y + $via_half}]
+            }
+        }
+        lassign [dict get $spans $net] low high
+        rect metal3 [expr {$centre_x - $trunk_half}] $low [expr {$centre_x + $trunk_half}] $high
+        if {$net in $ports} {
+            port_label $net metal3 [expr {$centre_x - $trunk_half}] [expr {$high - [rule trunk_width]}] \
+                [expr {$centre_x + $trunk_half}] $high
+        }
+        dict set trunks $net [dict create x [um $centre_x] span [um_list [list $low $high]] \
+            taps [llength [dict get $picks $net]]]
     }
     return $trunks
+}
+
+# one bus of each cell, the set with the least spread: every bus height is
+# tried as the lowest, and each cell then takes its first bus at or above it
+proc anilay::nearest_buses {cell_buses} {
+    set heights [lsort -integer -unique [lmap bus [concat {*}$cell_buses] {lindex $bus 0}]]
+    set best {}
+    set best_spread {}
+    foreach low $heights {
+        set picked {}
+        foreach buses $cell_buses {
+            set index [lsearch -integer -sorted -bisect -index 0 $buses $low]
+            if {$index < 0 || [lindex $buses $index 0] < $low} {
+                incr index
+            }
+            if {$index >= [llength $buses]} break
+            lappend picked [lindex $buses $index]
+        }
+        if {[llength $picked] < [llength $cell_buses]} break
+        set spread [expr {[tcl::mathfunc::max {*}[lmap bus $picked {lindex $bus 0}]] - $low}]
+        if {$best eq {} || $spread < $best_spread} {
+            set best $picked
+            set best_spread $spread
+        }
+    }
+    return $best
 }
 
 # a metal1 square with the supply label on the lower left of the first ring

@@ -21,6 +21,7 @@ namespace eval anilay {
 
     # metal
     dict set rules riser 0.29               ;# a contact with 0.06 of metal1 each side, met1.5
+    dict set rules m1_space 0.14            ;# met1.2
     dict set rules m1_contact_end 0.03      ;# met1.4
     dict set rules via1 0.26                ;# Magic's via1 holds the 0.055 enclosure of via.4a
     dict set rules via1_end 0.03            ;# via.5a and met2.5 beyond that

@@ -66,16 +66,25 @@ every two gates and a diffusion break (``|`` in a finger sequence) where two
 islands meet. The finger pitch is the gate length plus 0.29 um.
 
 Every gate has a poly contact above the diffusion and rises on metal1 to a
-metal2 gate track above the row. Every strip falls on metal1 to a metal2
-strip track below the row. The tracks are 0.32 um wide at a pitch of 1 um,
-and the centre of the first lies 0.65 um from the diffusion edge. Gate tracks
-follow the order of the fingers. Strip tracks come in the order sources,
-drains, rail. Each track becomes a metal2 bus that starts at its first via
-and runs right to 0.07 um inside the ring's outer edge, where ``channel``
-picks it up. The 0.07 um keeps met2.2 between the buses of abutting cells. A
-net that has two tracks in one cell (a diode, the two rows of a
-cross-coupled pair, or the rail of a cell without a ring) is joined by a
-metal1 join column to the right of the rows.
+metal2 gate track above the row. Past the 0.13 um end cap (poly.8) the gate
+head narrows to 0.33 um, the width of the poly contact with its 0.08 um
+enclosure (licon.8a), which keeps the poly area of the head small. Every strip
+falls on metal1 to a metal2 strip track below the row. The tracks are 0.32 um
+wide at a pitch of 1 um, and the centre of the first lies 0.65 um from the
+diffusion edge. Gate tracks follow the order of the fingers. Strip tracks come
+in the order drains, sources, rail, so that the drains take the shortest
+risers. Each track becomes a metal2 bus that starts at its first via and runs
+right to 0.07 um inside the ring's outer edge, where ``channel`` picks it up.
+The 0.07 um keeps met2.2 between the buses of abutting cells.
+
+The strips of a net that also has a gate track, such as the drain of a diode,
+rise on metal1 past the gate heads to that gate track and take no strip track
+of their own, so a diode's node has one bus and no join column. This needs a
+gate length of at least 0.57 um, at which such a riser keeps met1.2 (0.14 um)
+from the gate risers beside it. At shorter lengths the strips fall to a strip
+track as usual. A net that has two tracks in one cell (a diode shorter than
+0.57 um, the source and the gates of a two-row pair, or the rail of a cell
+without a ring) is joined by a metal1 join column to the right of the rows.
 
 The cell is enclosed in a guard ring of the ``guard_ring`` kind (p+ tap for
 nfets, n+ tap in an nwell for pfets) on the rail, and the rail buses are tied
@@ -240,14 +249,36 @@ of one otherwise. Units of two put the source on both ends of every row, so
 the dummies share the source. Units of one put a drain at the ends: with two
 fingers per device in one row (``A B B A``) both dummies sit on A's drain.
 
-With one row every riser reaches the farthest track and every bus spans the
-whole cell, so both devices get wires of equal length. With two rows the
-lower row starts with A and the upper row with B (``A A B B`` below ``B B A
-A`` for four fingers per device), and the upper row is drawn flipped above it
-with its gate heads down. The two rows are cross-coupled, each has its own
-gate tracks, their track orders are mirrored so that A and B get equal wires,
-and join columns tie the drains, the source and the gates of both rows. A
-rail gate track for the dummies lies between the rows, shared by both.
+With one row every riser reaches the farthest track, and every bus but the
+rail's starts at the first via of any of them, so both devices get wires of
+equal length.
+
+With two rows the lower row starts with A and the upper row with B (``A A B
+B`` below ``B B A A`` for four fingers per device), so that the rows are
+cross-coupled. The rows face each other. The lower row is drawn flipped with
+its gate heads down, and the strips of both rows reach the space between the
+rows. The gate tracks lie outside, below the lower row and above the upper
+row, in mirrored orders so that A and B get equal wires, with a rail gate
+track for the dummies outermost on each side. From the bottom, the space
+between the rows holds the lower row's source track, B's drain track, a spare
+track, A's drain track and the upper row's source track. The risers of both
+rows land on the same two drain tracks, so each drain has one bus and no join
+column, and the two drain buses start at the same via. The spare track keeps
+the drain buses 2 um apart, so that the trunks of the two drains can share a
+column of ``channel`` when B's drain leaves downward and A's drain upward. The
+source also has a track of its own below the lower row's gate tracks, where a
+trunk from below reaches it without passing the gate buses. Join columns tie
+the three source tracks and the gate tracks of both rows.
+
+In a column where the lower row has A's drain and the upper row has B's drain,
+the two risers would overlap between the drain tracks. The upper row is
+therefore moved right by the fewest strip pitches that avoid such a column.
+This is one pitch with units of two, and one pitch more than the dummies at
+each end with units of one. Every finger of the upper row moves by the same
+amount, so the centroids of A and B still coincide. Where both rows have the
+same drain in one column, their two risers merge into one column 0.32 um
+shorter than the two. With units of one B's drain has one or two such columns
+more than A's, and its metal1 is shorter by as much.
 
 .. list-table::
    :header-rows: 1
@@ -311,7 +342,7 @@ ratio of 2) put the source at the ends, so the dummies are on the rail.
    * - ``-reference``
      - the gate net
      - drain of the reference. The default makes the reference a diode,
-       joined to the gate by a join column
+       whose drain strips rise to the gate track
    * - ``-outputs``
      - ``out`` for one ratio, ``out1``, ``out2`` and so on for several
      - drain nets of the outputs, one per ratio
@@ -442,10 +473,19 @@ rightmost cell. In every placed cell that has a bus of a listed net, the
 lowest bus of that net is extended on metal2 from 0.2 um inside its end to
 the trunk and lands there on a via2. Only one bus per cell is picked up,
 which is enough because the device cells join every track of a net inside
-the cell (the rail's tracks through the ring). A trunk runs from its lowest to its highest via. The trunk of a
+the cell (the rail's tracks through the ring). With ``-taps nearest`` each
+cell instead gives the bus that keeps the trunk shortest, for example the
+upper source bus of a two-row pair when the net's other cells lie above it. A
+trunk runs from its lowest to its highest via. The trunk of a
 port net runs up to the top of the stack and is labelled there on metal3.
-Nets that are not listed, such as the rails carried by the rings, get no
-trunk.
+Nets that are not listed get no trunk. A rail is carried by the rings and
+needs a trunk only where cells of its kind do not abut, as in two
+nwells that a cell of the other kind separates.
+
+Nets given as one braced group in ``-nets`` share a column, one above the
+other, so that short trunks at different heights all stay near the cells.
+Their trunks must keep 1.2 um apart, the space between two neighbouring
+columns, or the call is refused.
 
 .. list-table::
    :header-rows: 1
@@ -459,11 +499,16 @@ trunk.
      - the list that ``stack`` returned
    * - ``-nets``
      - required
-     - trunk nets, in order from the cells outward, each named once
+     - trunk columns, in order from the cells outward. A column is a net or
+       a braced group of nets, and each net is named once
    * - ``-ports``
      - empty
      - nets whose trunks carry a port label at the top of the stack. Each
        must also be in ``-nets``
+   * - ``-taps``
+     - ``lowest``
+     - which bus of a net each cell connects to its trunk, ``lowest`` or
+       ``nearest``
 
 A listed net that has no bus in any cell is refused. The result is a dict
 with one entry per net: the trunk's centre ``x``, its ``span {y0 y1}`` and
@@ -474,8 +519,10 @@ supply_labels
 
 ``anilay::supply_labels`` labels the supplies of the top cell. For each kind,
 the lowest placed cell of that kind gets a 0.41 um metal1 square with its
-ring's net as a port label, at the lower-left corner of its ring. The rings
-of one kind abut in the stack, so one label per kind names the whole supply.
+ring's net as a port label, at the lower-left corner of its ring. Cells of
+one kind that are placed next to each other have abutting rings, so one
+label per kind names the whole supply when the trunks of ``channel`` join
+any groups of cells that a cell of the other kind separates.
 
 .. list-table::
    :header-rows: 1
@@ -553,7 +600,8 @@ outline, with the sizes of its ``params.tcl`` written out::
         -fingers 4 -rows 2 -gates {inp inn} -drains {pa pb} -source tail]
     ...
     set placed [anilay::stack -cells $cells]
-    anilay::channel -placed $placed -nets {pa out pb nm tail inp inn nbias pdb pd ibias} \
+    anilay::channel -placed $placed -taps nearest \
+        -nets {{nm pb pa} nbias out {tail inp} inn pdb pd ibias vdd vss} \
         -ports {inp inn out ibias pd}
     anilay::supply_labels -placed $placed
     anilay::write_layout -name ota -gds build/gds/ota.gds

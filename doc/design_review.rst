@@ -189,13 +189,11 @@ gives.
        judged at every CI corner. The design target is tightened by R18. The
        first lever is a floorplan that shortens the mirror nodes, which carry
        about 24 fF as drawn against the 15 fF planned.
-     - ``ota_offset`` at every CI corner in ``signoff run`` (40 samples). The
-       first run of 2026-12-25, with each dummy on an island of its own,
-       misses the row at ss_hot and ff_hot. The later run of that day, with
-       the dummies on the active diffusion, meets it at every CI corner
-       (least -13.23 mV at ff_hot) on another draw of the 40 samples
-       (``doc/ota.rst``), and its pending row was removed. The resize does
-       not count on that margin.
+     - ``ota_offset`` at every CI corner in ``signoff run`` (40 samples).
+       The OTA resized for the transfer phase, with the new floorplan and
+       mirror nodes of 11.5 fF to 13.4 fF, meets it at every CI corner (least
+       -11.03 mV at ff_hot in the run of 2026-12-25 that ``doc/ota.rst``
+       gives), and also the tighter target of R18 over 200 samples.
    * - R16
      - The gain row was judged with ``out`` at ``vcm`` only. The
        integrator's output moves up to 0.75 V from ``vcm``, where the first
@@ -207,8 +205,9 @@ gives.
        ``out_shift`` with a source in the feedback path while both inputs sit
        at ``vcm``, and prints ``out_dc_v``.
      - ``ota_ac`` at the three values of ``out_shift`` and every CI corner in
-       ``signoff run``. The run of 2026-12-25 meets the row, with the least
-       gain at ss_hot and ``out_shift`` of +0.75 V.
+       ``signoff run``. The resized OTA meets the row and the 42 dB target
+       of R17 in the run of 2026-12-25, with the least gain (43.17 dB) at
+       ss_hot and ``out_shift`` of +0.75 V.
    * - R17
      - With CS connected through phase 2 the transfer load is about 1.5 pF.
        At ss_hot the full-range transfer then settles in 380 ns at 8 tail
@@ -221,10 +220,16 @@ gives.
        external load takes its place. At 8 fingers and ss_hot the transfer
        then settles in 262 ns, and the b/2 fault still takes 458 ns. The gain
        target is 42 dB at both ends of the output range.
-     - Not built yet: ``integrator_step`` at ss_hot (pending row
-       ``sc_integrator:spec:settling``). The gain half is ``ota_ac`` with
-       ``out_shift`` of -0.75 V and +0.75 V at the drawn tail of 8 fingers.
-       The run of 2026-12-25 meets 42 dB at both ends at every CI corner.
+     - The tail was chosen with the transfer-phase study bench
+       ``study/ota_sizing/transfer.sp`` around the extracted OTA, with CS
+       switched and the reset external load: ten tail fingers are the least
+       that settle within 330 ns at every CI corner (320.1 ns at ss_hot,
+       374.5 ns with eight), and the b/2 fault takes 442 ns to 481 ns at
+       every corner but ff_cold (351.5 ns)
+       (``study/ota_sizing/results.md``). The gain half is ``ota_ac`` with
+       ``out_shift`` of -0.75 V and +0.75 V at ten fingers, 43.17 dB or more
+       in the run of 2026-12-25. Not built yet: ``integrator_step`` at ss_hot
+       (pending row ``sc_integrator:spec:settling``).
    * - R18
      - A target of 13 mV at 3 sigma about the mean leaves the mean out. With
        a mean of -2.4 mV at ff_hot it allows -15.4 mV, which is the failing
@@ -235,10 +240,13 @@ gives.
        every corner over 200 samples of the extracted netlist. The mean is to
        be lowered by matching the drain voltages of M3a and M3b, and the
        phase margin checked again after that.
-     - ``doc/ota.rst`` gives the mean and 3 sigma of each corner apart, from
-       the 40-sample ``ota_offset`` runs of 2026-12-25. Not built yet: the
-       200-sample run of the extracted netlist, which comes with the OTA
-       resize.
+     - ``signoff sim signoff/sc_integrator.toml ota_offset --samples 200``
+       on the extracted resized OTA (2026-12-25): mean - 3 sigma and mean +
+       3 sigma lie within 12.5 mV at every CI corner, least -11.56 mV at
+       ff_hot (mean -1.25 mV, 3 sigma 10.30 mV). ``doc/ota.rst`` gives the
+       mean and 3 sigma of each corner apart, the drain voltages of M3a and
+       M3b, and why ``nm`` was not raised further. The phase margin was
+       checked again on the same netlist (least 58.26 degrees at ff_cold).
    * - R19
      - The bias cannot settle inside the first ``phi1``. With 0.5 pF on the
        ``ibias`` line and no reference delay, the supply current settles to

@@ -17,9 +17,10 @@ Areas
 -----
 
 The area is ``CELL.area_um2`` and the wiring is ``CELL.wiring_fF`` of
-``signoff run signoff/sc_integrator.toml`` of 2026-12-25, the run that put the
-dummies on the active diffusion (the run of the OTA figures in
-``doc/ota.rst``). The kit column is the area that the kit's own Magic device
+``signoff run signoff/sc_integrator.toml`` of 2026-12-25 after the OTA's
+resize for the transfer phase, in which the diode drains of the mirrors rise
+straight to their gate track and the two rows of a pair face each other (the
+run of the OTA figures in ``doc/ota.rst``). The kit column is the area that the kit's own Magic device
 generator draws for the same transistors, from ``blocks/gallery/kit_area.txt``,
 which ``blocks/gallery/kit_area.tcl`` wrote in its one run of 2026-12-25
 (Magic 8.3.629, sky130A of open_pdks 1.0.493). The ratio is the gallery
@@ -40,109 +41,109 @@ cell's area over the kit's.
      - 28.54
      - 8.34
      - 3.42
-     - 2.16
+     - 2.07
    * - ``row_nfet_large``
      - nfet, 5/2, 8 fingers
      - 268.55
      - 153.95
      - 1.74
-     - 20.72
+     - 20.87
    * - ``row_pfet_least``
      - pfet, 0.42/0.5, 1 finger
      - 35.39
      - 10.44
      - 3.39
-     - 7.96
+     - 7.87
    * - ``row_pfet_large``
      - pfet, 5/2, 8 fingers
      - 284.82
      - 164.26
      - 1.73
-     - 61.33
+     - 61.55
    * - ``pair_one_row``
      - nfet, 2/1, 2 fingers a side, 1 row
      - 97.17
      - 41.86
      - 2.32
-     - 11.69
+     - 11.06
    * - ``pair_two_rows``
      - nfet, 2/1, 4 fingers a side, 2 rows
-     - 247.75
+     - 249.64
      - 65.49
-     - 3.78
-     - 24.34
+     - 3.81
+     - 19.82
    * - ``mirror_nfet_1to1_small``
      - nfet, 1/1, 2 to 2 fingers
-     - 81.17
+     - 66.93
      - 32.72
-     - 2.48
-     - 6.91
+     - 2.05
+     - 4.46
    * - ``mirror_nfet_1to2_small``
      - nfet, 1/1, 2 to 4 fingers
-     - 87.68
+     - 71.40
      - 41.96
-     - 2.09
-     - 7.29
+     - 1.70
+     - 5.07
    * - ``mirror_nfet_1to4_small``
      - nfet, 1/1, 2 to 8 fingers
-     - 121.94
+     - 100.50
      - 60.43
-     - 2.02
-     - 11.11
+     - 1.66
+     - 8.16
    * - ``mirror_nfet_1to1_large``
      - nfet, 4/2, 2 to 2 fingers
-     - 176.89
+     - 155.01
      - 86.46
-     - 2.05
-     - 12.80
+     - 1.79
+     - 9.46
    * - ``mirror_nfet_1to2_large``
      - nfet, 4/2, 2 to 4 fingers
-     - 204.42
+     - 178.50
      - 116.60
-     - 1.75
-     - 13.59
+     - 1.53
+     - 10.09
    * - ``mirror_nfet_1to4_large``
      - nfet, 4/2, 2 to 8 fingers
-     - 292.72
+     - 257.64
      - 176.87
-     - 1.65
-     - 21.50
+     - 1.46
+     - 16.79
    * - ``mirror_pfet_1to1_small``
      - pfet, 1/1, 2 to 2 fingers
-     - 88.36
+     - 75.69
      - 38.67
-     - 2.29
-     - 19.85
+     - 1.96
+     - 16.10
    * - ``mirror_pfet_1to2_small``
      - pfet, 1/1, 2 to 4 fingers
-     - 94.98
+     - 79.94
      - 48.91
-     - 1.94
-     - 20.85
+     - 1.63
+     - 17.06
    * - ``mirror_pfet_1to4_small``
      - pfet, 1/1, 2 to 8 fingers
-     - 130.58
+     - 110.39
      - 69.40
-     - 1.88
-     - 29.43
+     - 1.59
+     - 24.49
    * - ``mirror_pfet_1to1_large``
      - pfet, 4/2, 2 to 2 fingers
-     - 187.32
+     - 168.00
      - 95.77
-     - 1.96
-     - 38.21
+     - 1.75
+     - 33.15
    * - ``mirror_pfet_1to2_large``
      - pfet, 4/2, 2 to 4 fingers
-     - 215.47
+     - 191.79
      - 127.69
-     - 1.69
-     - 41.13
+     - 1.50
+     - 35.19
    * - ``mirror_pfet_1to4_large``
      - pfet, 4/2, 2 to 8 fingers
-     - 306.16
+     - 273.32
      - 191.54
-     - 1.60
-     - 60.17
+     - 1.43
+     - 52.25
    * - ``ring_nfet``
      - p+ tap ring around 4 by 2 um
      - 24.32
@@ -170,12 +171,11 @@ nfet boxes include and the gallery's nfet cells, which end at the tap, do
 not. The kit has no generator for a ring alone.
 
 A gallery cell adds a dummy at each end of each island, the metal2 gate and
-strip tracks with their buses to the cell's right edge, join columns for
-diodes and for the two rows of a cross-coupled pair, and the ring's metal1
-strap, and it holds all of its transistors in one ring. The overhead is
-largest at the least size, where the ring, the tracks and two dummies
-surround a single 0.42 um finger, and falls towards 1.6 at the larger
-mirrors.
+strip tracks with their buses to the cell's right edge, join columns for the
+gates and the source of a two-row pair, and the ring's metal1 strap, and it
+holds all of its transistors in one ring. The overhead is largest at the
+least size, where the ring, the tracks and two dummies surround a single
+0.42 um finger, and falls to about 1.45 at the larger mirrors.
 
 Checks
 ------

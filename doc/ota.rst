@@ -117,34 +117,34 @@ layout is drawn.
      - nfet
      - 2
      - 2
-     - 8
-     - tail, I0 of eight bias fingers
+     - 10
+     - tail, I0 of ten bias fingers
    * - pair
      - XM1a, XM1b
      - nfet
      - 3.5
-     - 3
      - 4
-     - input pair, 14/3 um per side
+     - 4
+     - input pair, 14/4 um per side
    * - pmirror
      - XM2a, XM2b
      - pfet
-     - 1.25
-     - 2.4
+     - 1.5
+     - 3
      - 2
      - diodes on ``pa`` and ``pb``
    * - pout
      - XM3a, XM3b
      - pfet
-     - 1.25
-     - 2.4
+     - 1.5
+     - 3
      - 2
      - mirror outputs, b = pout nf / pmirror nf = 1
    * - nmirror
      - XM4, XM5
      - nfet
      - 0.75
-     - 3
+     - 3.5
      - 2
      - diode on ``nm`` and the output sink
    * - sw_bias
@@ -204,6 +204,10 @@ testbenches see their capacitance:
      - pair
      - 4
      - ``tail``, two at the ends of each row of ``ota_pair``
+   * - XMdl
+     - tail
+     - 2
+     - ``tail``, at the end of each output island of ``ota_tail`` that is a ``tail`` strip
    * - XMdb
      - bias
      - 1
@@ -226,10 +230,12 @@ Bias and power-down
 
 The reference current enters at ``ibias`` and flows through the series
 switch XMsw into the bias diode. Only the tail shares the bias line. M4 is a
-diode on its own node, driven by M3b. The tail is eight fingers of the bias
-diode's size, and I0 comes out slightly below eight times ``ibias`` because
+diode on its own node, driven by M3b. The tail is ten fingers of the bias
+diode's size, and I0 comes out slightly below ten times ``ibias`` because
 the tail sits at a lower drain voltage than the diode. An even tail count
 keeps the bias mirror in common centroid around a single reference finger.
+With five fingers on each side of the reference, each output island ends on
+a ``tail`` strip at one end, where its dummy sits (XMdl).
 
 When ``pd`` is high, XMsw opens and XMpb pulls ``nbias`` to ``vss``, XMppa
 and XMppb pull both pfet mirror gates to ``vdd``, and XMpn pulls ``nm`` to
@@ -268,46 +274,62 @@ are stacked from bottom to top as follows:
      - XMsw and XMin, each on an island of its own
    * - ``ota_pdn_1``
      - ``rows_by_size``
-     - XMpb and XMpn, one island on their common ``vss`` source
+     - XMpb
    * - ``ota_tail``
      - ``mirror``
      - XMbias as the reference on an island of its own, with an island of
-       four XMtail fingers on each side
+       five XMtail fingers on each side
    * - ``ota_nmirror``
      - ``mirror``
      - XM4 as the reference, XM5 as the output
-   * - ``ota_pair``
-     - ``diffpair``, two rows
-     - XM1a and XM1b, cross-coupled as ``A A B B`` below ``B B A A``
-   * - ``ota_pmirror_a``
-     - ``mirror``
-     - XM2a as the reference, XM3a as the output to ``out``
+   * - ``ota_pn_0``
+     - ``rows_by_size``
+     - XMpn
    * - ``ota_pmirror_b``
      - ``mirror``
      - XM2b as the reference, XM3b as the output to ``nm``
-   * - ``ota_pup_0``
+   * - ``ota_ppb_0``
      - ``rows_by_size``
-     - XMppa and XMppb, one island on their common ``vdd`` source
-   * - ``ota_pup_1``
+     - XMppb
+   * - ``ota_pair``
+     - ``diffpair``, two rows
+     - XM1a and XM1b, cross-coupled as ``A A B B`` below ``B B A A``
+   * - ``ota_ppa_0``
+     - ``rows_by_size``
+     - XMppa
+   * - ``ota_pmirror_a``
+     - ``mirror``
+     - XM2a as the reference, XM3a as the output to ``out``
+   * - ``ota_pup_0``
      - ``rows_by_size``
      - XMip
 
-Every island of the tail, the pair and the mirrors has one dummy finger at
-each end on its own diffusion. The rows of ``rows_by_size`` hold unmatched
-switches and have no dummies. The cells are right-aligned on
-the outer edges of their rings. The nfet rings abut, and so do the pfet rings,
-which share their nwell. 0.5 um separates the pair's ring from the first
-nwell. The rings of each kind therefore form one ``vss`` and one ``vdd`` net.
+The order keeps the three mirror nodes short. The pair sits between the two
+pfet mirrors, with the pull-up of each drain between the pair and its diode,
+so ``pa`` and ``pb`` each run from the pair to the next two cells only.
+M3b's ``nm`` bus lies at the bottom of ``ota_pmirror_b``, right above XMpn
+and M4. Every island of the tail, the pair and the mirrors has one dummy
+finger at each end on its own diffusion. The rows of ``rows_by_size`` hold
+unmatched switches and have no dummies.
+
+The cells are right-aligned on the outer edges of their rings. Cells of one
+kind that are placed next to each other have abutting rings, which share
+their nwell in the pfet case, and 0.5 um separates cells of different kinds.
+The order makes two groups of each kind, so ``vss`` and ``vdd`` also get a
+trunk of their own, which joins the rings of both groups.
 
 Every bus leaves its cell on metal2 towards a channel on the right, where each
-net has one metal3 trunk. From the cells outward the trunks are ``pa``,
-``out``, ``pb``, ``nm``, ``tail``, ``inp``, ``inn``, ``nbias``, ``pdb``,
-``pd`` and ``ibias``. The mirror nodes take the trunks nearest the cells, so
-their stubs are the shortest, and ``out`` lies between ``pa`` and ``pb`` so
-that the two mirror-node trunks are not neighbours. The ports ``inp``,
-``inn``, ``out``, ``ibias`` and ``pd`` are labelled on metal3 at the top of
-their trunks, and ``vss`` and ``vdd`` on metal1 at the lower-left corner of
-the lowest nfet ring and the lowest pfet ring.
+net has one metal3 trunk and each cell taps the bus of a net that keeps the
+trunk shortest (``-taps nearest``). From the cells outward the trunk columns
+are ``nm``, ``pb`` and ``pa`` in one column, then ``nbias``, ``out``,
+``tail`` and ``inp`` in one column, ``inn``, ``pdb``, ``pd``, ``ibias``,
+``vdd`` and ``vss``. The three mirror-node trunks are short and lie at
+different heights, so they share the column nearest the cells. ``nbias``
+runs only along the bias rows at the bottom and keeps the ``out`` trunk one
+column away from the mirror nodes. The ports ``inp``, ``inn``, ``out``,
+``ibias`` and ``pd`` are labelled on metal3 at the top of their trunks, and
+``vss`` and ``vdd`` on metal1 at the lower-left corner of the lowest nfet ring
+and the lowest pfet ring.
 
 ``make`` runs the script in Magic and writes the cells to ``build/mag`` and
 the layout to ``build/gds/ota.gds``.
@@ -333,7 +355,7 @@ prints ``out_dc_v``, the operating point of ``out``, sweeps from 10 Hz to
 ``out_shift`` of +0.75 V. It requires ``out_dc_v`` within 10 mV of
 ``vcm`` + 0.75 V, rejects a copy of the bench with ``Vshift`` turned round,
 and compares ``dc_gain_db`` with the slope of an open-loop DC transfer at the
-same output level (47.21 dB against 47.19 dB in its run of 2026-12-25).
+same output level (48.51 dB against 48.47 dB in its run of 2026-12-25 on the resized schematic).
 
 ``benches/measure/loop_gain.sp`` is an ngspice script (first line
 ``*ng_script``) that reads the complex vector ``loop_gain`` of the current ac
@@ -353,77 +375,77 @@ run. The script is tested on ideal two-pole networks in
 ``signoff`` runs it over 40 fixed-seed samples at every CI corner and reports
 mean - 3 sigma and mean + 3 sigma.
 
-Sign-off run of 2026-12-25, dummies on the diffusion
-^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+Sign-off run of 2026-12-25, resized for the transfer phase
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 Every figure below comes from ``signoff run signoff/sc_integrator.toml`` of
-2026-12-25, run after the dummies were moved onto the active diffusion (the
-run that also signs off the gallery of ``doc/gallery.rst``), on the extracted
-netlist of the OTA. DRC passes, LVS matches 22 devices and 7 ports, PEX
-passes, and the verdict is ``SIGNOFF OPEN``. The figures are read from
-``build/signoff/sc_integrator/spec/values.csv`` and from the ``run.log`` of
-each ``ota_ac`` run. The OTA's area is 4589.2 um2.
+2026-12-25, run after the resize and the new floorplan, on the extracted
+netlist of the OTA. DRC passes, LVS matches 23 devices and 7 ports, PEX
+passes with 208.1 fF of wiring, and the verdict is ``SIGNOFF OPEN``. The
+figures are read from ``build/signoff/sc_integrator/spec/values.csv`` and
+from the ``run.log`` of each ``ota_ac`` run. The OTA's area is 5126.0 um2
+(4589.2 um2 before).
 
 The extracted wiring capacitance of each net is the sum of the coupling and
 ground capacitors on that net in
-``build/signoff/sc_integrator/netlists/ota.spice``. The earlier run of the
-same day, on the layout with each dummy on an island of its own, is given
-beside it:
+``build/signoff/sc_integrator/netlists/ota.spice``, as
+``tclsh study/ota_sizing/wiring.tcl NETLIST`` prints it. Each capacitor
+counts on both of its nets, so the sum over every net is twice the 208.1 fF
+that PEX reports, which it is (416.1 fF). The column "before" is the layout
+of the earlier sign-off of the same day, with the old floorplan and sizes.
 
 .. list-table::
    :header-rows: 1
 
    * - net
-     - separate dummy islands (fF)
-     - dummies on the diffusion (fF)
+     - before (fF)
+     - resized (fF)
    * - ``pa``
-     - 23.89
      - 20.98
+     - 13.41
    * - ``pb``
-     - 24.44
      - 22.00
+     - 13.41
    * - ``nm``
-     - 20.35
      - 20.67
+     - 11.47
    * - ``out``
-     - 13.96
      - 16.50
-   * - ``tail``
-     - 21.58
-     - 28.11
-   * - ``inp``
-     - 16.73
      - 15.98
+   * - ``tail``
+     - 28.11
+     - 29.27
+   * - ``inp``
+     - 15.98
+     - 18.34
    * - ``inn``
-     - 16.89
      - 16.17
+     - 19.11
    * - ``nbias``
-     - 21.47
      - 22.81
+     - 18.13
    * - ``pdb``
-     - 16.74
      - 15.67
+     - 16.52
    * - ``pd``
-     - 15.86
      - 15.49
+     - 17.30
    * - ``ibias``
-     - 10.47
      - 10.57
+     - 11.16
 
-The tail row is the widest cell, 53.98 um against 44.83 um before, because
-the single reference finger now sits on an island of its own with a dummy on
-each side, and each of the three islands has its two dummies. The stack takes
-the width of its widest cell, so the area grew from 3771.4 um2 to 4589.2 um2
-although every other cell became 4 to 7 um narrower. ``tail`` gained the four
-dummies of the pair, and ``out`` those of the nfet mirror and of the first
-pfet mirror. ``pa`` and ``pb`` lost wiring with the narrower pair and mirror
-rows. The mirror nodes still carry more than the 15 fF per node with which
-the sizing was first chosen on the schematic.
+The mirror nodes lost about a third of their wiring, half of it to the new
+floorplan and half to the device cells, whose diode drains now rise straight
+to the gate track and whose two-row pair shares one drain bus per side
+between its rows (``doc/anilay.rst``). ``inp`` and ``inn`` gained wiring,
+because the pair's gate tracks now lie outside its rows, and ``inn`` carries
+0.77 fF more than ``inp``, because its join column is the outer one.
 
 The ``dc_gain`` row asks for at least 40 dB at every corner with ``out`` at
 ``vcm`` and at ``vcm`` ± 0.75 V, the integrator's output range. Every value
-meets it, and the least is at ss_hot with ``out_shift`` of +0.75 V. The
-table gives the gain in dB for each ``out_shift``.
+meets it and also the design target of 42 dB. The least is 43.17 dB at
+ss_hot with ``out_shift`` of +0.75 V. The table gives the gain in dB for each
+``out_shift``.
 
 .. list-table::
    :header-rows: 1
@@ -433,29 +455,30 @@ table gives the gain in dB for each ``out_shift``.
      - 0 V
      - +0.75 V
    * - tt
-     - 50.32
-     - 51.23
-     - 47.21
+     - 49.36
+     - 52.34
+     - 48.51
    * - ss_cold
-     - 53.12
-     - 53.64
-     - 48.83
+     - 52.19
+     - 55.06
+     - 50.47
    * - ss_hot
-     - 46.94
-     - 49.25
-     - 42.51
+     - 44.14
+     - 50.64
+     - 43.17
    * - ff_hot
-     - 47.29
-     - 48.35
-     - 44.38
+     - 46.15
+     - 49.06
+     - 45.03
    * - ff_cold
-     - 51.82
-     - 52.63
-     - 49.73
+     - 50.83
+     - 53.43
+     - 50.87
 
 The ``phase_margin`` row asks for at least 55 degrees with ``out`` at
-``vcm``. Every corner meets it, and the least is at ff_cold (57.93 degrees in
-the earlier run). The unity-gain frequency has no row of its own.
+``vcm``. Every corner meets it and also the design target of 57 degrees. The
+least is 58.26 degrees at ff_cold. The unity-gain frequency has no row of its
+own.
 
 .. list-table::
    :header-rows: 1
@@ -464,34 +487,25 @@ the earlier run). The unity-gain frequency has no row of its own.
      - phase margin (deg)
      - unity-gain frequency (MHz)
    * - tt
-     - 60.80
-     - 14.96
+     - 59.96
+     - 15.41
    * - ss_cold
-     - 60.42
-     - 15.43
+     - 59.41
+     - 16.10
    * - ss_hot
-     - 63.69
-     - 9.91
+     - 62.46
+     - 10.41
    * - ff_hot
-     - 61.66
-     - 13.63
+     - 60.94
+     - 13.89
    * - ff_cold
-     - 58.71
-     - 21.28
+     - 58.26
+     - 21.58
 
 The ``offset`` row asks that mean - 3 sigma and mean + 3 sigma of 40 samples
 both lie within ±15 mV at every CI corner. The mean and 3 sigma columns are
 half the sum and half the difference of the two reported values. The row is
-met at every corner in this run, and its row on ``signoff/pending`` was
-removed. In the earlier run it was missed at ss_hot on both sides and at
-ff_hot on the negative side (least -15.48 mV). The mismatch of each device is
-drawn in netlist order, and the extracted netlist now holds other devices in
-another order (dummies on ``tail``, ``out``, ``nm`` and ``nbias``, and a new
-finger order of the pair), so the 40 samples are not those of the earlier run.
-The 3 sigma at tt fell from 13.52 mV to 10.16 mV, more than the sampling
-error of a 3 sigma estimated from 40 samples (about 11%). No change to the
-matched devices explains it, and its cause was not isolated. The margin to
-the row is therefore not counted on for the resize (design review R15, R18).
+met at every corner, with the least value at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -502,30 +516,157 @@ the row is therefore not counted on for the resize (design review R15, R18).
      - mean (mV)
      - 3 sigma (mV)
    * - tt
-     - -11.59
-     - +8.73
-     - -1.43
-     - 10.16
+     - -9.76
+     - +9.37
+     - -0.19
+     - 9.57
    * - ss_cold
-     - -10.70
-     - +9.08
-     - -0.81
-     - 9.89
+     - -9.07
+     - +9.60
+     - +0.27
+     - 9.34
    * - ss_hot
-     - -12.77
-     - +10.12
-     - -1.32
-     - 11.44
+     - -10.29
+     - +10.36
+     - +0.03
+     - 10.33
    * - ff_hot
-     - -13.23
-     - +8.20
-     - -2.52
-     - 10.71
+     - -11.03
+     - +8.96
+     - -1.04
+     - 9.99
    * - ff_cold
-     - -11.01
-     - +7.82
-     - -1.60
-     - 9.41
+     - -9.58
+     - +8.66
+     - -0.46
+     - 9.12
 
-No 200-sample run of the extracted netlist has been made, and no figure of
-the integrator exists yet.
+200 samples of the extracted netlist
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``signoff sim signoff/sc_integrator.toml ota_offset --samples 200``, run on
+the same extracted netlist on 2026-12-25, gives the design target's
+figures. Mean - 3 sigma and mean + 3 sigma lie within ±12.5 mV at every CI
+corner (design review R18). The least value is -11.56 mV at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mean - 3 sigma (mV)
+     - mean + 3 sigma (mV)
+     - mean (mV)
+     - 3 sigma (mV)
+   * - tt
+     - -10.25
+     - +9.45
+     - -0.40
+     - 9.85
+   * - ss_cold
+     - -9.55
+     - +9.67
+     - +0.06
+     - 9.61
+   * - ss_hot
+     - -10.88
+     - +10.49
+     - -0.19
+     - 10.68
+   * - ff_hot
+     - -11.56
+     - +9.05
+     - -1.25
+     - 10.30
+   * - ff_cold
+     - -10.01
+     - +8.70
+     - -0.66
+     - 9.36
+
+The mean is negative at every corner but ss_cold and largest at ff_hot,
+because M3b drives the diode M4 while M3a drives ``out`` at ``vcm``.
+``signoff sim study/ota_sizing/transfer.toml drains`` (2026-12-25, extracted)
+prints the two drain voltages in a unity-gain follower at ``vcm``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - M3a drain, ``out`` (V)
+     - M3b drain, ``nm`` (V)
+     - OTA supply current (uA)
+     - with the reference (uA)
+   * - tt
+     - 1.649
+     - 1.291
+     - 19.60
+     - 20.60
+   * - ss_cold
+     - 1.500
+     - 1.280
+     - 15.30
+     - 16.10
+   * - ss_hot
+     - 1.499
+     - 1.264
+     - 15.68
+     - 16.48
+   * - ff_hot
+     - 1.798
+     - 1.310
+     - 24.01
+     - 25.21
+   * - ff_cold
+     - 1.799
+     - 1.294
+     - 23.64
+     - 24.84
+
+The same bench on the schematic (``--schematic``) gives ``nm`` at 1.297 V
+and 23.28 uA at ff_hot, against 1.310 V and 24.01 uA extracted.
+
+At ff_hot M3b works at 2.29 V source-drain voltage against 1.80 V for M3a,
+and M4 at 1.31 V drain-source voltage against 1.80 V for M5. ``nm`` is one
+gate-source voltage of M4, and raising it towards ``vcm`` needs a larger
+overdrive of M4 and M5, which M5 cannot spare at the low end of the output
+range. The schematic sweep of section "Level of nm" in
+``study/ota_sizing/results.md`` moved the systematic offset at ff_hot from
+-1.52 mV to -1.24 mV with the nfet mirror at 0.5/3.5 um per finger, while
+the gain at ss_hot with ``out`` at ``vcm`` - 0.75 V fell from 42.49 dB to
+37.65 dB, below the 42 dB target. The drawn nfet mirror therefore keeps its
+W/L. The longer mirrors and pair (pfets at L = 3 um, nfet mirror at 3.5 um,
+pair at 4 um) lowered the mean instead. On the schematic the systematic
+offset at ff_hot is -1.52 mV, against -2.01 mV for the sizing before the
+resize (section "Chosen sizing" of the same file).
+
+Transfer phase
+^^^^^^^^^^^^^^
+
+The tail ratio was chosen with the integrator's transfer phase, which the
+study bench ``study/ota_sizing/transfer.sp`` simulates around the extracted
+OTA (section "Transfer phase" of ``study/ota_sizing/results.md``). The worst
+transfer settles to 0.1% in 320.1 ns at ss_hot with ten tail fingers, and in
+374.5 ns with eight, so ten is the least even count that stays within
+330 ns. ``signoff sim study/ota_sizing/transfer.toml transfer`` of
+2026-12-25 gives, on the extracted OTA as signed off:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settling (ns)
+   * - tt
+     - 222.2
+   * - ss_cold
+     - 235.5
+   * - ss_hot
+     - 320.1
+   * - ff_hot
+     - 228.4
+   * - ff_cold
+     - 165.5
+
+With one output finger instead of two in M3a and M3b (b/2), the same bench
+gives 442.4 ns at tt, 456.0 ns at ss_cold, no settling within the phase at
+ss_hot (reported as 481 ns), 445.5 ns at ff_hot and 351.5 ns at ff_cold. No
+integrator and no figure of the integrator's own benches exist yet.

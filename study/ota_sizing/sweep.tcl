@@ -5,7 +5,7 @@ set spice_init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt
 
 proc usage {} {
     puts stderr "usage: tclsh study/ota_sizing/sweep.tcl CANDIDATES RUNDIR\
-        \[-samples N\] \[-corners LIST\] \[-only NAMES\] \[-wiring CAP\] \[-table corners|summary\] \[-jobs N\]"
+        \[-samples N\] \[-corners LIST\] \[-only NAMES\] \[-wiring CAP\] \[-transfer none|all|CORNERS\] \[-table corners|summary\] \[-jobs N\]"
     exit 2
 }
 
@@ -185,10 +185,22 @@ proc ac_deck {corner schematic shift} {
     return $text
 }
 
+# the integrator's transfer phase with the same wiring on the mirror nodes
+proc transfer_deck {corner schematic} {
+    global root wiring
+    set net [join [list \
+        "Cwire_pa xdut.pa 0 $wiring" \
+        "Cwire_pb xdut.pb 0 $wiring" \
+        "Cwire_nm xdut.nm 0 $wiring"] \n]
+    deck [file join $root study ota_sizing transfer.sp] \
+        "sizing study, transfer phase at [dict get $corner name]" $corner 0 1 $schematic $net {}
+}
+
+# seed 0 is the run without mismatch, whose offset is the systematic part
 proc offset_deck {corner schematic seed} {
     global root
     deck [file join $root benches ota_offset.sp] "sizing study, offset at [dict get $corner name], sample $seed" \
-        $corner 1 $seed $schematic {} {}
+        $corner [expr {$seed > 0}] $seed $schematic {} {}
 }
 
 # job pool
@@ -274,6 +286,12 @@ proc figures {name sizes corner_name} {
             dict set row $key [expr {[dict get $ac $figure] * $scale}]
         }
     }
+    if {[dict exists $results [list $name $corner_name transfer]]} {
+        set run [dict get $results [list $name $corner_name transfer]]
+        if {[dict exists $run settling_ns] && ![dict exists $run failed]} {
+            dict set row settling [dict get $run settling_ns]
+        }
+    }
     foreach kind {high low} {
         set swing [dict get $results [list $name $corner_name $kind]]
         if {[dict exists $swing dc_gain_db] && ![dict exists $swing failed]} {
@@ -288,6 +306,13 @@ proc figures {name sizes corner_name} {
         set run [dict get $results [list $name $corner_name $seed]]
         if {[dict exists $run offset_mv] && ![dict exists $run failed]} {
             lappend offsets [dict get $run offset_mv]
+        }
+    }
+    set run [dict get $results [list $name $corner_name 0]]
+    if {[dict exists $run offset_mv] && ![dict exists $run failed]} {
+        dict set row systematic [dict get $run offset_mv]
+        if {[dict exists $row estimate]} {
+            dict set row bound [expr {abs([dict get $run offset_mv]) + [dict get $row estimate]}]
         }
     }
     dict set row count [llength $offsets]
@@ -319,6 +344,7 @@ proc main {arguments} {
     set only {}
     set corner_names {}
     set wiring 15f
+    set transfer none
     set table corners
     foreach {option value} [lrange $arguments 2 end] {
         switch -- $option {
@@ -326,6 +352,7 @@ proc main {arguments} {
             -corners { set corner_names $value }
             -only { set only $value }
             -wiring { set wiring $value }
+            -transfer { set transfer $value }
             -table { set table $value }
             -jobs { set ::jobs $value }
             default usage
@@ -341,6 +368,13 @@ proc main {arguments} {
         }]
         if {[llength $corners] != [llength $corner_names]} {
             error "unknown corner in '$corner_names'"
+        }
+    }
+    if {$transfer ni {none all}} {
+        foreach name $transfer {
+            if {$name ni [lmap corner $corners {dict get $corner name}]} {
+                error "unknown corner '$name' in -transfer"
+            }
         }
     }
     set mismatch [read_mismatch]
@@ -361,12 +395,17 @@ proc main {arguments} {
         set full_sizes($name) [schematic_sizes $text]
         foreach corner $corners {
             set corner_name [dict get $corner name]
-            foreach {kind shift} {ac 0 high 1.0 low -1.0} {
+            foreach {kind shift} {ac 0 high 0.75 low -0.75} {
                 set path [file join $folder ${kind}_$corner_name.sp]
                 write_text $path [ac_deck $corner $schematic $shift]
                 lappend queue [list [list $name $corner_name $kind] $path]
             }
-            for {set seed 1} {$seed <= $samples} {incr seed} {
+            if {$transfer eq "all" || $corner_name in $transfer} {
+                set path [file join $folder transfer_$corner_name.sp]
+                write_text $path [transfer_deck $corner $schematic]
+                lappend queue [list [list $name $corner_name transfer] $path]
+            }
+            for {set seed 0} {$seed <= $samples} {incr seed} {
                 set path [file join $folder offset_${corner_name}_$seed.sp]
                 write_text $path [offset_deck $corner $schematic $seed]
                 lappend queue [list [list $name $corner_name $seed] $path]
@@ -378,31 +417,31 @@ proc main {arguments} {
 
     # tables
     if {$table eq "corners"} {
-        set format "| %-12s | %-8s | %7s | %7s | %7s | %16s | %14s | %7s | %7s | %8s | %7s | %9s | %7s |"
-        puts [format $format candidate corner gain_dB +1V_dB -1V_dB phase_margin_deg unity_gain_MHz I0_uA ota_uA pelgrom mean_mV 3sigma_mV samples]
-        puts [format $format {*}[lrepeat 13 ---]]
+        set format "| %-12s | %-8s | %7s | %10s | %10s | %16s | %14s | %11s | %7s | %7s | %8s | %13s | %7s | %9s | %7s |"
+        puts [format $format candidate corner gain_dB +0.75V_dB -0.75V_dB phase_margin_deg unity_gain_MHz settling_ns I0_uA ota_uA pelgrom systematic_mV mean_mV 3sigma_mV samples]
+        puts [format $format {*}[lrepeat 15 ---]]
         foreach name $chosen {
             foreach corner $corners {
                 set corner_name [dict get $corner name]
                 set row [figures $name $full_sizes($name) $corner_name]
                 puts [format $format $name $corner_name [cell $row gain] [cell $row high] [cell $row low] \
                     [cell $row phase_margin] [cell $row unity_gain] \
-                    [cell $row tail] [cell $row supply] [cell $row estimate] \
+                    [expr {[dict exists $row settling] ? [cell $row settling 1] : "-"}] [cell $row tail] [cell $row supply] [cell $row estimate] [cell $row systematic] \
                     {*}[if {$samples} {list [cell $row mean] [cell $row spread]} else {list - -}] \
                     [dict get $row count]/$samples]
             }
         }
     } else {
-        set format "| %-32s | %13s | %19s | %22s | %14s | %15s | %15s |"
-        puts [format $format candidate "least gain_dB" "least ±1V gain_dB" "least phase_margin_deg" unity_gain_MHz "most pelgrom_mV" "most 3sigma_mV"]
-        puts [format $format {*}[lrepeat 7 ---]]
+        set format "| %-32s | %13s | %22s | %22s | %14s | %18s | %15s | %26s | %15s |"
+        puts [format $format candidate "least gain_dB" "least ±0.75V gain_dB" "least phase_margin_deg" unity_gain_MHz "most settling_ns" "most pelgrom_mV" "most pelgrom + |systematic|" "most 3sigma_mV"]
+        puts [format $format {*}[lrepeat 9 ---]]
         foreach name $chosen {
             set worst [dict create]
             set failed 0
             foreach corner $corners {
                 set corner_name [dict get $corner name]
                 set row [figures $name $full_sizes($name) $corner_name]
-                foreach key {gain phase_margin unity_gain estimate} {
+                foreach key {gain phase_margin unity_gain estimate bound} {
                     if {![dict exists $row $key]} { set failed 1; continue }
                     dict lappend worst $key [list [dict get $row $key] $corner_name]
                 }
@@ -413,9 +452,13 @@ proc main {arguments} {
                 if {[dict exists $row spread]} {
                     dict lappend worst spread [list [dict get $row spread] $corner_name]
                 }
+                if {$transfer eq "all" || $corner_name in $transfer} {
+                    if {![dict exists $row settling]} { set failed 1; continue }
+                    dict lappend worst settling [list [dict get $row settling] $corner_name]
+                }
             }
             if {$failed} {
-                puts [format $format $name fail fail fail fail fail fail]
+                puts [format $format $name fail fail fail fail fail fail fail fail]
                 continue
             }
             set least_gain [extreme [dict get $worst gain] least]
@@ -424,17 +467,24 @@ proc main {arguments} {
             set least_unity_gain [extreme [dict get $worst unity_gain] least]
             set most_unity_gain [extreme [dict get $worst unity_gain] most]
             set most_estimate [extreme [dict get $worst estimate] most]
+            set most_bound [extreme [dict get $worst bound] most]
             set spread -
             if {[dict exists $worst spread]} {
                 lassign [extreme [dict get $worst spread] most] value where
                 set spread "[format %.2f $value] $where"
+            }
+            set settling -
+            if {[dict exists $worst settling]} {
+                lassign [extreme [dict get $worst settling] most] value where
+                set settling "[format %.1f $value] $where"
             }
             puts [format $format $name \
                 "[format %.2f [lindex $least_gain 0]] [lindex $least_gain 1]" \
                 "[format %.2f [lindex $least_swing 0]] [join [lindex $least_swing 1] { }]" \
                 "[format %.2f [lindex $least_phase_margin 0]] [lindex $least_phase_margin 1]" \
                 "[format %.1f [lindex $least_unity_gain 0]]-[format %.1f [lindex $most_unity_gain 0]]" \
-                "[format %.2f [lindex $most_estimate 0]] [lindex $most_estimate 1]" $spread]
+                $settling "[format %.2f [lindex $most_estimate 0]] [lindex $most_estimate 1]" \
+                "[format %.2f [lindex $most_bound 0]] [lindex $most_bound 1]" $spread]
         }
     }
 }

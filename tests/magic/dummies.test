@@ -107,6 +107,7 @@ set draws {
     d_bias {anilay::mirror -name d_bias -kind nfet -width 2 -length 1 -fingers 1 -ratio 6 -gate nbias -outputs tail}
     d_half {anilay::mirror -name d_half -kind pfet -width 1 -length 1 -fingers 2 -ratio 0.5 -gate g -outputs out}
     d_cross {anilay::diffpair -name d_cross -kind nfet -width 2 -length 1 -fingers 4 -rows 2}
+    d_units {anilay::diffpair -name d_units -kind nfet -width 2 -length 1 -fingers 2 -rows 2}
     d_bare {anilay::diffpair -name d_bare -kind nfet -width 2 -length 1 -fingers 2 -ring 0}
 }
 

@@ -22,6 +22,8 @@ set draws {
     t_ring {anilay::guard_ring -name t_ring -kind pfet -box {0 0 6 3}}
     t_bare {anilay::device_row -name t_bare -kind nfet -width 2 -length 1 -fingers 2 -ring 0}
     t_bare_mirror {anilay::mirror -name t_bare_mirror -kind nfet -width 2 -length 1 -fingers 2 -ratio 1 -ring 0}
+    t_short {anilay::mirror -name t_short -kind nfet -width 1 -length 0.5 -fingers 2 -ratio 1 -gate g -outputs out}
+    t_cross_units {anilay::diffpair -name t_cross_units -kind nfet -width 2 -length 1 -fingers 2 -rows 2}
 }
 set drawn [dict create]
 dict for {cell script} $draws {
@@ -72,6 +74,87 @@ case mirror_centroids {
         expect_common_centroid $fingers $reference $output
         expect_end_dummies $fingers
     }
+}
+
+case cross_pair_units_centroid {
+    set fingers [fingers_by t_cross_units gate vss]
+    expect {[llength [dict get $fingers ga]] == 2 && [llength [dict get $fingers gb]] == 2} "finger counts $fingers"
+    expect_common_centroid $fingers ga gb
+    expect_end_dummies $fingers
+}
+
+# a diode's drain rises to its gate track, except below the length at which
+# its riser keeps met1.2 from the gate risers
+case diode_drain_rises {
+    foreach {cell buses} {t_pmirror 1 t_nmirror 1 t_short 2} {
+        set result [dict get $drawn $cell]
+        set gate [dict get $result devices R gate]
+        set found [llength [dict get $result buses $gate]]
+        expect {$found == $buses} "$cell has $found buses on $gate, want $buses"
+        lassign [extract_cell $cell] devices
+        set diodes 0
+        foreach device $devices {
+            if {[dict get $device gate] eq $gate && $gate in [dict get $device channel]} {
+                incr diodes
+            }
+        }
+        expect {$diodes == 2} "$cell has $diodes diode fingers"
+    }
+}
+
+# strip tracks from the row down: drains, sources, rail
+case drain_track_nearest {
+    set buses [dict get $drawn t_nmirror buses]
+    set out [lindex [dict get $buses out] 0 1]
+    set rail [tcl::mathfunc::min {*}[lmap bus [dict get $buses vss] {lindex $bus 1}]]
+    set bottom [lindex [dict get [lindex [dict get $drawn t_nmirror rows] 0] diff] 1]
+    expect {$rail < $out && $out < $bottom} "out at $out, vss at $rail, row from $bottom"
+    expect_near [expr {$bottom - $out}] [anilay::rule_um track_offset] 1e-9 "out track"
+}
+
+# the drains of a two-row pair share tracks between the rows, B's two pitches
+# below A's, and the source also has the lowest track of the cell
+case cross_pair_shared_drains {
+    foreach cell {t_cross t_cross_units} {
+        set result [dict get $drawn $cell]
+        set buses [dict get $result buses]
+        expect {[llength [dict get $buses da]] == 1 && [llength [dict get $buses db]] == 1} "$cell drain buses $buses"
+        set da [lindex [dict get $buses da] 0]
+        set db [lindex [dict get $buses db] 0]
+        expect_near [expr {[lindex $da 1] - [lindex $db 1]}] [expr {2 * [anilay::rule_um track_pitch]}] 1e-9 "$cell drain tracks"
+        expect_near [lindex $da 2] [lindex $db 2] 1e-9 "$cell drain bus starts"
+        lassign [dict get $result rows] lower upper
+        set gap_bottom [lindex [dict get $lower diff] 3]
+        set gap_top [lindex [dict get $upper diff] 1]
+        expect {$gap_bottom < [lindex $db 1] && [lindex $da 1] < $gap_top} "$cell drains outside the rows' gap"
+        set lowest [tcl::mathfunc::min {*}[lmap bus [concat {*}[dict values $buses]] {lindex $bus 1}]]
+        expect_near [lindex [dict get $buses s] 0 1] $lowest 1e-9 "$cell source not on the lowest track"
+    }
+}
+
+# the one-row pair's buses start together at the first via of any of them
+case pair_aligned_buses {
+    set buses [dict get $drawn t_pair buses]
+    set starts [lsort -unique [lmap net {ga gb s da db} {lindex [dict get $buses $net] 0 2}]]
+    expect {[llength $starts] == 1} "t_pair bus starts $starts"
+    set inner [lindex [dict get $drawn t_pair ring inner] 0]
+    expect {$starts > $inner} "t_pair buses start at $starts, not inside the ring's inner edge at $inner"
+}
+
+# past the end cap a gate head is no wider than its poly contact with enclosure
+case gate_heads_narrow {
+    set top [lindex [dict get [lindex [dict get $drawn t_row rows] 0] diff] 3]
+    set cap [expr {round(($top + [anilay::rule_um poly_end]) * 200)}]
+    set neck [expr {round(([anilay::rule_um contact] + 2 * [anilay::rule_um pc_poly_end]) * 200)}]
+    set heads 0
+    foreach rect [layer_rects [mag_rects t_row] {poly polycont}] {
+        lassign $rect x0 y0 x1 y1
+        if {$y0 >= $cap} {
+            incr heads
+            expect {$x1 - $x0 <= $neck} "head [expr {($x1 - $x0) / 200.0}] um wide at $y0"
+        }
+    }
+    expect {$heads > 0} "no gate head above the end cap"
 }
 
 case mirror_models {

@@ -57,6 +57,7 @@ case draw_cells {
     set p_high [anilay::device_row -name p_high -kind pfet -width 3 -length 1 -fingers 2 \
         -devices {M {gate pg drain pout source vdd}}]
     set bare [anilay::device_row -name bare -kind nfet -width 2 -length 1 -fingers 2 -ring 0]
+    set n_join [anilay::mirror -name n_join -kind nfet -width 2 -length 0.5 -fingers 2 -ratio 1 -gate g -outputs out]
 }
 
 # stacks
@@ -174,6 +175,58 @@ case block_drc_clean {
     expect {[llength $reasons] == 0} "block has DRC errors: $reasons"
 }
 
+# taps and shared columns; at 0.5 um the diode's drain keeps a strip track
+# below the row, so the cell has a g bus on each side
+
+case channel_nearest_taps {
+    set heights [lmap bus [dict get $n_join buses g] {lindex $bus 1}]
+    expect {[llength $heights] == 2} "n_join g buses at $heights"
+    set placed [anilay::stack -cells [list $n_join $n_high]]
+    set lowest [anilay::channel -placed $placed -nets {g out}]
+    set placed [anilay::stack -cells [list $n_join $n_high]]
+    set nearest [anilay::channel -placed $placed -nets {g out} -taps nearest]
+    expect_near [lindex [dict get $lowest g span] 0] [expr {[lindex $heights 0] - 0.2}] 1e-9 "lowest g tap"
+    expect_near [lindex [dict get $nearest g span] 0] [expr {[lindex $heights 1] - 0.2}] 1e-9 "nearest g tap"
+    expect_near [lindex [dict get $nearest g span] 1] [lindex [dict get $lowest g span] 1] 1e-9 "g trunk top"
+    expect {[dict get $nearest out span] eq [dict get $lowest out span]} "out span [dict get $nearest out span]"
+}
+
+case channel_shared_column {
+    set placed [anilay::stack -cells [list $n_low $n_high $p_low $p_high]]
+    set trunks [anilay::channel -placed $placed -nets {{g pg} out pout} -ports {out pg} -taps nearest]
+    expect_near [dict get $trunks pg x] [dict get $trunks g x] 1e-9 "pg column"
+    expect_near [expr {[dict get $trunks out x] - [dict get $trunks g x]}] 1.6 1e-9 "out column"
+    expect {[lindex [dict get $trunks pg span] 0] - [lindex [dict get $trunks g span] 1] >= 1.2} \
+        "g [dict get $trunks g span] and pg [dict get $trunks pg span]"
+    anilay::supply_labels -placed $placed
+    anilay::write_layout -name shared -gds shared.gds
+    set reasons [drc_reasons shared]
+    expect {[llength $reasons] == 0} "shared has DRC errors: $reasons"
+    set gates [dict create]
+    foreach device [extract_gds shared] {
+        set gate [dict get $device gate]
+        if {$gate ni {vss vdd}} {
+            dict set gates $gate 1
+        }
+    }
+    expect {[dict size $gates] == 2 && [dict exists $gates pg]} "gate nets [dict keys $gates]"
+}
+
+# a two-row pair between a cell with B's drain below it and one with A's
+# drain above it, both drains and the source and A's gate in shared columns
+case pair_drains_share_column {
+    set pair [anilay::diffpair -name pair_cross -kind nfet -width 2 -length 1 -fingers 4 -rows 2]
+    set below [anilay::device_row -name row_db -kind nfet -width 1 -length 1 -fingers 1 \
+        -devices {M {gate g drain db source vss}}]
+    set above [anilay::device_row -name row_da -kind nfet -width 1 -length 1 -fingers 1 \
+        -devices {M {gate g drain da source vss}}]
+    set placed [anilay::stack -cells [list $below $pair $above]]
+    set trunks [anilay::channel -placed $placed -nets {{db da} {s ga} gb g} -taps nearest]
+    expect {[lindex [dict get $trunks da span] 0] - [lindex [dict get $trunks db span] 1] >= 1.2} \
+        "db [dict get $trunks db span] and da [dict get $trunks da span]"
+    expect {[dict get $trunks da taps] == 2 && [dict get $trunks db taps] == 2} "drain taps"
+}
+
 # rows by size
 
 case rows_by_size_islands {
@@ -212,6 +265,9 @@ case channel_bad_input {
     expect_error {anilay::channel -placed {} -nets {out}} "*-placed is empty*"
     expect_error {anilay::channel -placed {{x 1}} -nets {out}} "*the list that stack returns*"
     expect_error {anilay::channel -placed $placed -nets {out g.1}} "*must be a word*"
+    expect_error {anilay::channel -placed $placed -nets {out g} -taps middle} "*-taps must be lowest or nearest*"
+    expect_error {anilay::channel -placed $placed -nets {out {}}} "*empty group*"
+    expect_error {anilay::channel -placed $placed -nets {{out g}}} "*share a column and come closer*"
 }
 
 case rows_by_size_bad_input {

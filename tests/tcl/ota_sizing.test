@@ -44,9 +44,9 @@ case variant_unknown_group {
 case ac_deck_sets_shift {
     set wiring 15f
     set corner [lindex [read_corners [file join $::test_root signoff sc_integrator.limits.toml]] 0]
-    set text [ac_deck $corner [file join $::test_root blocks ota ota.spice] -1.0]
+    set text [ac_deck $corner [file join $::test_root blocks ota ota.spice] -0.75]
     expect {[regexp -all -line {^\.param out_shift=} $text] == 1} "not one out_shift line"
-    expect {[regexp -line {^\.param out_shift=-1\.0$} $text]} "out_shift not set to -1.0"
+    expect {[regexp -line {^\.param out_shift=-0\.75$} $text]} "out_shift not set to -0.75"
     expect {[regexp -line {^Vshift out shifted \{out_shift\}$} $text]} "Vshift changed"
 }
 case ac_deck_without_shift_line {
@@ -103,6 +103,54 @@ case kit_mismatch_coefficients {
     set coefficients [read_mismatch]
     expect_near [dict get $coefficients nfet] 8.2 1e-9 "nfet"
     expect_near [dict get $coefficients pfet] 12.0 1e-9 "pfet"
+}
+
+# transfer-phase and offset decks
+case transfer_deck_wiring {
+    set wiring 12f
+    set corner [lindex [read_corners [file join $::test_root signoff sc_integrator.limits.toml]] 2]
+    set text [transfer_deck $corner [file join $::test_root blocks ota ota.spice]]
+    foreach net {pa pb nm} {
+        expect {[regexp -line "^Cwire_$net xdut.$net 0 12f$" $text]} "no 12f on $net"
+    }
+    expect {[regexp -line {^\.temp 125$} $text]} "not at ss_hot's temperature"
+    expect {[regexp -line "^source $::test_root/benches/measure/settling.sp$" $text]} "settling.sp not sourced"
+    expect {[regexp -all -line {^\.control$} $text] == 1} "not one .control line"
+}
+case offset_deck_systematic {
+    set corner [lindex [read_corners [file join $::test_root signoff sc_integrator.limits.toml]] 3]
+    set schematic [file join $::test_root blocks ota ota.spice]
+    expect {[regexp -line {MC_MM_SWITCH=0 } [offset_deck $corner $schematic 0]]} "seed 0 has mismatch"
+    expect {[regexp -line {MC_MM_SWITCH=1 } [offset_deck $corner $schematic 7]]} "seed 7 has no mismatch"
+    expect {[regexp -line {^\.option seed=7$} [offset_deck $corner $schematic 7]]} "seed 7 not set"
+}
+case transfer_unknown_corner {
+    set status [catch {exec tclsh [file join $::test_root study ota_sizing sweep.tcl] \
+        [file join $::test_root study ota_sizing chosen.tcl] [file join $scratch unknown] -transfer ss_warm} message]
+    expect {$status != 0} "no failure for an unknown corner"
+    expect {[string match "*unknown corner 'ss_warm' in -transfer*" $message]} "error '$message'"
+}
+
+# the extracted-variant script refuses what it cannot read before it copies
+case extracted_without_name {
+    set status [catch {exec bash [file join $::test_root study ota_sizing extracted.sh] [file join $scratch variants]} message]
+    expect {$status != 0} "no failure without a name"
+    expect {[string match "usage: *" $message]} "message '$message'"
+}
+case extracted_garbled_change {
+    foreach change {pair.w5 pair.width=5 pair.w=five Pair.w=5 pair.nf=-2} {
+        set status [catch {exec bash [file join $::test_root study ota_sizing extracted.sh] \
+            [file join $scratch variants] garbled $change} message]
+        expect {$status != 0} "$change: no failure"
+        expect {[string match "*cannot read '$change'*" $message]} "$change: message '$message'"
+    }
+    expect {![file exists [file join $scratch variants garbled]]} "a copy was made"
+}
+case extracted_unknown_group {
+    set status [catch {exec bash [file join $::test_root study ota_sizing extracted.sh] \
+        [file join $scratch variants] unknown tail.nf=10 nogroup.w=5} message]
+    expect {$status != 0} "no failure for an unknown group"
+    expect {[string match "*no nogroup w in params.tcl*" $message]} "message '$message'"
 }
 
 file delete -force $scratch

@@ -26,7 +26,7 @@ root:
 
 ## Tools
 
-The project needs Magic, Netgen, ngspice, Tcl 8.6, GNU Make, GNU patch, the sky130A kit
+The project needs Magic, Netgen, ngspice, Tcl 8.6, GNU Make, GNU patch, rsync, the sky130A kit
 under `PDK_ROOT` and the machine's sign-off command, `signoff`. `signoff`
 judges the layouts, the extracted netlists and the specification rows, and
 the project builds what it judges. Only a last line of `SIGNOFF PASS` from
