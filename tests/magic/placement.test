@@ -190,6 +190,14 @@ case channel_nearest_taps {
     expect_near [lindex [dict get $nearest g span] 1] [lindex [dict get $lowest g span] 1] 1e-9 "g trunk top"
     expect {[dict get $nearest out span] eq [dict get $lowest out span]} "out span [dict get $nearest out span]"
 }
+case channel_nearest_taps_other_order {
+    set placed [anilay::stack -cells [list $n_high $n_join]]
+    set lowest [anilay::channel -placed $placed -nets {g out}]
+    set placed [anilay::stack -cells [list $n_high $n_join]]
+    set nearest [anilay::channel -placed $placed -nets {g out} -taps nearest]
+    expect {[dict get $nearest g span] eq [dict get $lowest g span]} \
+        "g span [dict get $nearest g span] against [dict get $lowest g span]"
+}
 
 case channel_shared_column {
     set placed [anilay::stack -cells [list $n_low $n_high $p_low $p_high]]
