@@ -164,14 +164,16 @@ proc set_out_shift {text shift} {
     return $text
 }
 
+proc wiring_lines {} {
+    global wiring
+    return [join [lmap net {pa pb nm} {format "Cwire_%s xdut.%s 0 %s" $net $net $wiring}] \n]
+}
+
 # Wiring on the three mirror nodes, in the study only. A shift puts the
 # output that far from vcm while the inputs stay at vcm.
 proc ac_deck {corner schematic shift} {
-    global root wiring probes
-    set net [join [list \
-        "Cwire_pa xdut.pa 0 $wiring" \
-        "Cwire_pb xdut.pb 0 $wiring" \
-        "Cwire_nm xdut.nm 0 $wiring"] \n]
+    global root probes
+    set net [wiring_lines]
     set control [list op "let supply = -i(vdd) - 1u*[dict get $corner iref_scale]" "print supply"]
     foreach {name device parameter} $probes {
         lappend control "let $name = @$device\[$parameter\]" "print $name"
@@ -187,13 +189,9 @@ proc ac_deck {corner schematic shift} {
 
 # the integrator's transfer phase with the same wiring on the mirror nodes
 proc transfer_deck {corner schematic} {
-    global root wiring
-    set net [join [list \
-        "Cwire_pa xdut.pa 0 $wiring" \
-        "Cwire_pb xdut.pb 0 $wiring" \
-        "Cwire_nm xdut.nm 0 $wiring"] \n]
+    global root
     deck [file join $root study ota_sizing transfer.sp] \
-        "sizing study, transfer phase at [dict get $corner name]" $corner 0 1 $schematic $net {}
+        "sizing study, transfer phase at [dict get $corner name]" $corner 0 1 $schematic [wiring_lines] {}
 }
 
 # seed 0 is the run without mismatch, whose offset is the systematic part
@@ -201,6 +199,33 @@ proc offset_deck {corner schematic seed} {
     global root
     deck [file join $root benches ota_offset.sp] "sizing study, offset at [dict get $corner name], sample $seed" \
         $corner [expr {$seed > 0}] $seed $schematic {} {}
+}
+
+# candidates over every combination of pair, pfet mirror, nfet mirror and
+# tail, each size given as width per finger x length
+proc size_grid {pairs pfets nfets tails} {
+    set candidates {}
+    foreach pair $pairs {
+        foreach pfet $pfets {
+            foreach nfet $nfets {
+                foreach tail $tails {
+                    set sizes {}
+                    foreach {size group} [list $pair pair $pfet pmirror $pfet pout $nfet nmirror] {
+                        if {![regexp {^([0-9.]+)x([0-9.]+)$} $size -> w l]} {
+                            error "size '$size' of $group is not WIDTHxLENGTH"
+                        }
+                        dict set sizes $group [dict create w $w l $l]
+                    }
+                    if {![string is integer -strict $tail] || $tail < 1} {
+                        error "tail '$tail' is not a finger count"
+                    }
+                    dict set sizes tail [dict create nf $tail]
+                    lappend candidates pair${pair}_pfet${pfet}_nfet${nfet}_tail$tail $sizes
+                }
+            }
+        }
+    }
+    return $candidates
 }
 
 # job pool

@@ -105,6 +105,24 @@ case kit_mismatch_coefficients {
     expect_near [dict get $coefficients pfet] 12.0 1e-9 "pfet"
 }
 
+# candidate grids
+case size_grid_combinations {
+    set candidates [size_grid {5x2 4x2.5} {1.5x3} {0.75x3.5} {8 10}]
+    set names [list pair5x2_pfet1.5x3_nfet0.75x3.5_tail8 pair5x2_pfet1.5x3_nfet0.75x3.5_tail10 \
+        pair4x2.5_pfet1.5x3_nfet0.75x3.5_tail8 pair4x2.5_pfet1.5x3_nfet0.75x3.5_tail10]
+    expect {[dict keys $candidates] eq $names} "names [dict keys $candidates]"
+    set sizes [dict get $candidates pair4x2.5_pfet1.5x3_nfet0.75x3.5_tail10]
+    expect {[dict get $sizes pair] eq {w 4 l 2.5}} "pair [dict get $sizes pair]"
+    expect {[dict get $sizes pmirror] eq {w 1.5 l 3} && [dict get $sizes pout] eq {w 1.5 l 3}} "pfets $sizes"
+    expect {[dict get $sizes nmirror] eq {w 0.75 l 3.5}} "nmirror [dict get $sizes nmirror]"
+    expect {[dict get $sizes tail] eq {nf 10}} "tail [dict get $sizes tail]"
+}
+case size_grid_garbled {
+    expect_error {size_grid {5} {1.5x3} {0.75x3.5} {8}} "size '5' of pair is not WIDTHxLENGTH"
+    expect_error {size_grid {5x2} {1.5x3} {0.75by3.5} {8}} "size '0.75by3.5' of nmirror is not WIDTHxLENGTH"
+    expect_error {size_grid {5x2} {1.5x3} {0.75x3.5} {eight}} "tail 'eight' is not a finger count"
+}
+
 # transfer-phase and offset decks
 case transfer_deck_wiring {
     set wiring 12f

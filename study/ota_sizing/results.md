@@ -24,7 +24,9 @@ each net.
 
 Each table below names the command that printed it. The tables of the sections "Transfer phase"
 and "Tables of the resize" were printed on 2026-12-25 by the scripts as committed with them, six
-runs at a time. The tables of the section "Tables before the resize" keep the columns and candidate names
+runs at a time. The four `resize` candidate files were then written as calls of `size_grid` of
+`sweep.tcl`, which gives exactly the candidates, names and sizes of the loops they held when the
+tables were printed. The tables of the section "Tables before the resize" keep the columns and candidate names
 of their time, which that section gives.
 
 | column | meaning |
