@@ -112,6 +112,30 @@ proc anilay::check_ring {command kind clearance width} {
     }
 }
 
+# a cell to ring must come from a generator without a ring of its own, be of
+# the ring's kind and bring the ring's net, if it has it, out on a bus
+proc anilay::check_enclosed {command kind net cell} {
+    if {[catch {dict get $cell cell} name] || [catch {dict get $cell kind}] || [catch {dict get $cell ports}]
+            || [catch {dict get $cell bbox} bbox] || [llength $bbox] != 4} {
+        error "$command: -around '[string range $cell 0 40]' is not a cell dict from a generator"
+    }
+    foreach value $bbox {
+        check_length $command "bounding box of $name" $value
+    }
+    if {$name ni [cellname list allcells]} {
+        error "$command: cell $name does not exist"
+    }
+    if {[dict exists $cell ring] || [dict exists $cell outer]} {
+        error "$command: cell $name has a guard ring of its own"
+    }
+    if {[dict get $cell kind] ne $kind} {
+        error "$command: a $kind ring cannot enclose the [dict get $cell kind] cell $name"
+    }
+    if {[dict exists $cell ports $net] && ![dict exists $cell buses $net]} {
+        error "$command: cell $name has a port on the ring's net $net but no bus to join to the ring"
+    }
+}
+
 # device cells
 
 proc anilay::check_common {command values} {

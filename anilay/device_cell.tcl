@@ -31,7 +31,7 @@ proc anilay::device_cell {spec} {
         ports [ports_dict] rail $rail \
         devices [device_dict $planned $devices $origin_x $origin_y] \
         {*}[finger_lists $planned $origin_x $origin_y] \
-        buses [bus_dict $bus_list [lindex $span 2] $origin_x $origin_y] \
+        buses [bus_dict $bus_list $origin_x $origin_y] \
         rows [row_dict $planned $rows $origin_x $origin_y] \
         sequence [lmap row $rows {dict get $row slots}]]
     if {$ring} {
@@ -106,6 +106,8 @@ proc anilay::draw_cell_ring {kind content clearance rail buses} {
 # buses all start at the first via of any of them, so both sides of the pair
 # get equal lengths; inside a ring they stop short of its outer edge so that
 # abutting rings keep met2.2
+# Without a ring, the bus of a net that only the last strip carries would be
+# shorter than its label, so it runs on to the label's end.
 proc anilay::draw_buses {buses span aligned rail ring} {
     variable shapes
     lassign $span left bottom right top
@@ -131,8 +133,9 @@ proc anilay::draw_buses {buses span aligned rail ring} {
         set first {}
         foreach y [lsort -integer -unique $heights] {
             set start [expr {$net in $aligned ? $common : max($left, [dict get $starts $y] - [rule via1_end])}]
-            rect metal2 $start [expr {$y - $track}] $right [expr {$y + $track}]
-            lappend bus_list [list $net $y $start]
+            set stop [expr {max($right, $start + 2 * $track)}]
+            rect metal2 $start [expr {$y - $track}] $stop [expr {$y + $track}]
+            lappend bus_list [list $net $y $start $stop]
             if {$first eq {}} {
                 set first [list $y $start]
             }
@@ -195,12 +198,12 @@ proc anilay::device_dict {planned devices origin_x origin_y} {
     return $result
 }
 
-proc anilay::bus_dict {bus_list right origin_x origin_y} {
+proc anilay::bus_dict {bus_list origin_x origin_y} {
     set result [dict create]
     foreach item $bus_list {
-        lassign $item net y start
+        lassign $item net y start stop
         dict lappend result $net [list metal2 [um [expr {$y - $origin_y}]] [um [expr {$start - $origin_x}]] \
-            [um [expr {$right - $origin_x}]] [um [rule track_width]]]
+            [um [expr {$stop - $origin_x}]] [um [rule track_width]]]
     }
     return $result
 }

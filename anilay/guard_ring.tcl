@@ -55,11 +55,41 @@ proc anilay::ring_dict {ring} {
     return $result
 }
 
+# the enclosed cell's rail buses run on metal2 over the ring's right side and
+# drop to its strap there, as in a device cell with a ring of its own
+proc anilay::join_rail {ring buses dx dy} {
+    set via [expr {[rule via1] / 2}]
+    set side [dict get $ring right]
+    set end [expr {[lindex [dict get $ring outer] 2] - [rule bus_end]}]
+    foreach bus $buses {
+        lassign $bus layer y start stop width
+        set centre [expr {[internal_units $y] + $dy}]
+        set half [expr {[internal_units $width] / 2}]
+        rect metal2 [expr {[internal_units $stop] + $dx - [rule stub_overlap]}] [expr {$centre - $half}] \
+            $end [expr {$centre + $half}]
+        rect via1 [expr {$side - $via}] [expr {$centre - $via}] [expr {$side + $via}] [expr {$centre + $via}]
+    }
+}
+
+# every other port of the enclosed cell is labelled again in the ring's cell,
+# on a square of its own layer over the enclosed label
+proc anilay::enclosed_ports {ports net dx dy} {
+    set half [expr {[rule track_width] / 2}]
+    dict for {port place} $ports {
+        if {$port eq $net} continue
+        lassign $place x y layer
+        set x [expr {[internal_units $x] + $dx}]
+        set y [expr {[internal_units $y] + $dy}]
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        port_label $port $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
 proc anilay::guard_ring {args} {
     set command anilay::guard_ring
     variable required
-    set values [options $command [dict create name $required kind $required \
-        box $required clearance [rule_um ring_clearance] width [rule_um tap_width] net {}] $args]
+    set values [options $command [dict create name $required kind $required box {} around {} \
+        clearance [rule_um ring_clearance] width [rule_um tap_width] net {}] $args]
     dict with values {}
 
     check_name $command $name
@@ -68,14 +98,45 @@ proc anilay::guard_ring {args} {
         set net [default_rail $kind]
     }
     check_net $command ring $net
-    set corners [check_box $command $box]
+    if {$box ne {} && $around ne {}} {
+        error "$command: give -box or -around, not both"
+    }
+    if {$box eq {} && $around eq {}} {
+        error "$command: give -box or -around"
+    }
     check_ring $command $kind $clearance $width
+    set space [internal_units $clearance]
+    set tap [internal_units $width]
 
+    if {$box ne {}} {
+        set corners [check_box $command $box]
+        begin
+        set ring [plan_ring $kind $corners $space $tap $net]
+        ring_label $ring
+        render $name
+        return [dict merge [dict create cell $name kind $kind \
+            bbox [um_list [bounds]] box $box ports [ports_dict]] [ring_dict $ring]]
+    }
+
+    check_enclosed $command $kind $net $around
+    set enclosed [dict get $around cell]
+    lassign [box_internal [dict get $around bbox]] left bottom right top
+
+    # the enclosed cell goes in with the ring's outer edge, or its nwell, on the origin
+    set margin [expr {$space + $tap + ($kind eq "pfet" ? [rule nwell_ntap] : 0)}]
+    set dx [expr {$margin - $left}]
+    set dy [expr {$margin - $bottom}]
+    set corners [list $margin $margin [expr {$right + $dx}] [expr {$top + $dy}]]
     begin
-    set ring [plan_ring $kind $corners [internal_units $clearance] [internal_units $width] $net]
+    instance $enclosed $margin $margin
+    set ring [plan_ring $kind $corners $space $tap $net]
     ring_label $ring
+    if {[dict exists $around buses $net]} {
+        join_rail $ring [dict get $around buses $net] $dx $dy
+    }
+    enclosed_ports [dict get $around ports] $net $dx $dy
     render $name
 
-    return [dict merge [dict create cell $name kind $kind \
-        bbox [um_list [bounds]] box $box ports [ports_dict]] [ring_dict $ring]]
+    return [dict merge [dict create cell $name kind $kind bbox [um_list [bounds]] \
+        box [um_list $corners] around $enclosed ports [ports_dict]] [ring_dict $ring]]
 }

@@ -6,11 +6,12 @@ with Magic's own device layers (``mvndiff``, ``mvnfet``, ``mvpdiff``,
 ``mvpfet``, their contacts and taps) and places them into a block. It calls
 none of the kit's device generators. Four generators each make one cell: a
 finger row (``device_row``), a differential pair (``diffpair``), a current
-mirror (``mirror``) and a tap ring (``guard_ring``). Five placement
-procedures build a block from those cells: ``rows_by_size`` makes rows of
-single devices, ``stack`` places the cells in a column, ``channel`` runs one
-metal3 trunk per net beside them, ``supply_labels`` labels the supplies and
-``write_layout`` saves the cells and writes the GDS.
+mirror (``mirror``) and a tap ring around a box or around another cell
+(``guard_ring``). Five placement procedures build a block from those cells:
+``rows_by_size`` makes rows of single devices, ``stack`` places the cells in
+a column, ``channel`` runs one metal3 trunk per net beside them,
+``supply_labels`` labels the supplies and ``write_layout`` saves the cells
+and writes the GDS.
 
 The package runs inside Magic, started in batch mode with the kit's rc file
 (``magic -dnull -noconsole -rcfile
@@ -75,7 +76,10 @@ diffusion edge. Gate tracks follow the order of the fingers. Strip tracks come
 in the order drains, sources, rail, so that the drains take the shortest
 risers. Each track becomes a metal2 bus that starts at its first via and runs
 right to 0.07 um inside the ring's outer edge, where ``channel`` picks it up.
-The 0.07 um keeps met2.2 between the buses of abutting cells.
+The 0.07 um keeps met2.2 between the buses of abutting cells. In a cell
+without a ring the buses run to the cell's right edge, and a bus that starts
+less than its label's width (0.32 um) from that edge runs on to the end of
+its label.
 
 The strips of a net that also has a gate track, such as the drain of a diode,
 rise on metal1 past the gate heads to that gate track and take no strip track
@@ -356,13 +360,30 @@ the gate may be neither an output nor the source.
 guard_ring
 ----------
 
-``anilay::guard_ring`` draws a closed tap ring around a box, in a cell of its
-own. The tap, its local interconnect and its metal1 strap are drawn full
-width on all four sides, with tap contacts and mcons inset by 0.12 um
-(licon.7). A pfet ring lies in an nwell that reaches 0.33 um beyond its outer
-edge (diff/tap.19). The ring's net is labelled on metal1 at its lower-left
-corner. The ring is drawn where ``-box`` puts it, with no shift to the
+``anilay::guard_ring`` draws a closed tap ring in a cell of its own, either
+around a box or around a cell that a generator drew without a ring. The tap,
+its local interconnect and its metal1 strap are drawn full width on all four
+sides, with tap contacts and mcons inset by 0.12 um (licon.7). A pfet ring
+lies in an nwell that reaches 0.33 um beyond its outer edge (diff/tap.19).
+The ring's net is labelled on metal1 at its lower-left corner.
+
+With ``-box`` the ring is drawn where the box puts it, with no shift to the
 origin.
+
+With ``-around`` the given cell is placed in the new cell as an instance, and
+the ring encloses the cell's bounding box at the clearance. The instance is
+placed so that the lower-left corner of the ring's outer edge, or of the
+nwell of a pfet ring, is at the origin. The ring is the body connection of
+the enclosed devices: the p-substrate of nfets is tied to the p+ tap, and the
+nwell of pfets merges with the ring's nwell. Every port of the enclosed cell
+is labelled again in the new cell, on a 0.32 um square of the port's layer
+over the enclosed label, because the ports must be on metal in the top cell.
+A port on the ring's net is not labelled again. Each of its buses is
+extended on metal2 across the ring's right side and lands on the strap there
+with a via1, as in a device cell with a ring of its own, so that the rail is
+joined to the ring by metal and carries one label. A device cell drawn with
+``-ring 0 -dummies 0`` has a rail net only where one of its devices has a
+terminal on the rail.
 
 .. list-table::
    :header-rows: 1
@@ -379,12 +400,15 @@ origin.
      - ``nfet`` for a p+ tap ring in the substrate, ``pfet`` for an n+ tap
        ring in an nwell
    * - ``-box``
-     - required
+     - none
      - the enclosed box ``{x0 y0 x1 y1}`` in um
+   * - ``-around``
+     - none
+     - the dict that a generator returned for the cell to enclose
    * - ``-clearance``
      - 0.4
-     - space from the box to the ring's inner edge, at least 0.37 for nfets
-       and 0.27 for pfets
+     - space from the box or the enclosed cell's bounding box to the ring's
+       inner edge, at least 0.37 for nfets and 0.27 for pfets
    * - ``-width``
      - 0.41
      - tap width, at least 0.41 (a contact with 0.12 of tap each side)
@@ -392,9 +416,18 @@ origin.
      - ``vss`` for nfets, ``vdd`` for pfets
      - net of the ring's label
 
-The returned dict holds ``cell``, ``kind``, ``bbox``, ``box`` (as given),
-``ports``, ``net``, the ``inner`` and ``outer`` edges of the tap as boxes,
-and ``nwell`` for a pfet ring.
+One of ``-box`` and ``-around`` must be given, and not both. The enclosed
+cell must still exist in Magic, must be of the ring's kind and must not have
+a ring of its own. A port of the enclosed cell on the ring's net must have a
+bus in the cell's dict, or the call is refused.
+
+The returned dict holds ``cell``, ``kind``, ``bbox``, ``box``, ``ports``,
+``net``, the ``inner`` and ``outer`` edges of the tap as boxes, and ``nwell``
+for a pfet ring. With ``-box`` the ``box`` is the one given. With
+``-around`` it is the enclosed cell's bounding box as placed, ``around``
+names the enclosed cell, and ``ports`` holds the ring's net and every port
+labelled again. The dict has no ``ring`` or ``buses`` key, so ``stack`` and
+``channel`` do not take a ring cell.
 
 rows_by_size
 ------------

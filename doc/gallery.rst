@@ -13,6 +13,13 @@ generators' defaults: ``g``, ``d`` and ``s`` for a row, ``ga``, ``gb``,
 ``da``, ``db`` and ``s`` for a pair, and ``g`` (the reference's drain) and
 ``out`` for a mirror, with the rail ``vss`` or ``vdd``.
 
+A ring cell holds one device of its kind with the nets ``g``, ``d`` and
+``s``. The device is drawn by ``device_row`` without a ring and without
+dummies as ``CELL_device``, and ``guard_ring -around`` places it in the ring
+cell and draws the ring around it on ``vss`` or ``vdd``. The device then has
+no terminal on the rail, and the ring is its only body tie (the p-substrate
+for ``ring_nfet``, the nwell for ``ring_pfet``). Its GDS holds both cells.
+
 Areas
 -----
 
@@ -20,11 +27,15 @@ The area is ``CELL.area_um2`` and the wiring is ``CELL.wiring_fF`` of
 ``signoff run signoff/sc_integrator.toml`` of 2026-12-25 after the OTA's
 resize for the transfer phase, in which the diode drains of the mirrors rise
 straight to their gate track and the two rows of a pair face each other (the
-run of the OTA figures in ``doc/ota.rst``). The kit column is the area that the kit's own Magic device
-generator draws for the same transistors, from ``blocks/gallery/kit_area.txt``,
-which ``blocks/gallery/kit_area.tcl`` wrote in its one run of 2026-12-25
-(Magic 8.3.629, sky130A of open_pdks 1.0.493). The ratio is the gallery
-cell's area over the kit's.
+run of the OTA figures in ``doc/ota.rst``). The figures of ``ring_nfet`` and
+``ring_pfet`` are from ``signoff run signoff/sc_integrator.toml --only
+lvs,drc,pex`` of 2026-12-25 after the two cells were redrawn around one
+device, which gave the same figures for every other gallery cell. The kit
+column is the area that the kit's own Magic device generator draws for the
+same transistors, from ``blocks/gallery/kit_area.txt``, which
+``blocks/gallery/kit_area.tcl`` wrote in its one run of 2026-12-25 (Magic
+8.3.629, sky130A of open_pdks 1.0.493). The ratio is the gallery cell's area
+over the kit's.
 
 .. list-table::
    :header-rows: 1
@@ -145,17 +156,17 @@ cell's area over the kit's.
      - 1.43
      - 52.25
    * - ``ring_nfet``
-     - p+ tap ring around 4 by 2 um
-     - 24.32
+     - nfet, 2/1, 1 finger, no dummies
+     - 24.20
      - none
      - none
-     - 0.00
+     - 1.95
    * - ``ring_pfet``
-     - n+ tap ring in an nwell around 4 by 2 um
-     - 26.88
+     - pfet, 2/1, 1 finger, no dummies
+     - 31.19
      - none
      - none
-     - 4.53
+     - 7.04
 
 The kit's generator (``sky130::sky130_fd_pr__nfet_g5v0d10v5`` and its pfet
 twin, called through ``magic::gencell`` with ``guard 1`` and its other
@@ -168,7 +179,8 @@ counted as two devices, each in its own ring, with no space between the rings
 and no routing, so the kit column understates what a placed and wired pair or
 mirror takes. The kit paints pwell 0.18 um beyond its p-tap ring, which its
 nfet boxes include and the gallery's nfet cells, which end at the tap, do
-not. The kit has no generator for a ring alone.
+not. ``kit_area.txt`` was written while the ring cells held no device, so it
+has no figure for them.
 
 A gallery cell adds a dummy at each end of each island, the metal2 gate and
 strip tracks with their buses to the cell's right edge, join columns for the
@@ -180,13 +192,21 @@ least size, where the ring, the tracks and two dummies surround a single
 Checks
 ------
 
-``signoff run`` passes drc, lvs and pex on every device cell. Its lvs stops
-on the two ring cells with "the schematic holds no device", so they stand on
-``signoff/pending`` with a reason that starts with ``tool:``.
-``tests/magic/gallery.test`` stands in for them: it requires one closed tap
-and one closed metal1 strap around the box, one port on the ring's net on
-metal1 and no extracted device, and it shows that a ring cut through on one
-side fails. ``tests/magic/dummies.test`` reads back every row, pair and
-mirror of the gallery and requires every active finger to have a gate of its
-own length at the finger pitch on both sides on its own island, and every
-dummy to share an island with active fingers.
+``signoff run`` passes drc, lvs and pex on every cell of the gallery. In the
+ring cells lvs compares the one device and takes the ring as its body
+connection. ``tests/magic/gallery.test`` reads back each ring cell. It
+requires the ring's net on metal1 and ``g``, ``d`` and ``s`` on metal2 as the
+cell's only ports, and on a flat copy of the cell one closed tap and one
+closed metal1 strap around the device and one extracted device of the cell's
+model with its body on the ring's net. It also shows that a ring cut through
+on one side fails. ``tests/magic/dummies.test`` reads back every row, pair
+and mirror of the gallery and requires every active finger to have a gate of
+its own length at the finger pitch on both sides on its own island, and
+every dummy to share an island with active fingers. It does not read the
+ring cells, whose device has no dummies.
+
+When Magic writes the GDS of ``ring_nfet`` it reports two places where the
+ring cell and its device disagree on the thick-oxide marker (HVI, "parent
+and child disagree on CIF"). Both are strips 0.03 um wide along the outer
+left and right edges of the ring's marker, level with the device. The GDS
+that it writes passes drc.

@@ -23,19 +23,38 @@ set gallery {
     mirror_pfet_1to1_large  mirror     pfet {-width 4 -length 2 -fingers 2 -ratio 1}
     mirror_pfet_1to2_large  mirror     pfet {-width 4 -length 2 -fingers 2 -ratio 2}
     mirror_pfet_1to4_large  mirror     pfet {-width 4 -length 2 -fingers 2 -ratio 4}
-    ring_nfet               guard_ring nfet {-box {0 0 4 2}}
-    ring_pfet               guard_ring pfet {-box {0 0 4 2}}
 }
+
+# ring cells, each around one device without a ring of its own
+# The device has no dummies and so no rail net, and the ring is its only body tie.
+set rings {
+    ring_nfet nfet
+    ring_pfet pfet
+}
+set ring_device {-width 2 -length 1 -fingers 1 -ring 0 -dummies 0}
 
 file mkdir [file join $root build mag] [file join $root build gds]
 cd [file join $root build mag]
 foreach {cell generator kind options} $gallery {
     file delete $cell.mag
 }
+foreach {cell kind} $rings {
+    file delete $cell.mag ${cell}_device.mag
+}
 
 # draw, save and write each cell
 foreach {cell generator kind options} $gallery {
     anilay::$generator -name $cell -kind $kind {*}$options
+    load $cell
+    save $cell
+    gds write [file join $root build gds $cell.gds]
+}
+
+foreach {cell kind} $rings {
+    set device [anilay::device_row -name ${cell}_device -kind $kind {*}$ring_device]
+    anilay::guard_ring -name $cell -kind $kind -around $device
+    load ${cell}_device
+    save ${cell}_device
     load $cell
     save $cell
     gds write [file join $root build gds $cell.gds]

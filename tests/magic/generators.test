@@ -24,6 +24,10 @@ set draws {
     t_bare_mirror {anilay::mirror -name t_bare_mirror -kind nfet -width 2 -length 1 -fingers 2 -ratio 1 -ring 0}
     t_short {anilay::mirror -name t_short -kind nfet -width 1 -length 0.5 -fingers 2 -ratio 1 -gate g -outputs out}
     t_cross_units {anilay::diffpair -name t_cross_units -kind nfet -width 2 -length 1 -fingers 2 -rows 2}
+    t_nbare {anilay::device_row -name t_nbare -kind nfet -width 2 -length 1 -fingers 1 -ring 0 -dummies 0}
+    t_pbare {anilay::device_row -name t_pbare -kind pfet -width 2 -length 1 -fingers 1 -ring 0 -dummies 0}
+    t_around {anilay::guard_ring -name t_around -kind nfet -around [dict get $drawn t_bare]}
+    t_paround {anilay::guard_ring -name t_paround -kind pfet -around [dict get $drawn t_pbare]}
 }
 set drawn [dict create]
 dict for {cell script} $draws {
@@ -194,9 +198,47 @@ case pair_equal_wires {
     expect {[lrange [dict get $nodes da] 38 39] eq [lrange [dict get $nodes db] 38 39]} "drain buses differ"
 }
 
-# the returned dict against the saved cell
+# a ring drawn around a cell takes the cell's ports up, except the rail, whose
+# buses join the ring on metal
+case around_ports_and_rail {
+    foreach {cell rail} {t_around vss t_paround vdd} {
+        set enclosed [dict get $drawn $cell around]
+        set want [lsort [lmap net [dict keys [dict get $drawn $enclosed ports]] {
+            if {$net eq $rail} continue
+            list $net metal2
+        }]]
+        lappend want [list $rail metal1]
+        set found [lsort [mag_ports $cell]]
+        expect {$found eq [lsort $want]} "$cell ports $found, want [lsort $want]"
+    }
+
+    # without the enclosed cell's own rail label the dummies reach vss only
+    # through the metal to the ring
+    set flat [flat_copy t_around]
+    lassign [dict get $drawn t_bare ports vss] x y
+    lassign [dict get $drawn t_around box] left bottom
+    load $flat
+    box values [expr {$left + $x - 0.01}]um [expr {$bottom + $y - 0.01}]um \
+        [expr {$left + $x + 0.01}]um [expr {$bottom + $y + 0.01}]um
+    erase labels
+    lassign [extract_cell $flat] devices
+    set dummies 0
+    foreach device $devices {
+        expect {[dict get $device body] eq "vss"} "t_around body on [dict get $device body]"
+        if {[is_dummy $device vss]} {
+            incr dummies
+        }
+    }
+    expect {[llength $devices] == 4 && $dummies == 2} "t_around has [llength $devices] devices, $dummies on vss"
+    lassign [extract_cell [flat_copy t_paround]] devices
+    expect {[llength $devices] == 1} "t_paround has [llength $devices] devices"
+    expect {[dict get [lindex $devices 0] body] eq "vdd"} "t_paround body on [dict get [lindex $devices 0] body]"
+}
+
+# the returned dict against the saved cell; in t_nbare the drain's bus starts
+# one via from the right edge and must still hold its whole label
 case returned_dict {
-    foreach cell {t_row t_cross t_pmirror t_ring} {
+    foreach cell {t_row t_cross t_pmirror t_ring t_nbare t_around t_paround} {
         set result [dict get $drawn $cell]
         set rects [mag_rects $cell]
         set paint {}
@@ -236,6 +278,8 @@ case rings_closed {
     foreach cell {t_pmirror t_half} {
         expect_closed_ring $cell mvnsubdiff
     }
+    expect_closed_ring [flat_copy t_around] mvpsubdiff
+    expect_closed_ring [flat_copy t_paround] mvnsubdiff
 }
 
 case ring_check_sees_gap {
@@ -302,13 +346,33 @@ case garbled_options {
     expect_error {anilay::guard_ring -name t_bad8 -kind nfet -box {0 0 1}} "*four numbers*"
 }
 
+case around_refused {
+    set bare [dict get $drawn t_bare]
+    set busless [dict remove $bare buses]
+    foreach {script pattern} {
+        {anilay::guard_ring -name t_bad9 -kind nfet -box {0 0 1 1} -around $bare} "*-box or -around, not both*"
+        {anilay::guard_ring -name t_bad9 -kind nfet} "*give -box or -around*"
+        {anilay::guard_ring -name t_bad9 -kind nfet -around t_bare} "*'t_bare' is not a cell dict*"
+        {anilay::guard_ring -name t_bad9 -kind nfet -around [dict replace $bare cell t_gone]} "*cell t_gone does not exist*"
+        {anilay::guard_ring -name t_bad9 -kind nfet -around [dict get $drawn t_row]} "*t_row has a guard ring of its own*"
+        {anilay::guard_ring -name t_bad9 -kind pfet -around [dict get $drawn t_ring]} "*t_ring has a guard ring of its own*"
+        {anilay::guard_ring -name t_bad9 -kind pfet -around $bare} "*pfet ring cannot enclose the nfet cell t_bare*"
+        {anilay::guard_ring -name t_bad9 -kind nfet -around $busless} "*port on the ring's net vss but no bus*"
+        {anilay::guard_ring -name t_bad9 -kind nfet -around $bare -clearance 0.4001} "*off the 0.005 um grid*"
+        {anilay::guard_ring -name t_bad9 -kind nfet -around $bare -clearance 0.365} "*clearance*below*"
+    } {
+        expect_no_cell $script t_bad9
+        expect_error $script $pattern
+    }
+}
+
 # full DRC last
 
 drc style drc(full)
 
 case drc_clean {
     foreach cell [dict keys $draws] {
-        if {$cell in {t_bare t_bare_mirror}} {
+        if {$cell in {t_bare t_bare_mirror t_nbare t_pbare}} {
             continue
         }
         set reasons [drc_reasons $cell]
@@ -316,12 +380,19 @@ case drc_clean {
     }
 }
 
+# an nfet misses the p tap (LU.2), a pfet the n tap (LU.3) and its nwell's tie
 case drc_without_ring_only_misses_taps {
-    foreach cell {t_bare t_bare_mirror} {
+    foreach {cell faults} {t_bare {LU.2} t_bare_mirror {LU.2} t_nbare {LU.2} t_pbare {LU.3 nwell.4}} {
         set reasons [drc_reasons $cell]
         expect {[llength $reasons] > 0} "$cell shows no tap fault"
         foreach {reason count} $reasons {
-            expect {[string match *LU.2* $reason]} "$cell: $reason"
+            set known 0
+            foreach fault $faults {
+                if {[string match "*($fault)*" $reason]} {
+                    set known 1
+                }
+            }
+            expect {$known} "$cell: $reason"
         }
     }
 }

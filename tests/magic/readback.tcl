@@ -24,6 +24,34 @@ proc mag_rects {cell} {
     return $rects
 }
 
+# names and layers of the labels that the saved cell makes ports
+proc mag_ports {cell} {
+    load $cell
+    save $cell
+    set channel [open $cell.mag]
+    set ports {}
+    set previous {}
+    foreach line [split [read $channel] \n] {
+        if {[lindex $line 0] eq "port" && [lindex $previous 0] in {flabel rlabel}} {
+            lappend ports [list [lindex $previous end] [lindex $previous 1]]
+        }
+        set previous $line
+    }
+    close $channel
+    return $ports
+}
+
+# the checks below read the paint of one cell, so a cell with subcells is
+# checked on a flat copy
+proc flat_copy {cell} {
+    set copy ${cell}_flat
+    if {$copy ni [cellname list allcells]} {
+        load $cell
+        flatten $copy
+    }
+    return $copy
+}
+
 proc layer_rects {rects layers} {
     set result {}
     foreach layer $layers {
