@@ -3,11 +3,14 @@ Design review
 
 This table carries every finding of the review of the first plan (R1 to R11),
 the cases of the second reading of the plan (R12 to R14), the two cases found
-on the first extracted OTA of commit 8bab0a2 (R15, R16) and the cases of a
-further reading of the changed plan (R17 to R21). The figures in the failing
-cases of R17 to R21 come from schematic runs made for that reading, with the
-OTA's drawn wiring as lumped capacitors inside an integrator of ideal 2 kOhm
-switches and ideal capacitors. They are not figures of this project's runs.
+on the first extracted OTA of commit 8bab0a2 (R15, R16), the cases of a
+further reading of the changed plan (R17 to R21) and two cases of a reading
+of the placement in rows and the offset target (R22, R23). The figures in the
+failing cases of R17 to R21 come from schematic runs made for that reading,
+with the OTA's drawn wiring as lumped capacitors inside an integrator of ideal
+2 kOhm switches and ideal capacitors, and those of R22 and R23 from runs of
+that reading on the extracted OTA of commit 8cbd1f0. They are not figures of
+this project's runs.
 
 Each row gives the failing case, its severity, what the design does about it,
 and the test or run that covers it. A row whose part is not built yet says so.
@@ -114,8 +117,8 @@ gives.
      - Leakage taken as 0.035 nA per um at ff, 3.6 V and 125 C, with every
        blocking device at L of 1 um or more. The offset target was 12 mV at
        3 sigma and is now that of R18.
-     - ``ota_offset`` (40 samples). The disabled current is not built yet
-       (pending row ``sc_integrator:spec:disabled_current``).
+     - ``ota_offset`` (200 samples since R23). The disabled current is not
+       built yet (pending row ``sc_integrator:spec:disabled_current``).
    * - R9
      - The slew relation b I0 / Cout applied with Cout as the integrating
        capacitor predicts 2.6 V/us at 4 pF where the integrator slews at
@@ -189,11 +192,13 @@ gives.
        judged at every CI corner. The design target is tightened by R18. The
        first lever is a floorplan that shortens the mirror nodes, which carry
        about 24 fF as drawn against the 15 fF planned.
-     - ``ota_offset`` at every CI corner in ``signoff run`` (40 samples).
-       The OTA resized for the transfer phase, with the new floorplan and
-       mirror nodes of 11.5 fF to 13.4 fF, meets it at every CI corner (least
-       -11.03 mV at ff_hot in the run of 2026-12-25 that ``doc/ota.rst``
-       gives), and also the tighter target of R18 over 200 samples.
+     - ``ota_offset`` at every CI corner in ``signoff run`` (40 samples,
+       200 since R23). The OTA resized for the transfer phase, with the new
+       floorplan and mirror nodes of 11.5 fF to 13.4 fF, meets it at every CI
+       corner (least -11.03 mV at ff_hot over 40 samples in the run of
+       2026-12-25 that ``doc/ota.rst`` gives, and -11.56 mV over 200). Over
+       1000 samples it misses the tighter target of R18 at ss_hot and
+       ff_hot.
    * - R16
      - The gain row was judged with ``out`` at ``vcm`` only. The
        integrator's output moves up to 0.75 V from ``vcm``, where the first
@@ -243,10 +248,17 @@ gives.
      - ``signoff sim signoff/sc_integrator.toml ota_offset --samples 200``
        on the extracted resized OTA (2026-12-25): mean - 3 sigma and mean +
        3 sigma lie within 12.5 mV at every CI corner, least -11.56 mV at
-       ff_hot (mean -1.25 mV, 3 sigma 10.30 mV). ``doc/ota.rst`` gives the
-       mean and 3 sigma of each corner apart, the drain voltages of M3a and
-       M3b, and why ``nm`` was not raised further. The phase margin was
-       checked again on the same netlist (least 58.26 degrees at ff_cold).
+       ff_hot (mean -1.25 mV, 3 sigma 10.30 mV). Seeds 1 to 200 read low.
+       ``study/ota_sizing/offset_stats.tcl`` over seeds 30001 to 31000 on the
+       same netlist (2026-12-25) gives -13.49 mV at ff_hot (mean -1.64 mV,
+       sigma 3.95 mV) and -12.86 mV at ss_hot, so the target is missed at
+       those two corners and met at tt (-12.12 mV), ss_cold and ff_cold. The
+       mirrors carry about 83% of the variance and the pair 17% (R22).
+       ``doc/ota.rst`` gives the mean and sigma of each corner apart, the
+       drain voltages of M3a and M3b, and why ``nm`` was not raised further.
+       The phase margin was checked again on the same netlist (least
+       58.26 degrees at ff_cold). The resize for the target comes after the
+       placement in rows.
    * - R19
      - The bias cannot settle inside the first ``phi1``. With 0.5 pF on the
        ``ibias`` line and no reference delay, the supply current settles to
@@ -293,3 +305,45 @@ gives.
        states the load that way.
      - Not built yet: ``integrator_step`` at ss_hot with the reset load
        (pending row ``sc_integrator:spec:settling``).
+   * - R22
+     - The offset target costs more phase margin than a floorplan gives
+       back. Over 1000 samples (seeds 10001 on) the extracted OTA gives
+       -13.33 mV at ff_hot and -12.70 mV at ss_hot, and the three mirrors
+       carry about 83% of the variance at ss_hot. Mirrors 7% longer reach
+       -12.50 mV and -11.93 mV, but the phase margin at ff_cold falls from
+       58.26 to 56.45 degrees. Each fF on the three mirror nodes costs about
+       0.39 degrees there, and only 1.3 fF to 2.6 fF per node lies outside
+       the cells, so moving the cells closer cannot pay for it.
+     - high
+     - The mirrors are lengthened and narrowed at kept gate area, and the
+       redraw ends each bus at its trunk tap, which removes part of the
+       wiring that lies inside the cells. The resize is chosen on the
+       extracted OTA with 1000 samples at ff_hot and ss_hot together with
+       the phase margin at ff_cold.
+     - The breakdown of ``study/ota_sizing/offset_stats.tcl`` (seeds 30001
+       to 31000, 2026-12-25, extracted OTA of commit 8cbd1f0), each group
+       varied alone with the same seeds: at ss_hot the pair takes 16.1% of
+       the variance, the ``pa`` mirror 26.5%, the ``pb`` mirror 28.1%, the
+       nfet mirror 23.6% and the tail less than 0.1%, 94.3% in all, and
+       the three mirrors 83% of that sum. tt and ff_hot give the same
+       picture (``doc/ota.rst``). Not built yet: the resize and the redraw,
+       which come after the placement in rows.
+   * - R23
+     - The CI's 40 seeds read low, and a redraw deals them again. At ff_hot
+       seeds 1 to 40 give -11.03 mV where 4000 samples give -13.19 mV, and
+       11 of 100 disjoint windows of 40 fall below -15 mV. Shuffling the
+       device lines of the same netlist, as a redraw does, moved seeds 1 to
+       40 to between -11.66 mV and -13.77 mV. A design exactly at 12.5 mV
+       would miss the row on 3% to 4% of 40-sample draws.
+     - medium
+     - The locked offset row takes 200 samples, whose 3-sigma estimate
+       scatters by about 0.6 mV. The design target stays at 12.5 mV over
+       1000 samples from seeds that the CI does not use. The CI figure is
+       reported after every redraw beside the 1000-sample figure.
+     - ``ota_offset`` in ``signoff run`` with 200 samples: -11.56 mV at
+       ff_hot (2026-12-25). Over seeds 30001 to 31000 of the same netlist
+       (``study/ota_sizing/offset_stats.tcl``, 2026-12-25) the figure is
+       -13.49 mV. Of the disjoint windows of that run, 6 of 125 windows of
+       40 samples miss 15 mV (3 at ff_hot) and none of 25 windows of 200,
+       and the 200-sample estimate at ff_hot spans -14.26 mV to
+       -12.41 mV over its five windows.

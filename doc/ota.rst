@@ -372,8 +372,8 @@ run. The script is tested on ideal two-pole networks in
 
 ``benches/ota_offset.sp`` is a unity-gain follower at ``vcm`` and prints
 ``offset_mv``, the output minus ``inp``, for one mismatch sample.
-``signoff`` runs it over 40 fixed-seed samples at every CI corner and reports
-mean - 3 sigma and mean + 3 sigma.
+``signoff`` runs it over 200 fixed-seed samples (seeds 1 to 200) at every CI
+corner and reports mean - 3 sigma and mean + 3 sigma.
 
 Sign-off run of 2026-12-25, resized for the transfer phase
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -502,52 +502,15 @@ own.
      - 58.26
      - 21.58
 
-The ``offset`` row asks that mean - 3 sigma and mean + 3 sigma of 40 samples
-both lie within ±15 mV at every CI corner. The mean and 3 sigma columns are
-half the sum and half the difference of the two reported values. The row is
-met at every corner, with the least value at ff_hot.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - mean - 3 sigma (mV)
-     - mean + 3 sigma (mV)
-     - mean (mV)
-     - 3 sigma (mV)
-   * - tt
-     - -9.76
-     - +9.37
-     - -0.19
-     - 9.57
-   * - ss_cold
-     - -9.07
-     - +9.60
-     - +0.27
-     - 9.34
-   * - ss_hot
-     - -10.29
-     - +10.36
-     - +0.03
-     - 10.33
-   * - ff_hot
-     - -11.03
-     - +8.96
-     - -1.04
-     - 9.99
-   * - ff_cold
-     - -9.58
-     - +8.66
-     - -0.46
-     - 9.12
-
-200 samples of the extracted netlist
-^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
-
-``signoff sim signoff/sc_integrator.toml ota_offset --samples 200``, run on
-the same extracted netlist on 2026-12-25, gives the design target's
-figures. Mean - 3 sigma and mean + 3 sigma lie within ±12.5 mV at every CI
-corner (design review R18). The least value is -11.56 mV at ff_hot.
+The ``offset`` row asks that mean - 3 sigma and mean + 3 sigma of 200 samples
+both lie within ±15 mV at every CI corner. Until the lock of 2026-12-25 it took
+40 samples, over which this netlist gave its least value, -11.03 mV, at
+ff_hot. ``signoff run signoff/sc_integrator.toml`` after the lock was copied
+(2026-12-25, the same extracted netlist) gives the figures below, which
+``signoff sim signoff/sc_integrator.toml ota_offset --samples 200`` had given
+before, because the seeds are the same. The mean and 3 sigma columns are half
+the sum and half the difference of the two reported values. The row is met at
+every corner, and the least value is -11.56 mV at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -583,7 +546,101 @@ corner (design review R18). The least value is -11.56 mV at ff_hot.
      - -0.66
      - 9.36
 
-The mean is negative at every corner but ss_cold and largest at ff_hot,
+1000 samples of the extracted netlist
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The design target is that mean - 3 sigma and mean + 3 sigma lie within
+±12.5 mV at every CI corner over 1000 samples from seeds that the CI does not
+use (design review R18, R23). ``study/ota_sizing/offset_stats.tcl`` ran
+``benches/ota_offset.sp`` on the same extracted netlist over seeds 30001 to
+31000 on 2026-12-25 (commands in section "Offset over many samples" of
+``study/ota_sizing/results.md``). The target is met at tt, ss_cold and
+ff_cold and missed at ss_hot and ff_hot. At ff_hot the CI's 200 seeds read
+1.93 mV less than these 1000 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mean - 3 sigma (mV)
+     - mean + 3 sigma (mV)
+     - mean (mV)
+     - sigma (mV)
+   * - tt
+     - -12.12
+     - +10.55
+     - -0.78
+     - 3.78
+   * - ss_cold
+     - -11.37
+     - +10.75
+     - -0.31
+     - 3.69
+   * - ss_hot
+     - -12.86
+     - +11.68
+     - -0.59
+     - 4.09
+   * - ff_hot
+     - -13.49
+     - +10.20
+     - -1.64
+     - 3.95
+   * - ff_cold
+     - -11.81
+     - +9.75
+     - -1.03
+     - 3.59
+
+Over disjoint windows of the same run, the 200-sample estimate of
+mean - 3 sigma at ff_hot lies between -14.26 mV and -12.41 mV, and no window
+of 200 misses the 15 mV row at any corner. Six of the 125 windows of 40
+samples miss it, three of them at ff_hot.
+
+The same study ran the deck again with the mismatch of one device group at a
+time and the same seeds. Each group's variance is given as a share of the
+full run's variance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pair (M1a, M1b)
+     - ``pa`` mirror (M2a, M3a)
+     - ``pb`` mirror (M2b, M3b)
+     - nfet mirror (M4, M5)
+     - tail and bias diode
+     - sum
+   * - tt
+     - 18.6%
+     - 24.9%
+     - 26.5%
+     - 24.3%
+     - 0.0%
+     - 94.2%
+   * - ss_hot
+     - 16.1%
+     - 26.5%
+     - 28.1%
+     - 23.6%
+     - 0.0%
+     - 94.3%
+   * - ff_hot
+     - 17.3%
+     - 25.9%
+     - 27.5%
+     - 23.5%
+     - 0.0%
+     - 94.3%
+
+The dummies and the power-down devices add less than 0.05%. The sum lies
+within 6% of the full variance, and the rest is the correlation between the
+groups in this one set of draws (``study/ota_sizing/results.md``). The three
+mirrors carry about 83% of the summed variance and the pair 17%, so a resize
+for the target must work on the mirrors. The ``pb`` mirror has the largest
+single share.
+
+Over 1000 samples the mean is negative at every corner and largest at ff_hot,
 because M3b drives the diode M4 while M3a drives ``out`` at ``vcm``.
 ``signoff sim study/ota_sizing/transfer.toml drains`` (2026-12-25, extracted)
 prints the two drain voltages in a unity-gain follower at ``vcm``:

@@ -19,7 +19,8 @@ runs `signoff sim` on the extracted OTA: the transfer bench through
 `study/ota_sizing/transfer.toml` and `ota_ac` through `signoff/sc_integrator.toml`, at every CI
 corner. It prints the worst settling time of each corner, every gain and every phase margin.
 Offsets over 200 samples come from `signoff sim signoff/sc_integrator.toml ota_offset --samples
-200` in the same copy. `tclsh study/ota_sizing/wiring.tcl NETLIST` prints the extracted wiring of
+200` in the same copy, and over other and more seeds from `study/ota_sizing/offset_stats.tcl`
+(section "Offset over many samples"). `tclsh study/ota_sizing/wiring.tcl NETLIST` prints the extracted wiring of
 each net.
 
 Each table below names the command that printed it. The tables of the sections "Transfer phase"
@@ -219,6 +220,111 @@ The b/2 fault draws one output finger instead of two for M3a and M3b. With ten t
 The fault misses 400 ns at every CI corner except ff_cold. With b/2 the output current and the
 slew rate halve, and the phase margin rises to 72.78 degrees or more. Where the faulted transfer
 settles, it takes 1.9 to 2.1 times as long as with b = 1.
+
+## Offset over many samples
+
+`study/ota_sizing/offset_stats.tcl` runs `benches/ota_offset.sp` on a netlist of the OTA with
+mismatch on, one run per seed from a first seed, one thread per run, with the kit header that
+`signoff` writes, and prints the mean, the sample sigma, mean - 3 sigma and mean + 3 sigma at
+each corner. `-windows 40 200` adds the same figures over disjoint windows of the run in seed
+order, judged as the CI row judges its samples. `-groups` runs the deck again with the mismatch
+of one device group only. A run that fails, or a log without exactly one readable `offset_mv`,
+stops the script with an error. `tests/tcl/offset_stats.test` holds its tests.
+
+The netlist of every run below is the extracted OTA that `signoff run signoff/sc_integrator.toml`
+writes to `build/signoff/sc_integrator/netlists/ota.spice`, from the layout of commit 8cbd1f0.
+The commits of this section left that netlist unchanged (compared line by line after the
+`signoff run` of 2026-12-25 on the ring cells' commit).
+
+### Against signoff
+
+`tclsh study/ota_sizing/offset_stats.tcl run NETLIST RUNDIR -corners ff_hot -first 1 -samples 200`
+gives -11.56 mV and +9.05 mV at ff_hot. `signoff sim signoff/sc_integrator.toml ota_offset
+--samples 200` on the same netlist gives -11.558578 mV and +9.050068 mV, and each of its 200
+`offset_mv` values is the same, digit for digit, as the script's run with the same seed.
+
+### 1000 samples at every CI corner
+
+Seeds 30001 to 31000, which overlap neither the CI's seeds (1 to 200) nor the seed sets of the
+review (1 to 1000, 10001 on, 95001 to 96000 and 97001 to 98000). Printed on 2026-12-25 by
+
+    tclsh study/ota_sizing/offset_stats.tcl run NETLIST RUNDIR -corners "tt ss_hot ff_hot" \
+        -groups "all pair mirror_a mirror_b nmirror tail other" -first 30001 -samples 1000 -jobs 6
+    tclsh study/ota_sizing/offset_stats.tcl run NETLIST RUNDIR -corners "ss_cold ff_cold" \
+        -first 30001 -samples 1000 -jobs 6
+    tclsh study/ota_sizing/offset_stats.tcl table RUNDIR -first 30001 -samples 1000 -windows "40 200"
+
+| group | corner | seeds | samples | mean_mV | sigma_mV | mean-3sigma_mV | mean+3sigma_mV |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| all | tt | 30001 to 31000 | 1000 | -0.78 | 3.78 | -12.12 | +10.55 |
+| all | ss_cold | 30001 to 31000 | 1000 | -0.31 | 3.69 | -11.37 | +10.75 |
+| all | ss_hot | 30001 to 31000 | 1000 | -0.59 | 4.09 | -12.86 | +11.68 |
+| all | ff_hot | 30001 to 31000 | 1000 | -1.64 | 3.95 | -13.49 | +10.20 |
+| all | ff_cold | 30001 to 31000 | 1000 | -1.03 | 3.59 | -11.81 | +9.75 |
+
+The design target of 12.5 mV on both sides (design review R18) is met at tt, ss_cold and
+ff_cold and missed at ss_hot (-12.86 mV) and ff_hot (-13.49 mV). The 15 mV row is met at every
+corner. The CI's seeds 1 to 200 give -11.56 mV at ff_hot, 1.93 mV less than these 1000 samples,
+so they are a low draw of the same netlist.
+
+The windows of the same run show how far an estimate from fewer samples scatters. Each window is
+judged like the CI row, and a window past 15 mV is one with mean - 3 sigma below -15 mV or
+mean + 3 sigma above +15 mV.
+
+| corner | window | windows | mean-3sigma_mV least..most | mean+3sigma_mV least..most | windows past 15 mV |
+| --- | --- | --- | --- | --- | --- |
+| tt | 40 | 25 | -15.38..-9.68 | +7.98..+13.36 | 1 |
+| tt | 200 | 5 | -12.86..-11.07 | +9.53..+11.37 | 0 |
+| ss_cold | 40 | 25 | -14.53..-9.00 | +8.26..+13.52 | 0 |
+| ss_cold | 200 | 5 | -12.11..-10.34 | +9.75..+11.55 | 0 |
+| ss_hot | 40 | 25 | -16.47..-10.20 | +8.89..+14.65 | 2 |
+| ss_hot | 200 | 5 | -13.65..-11.76 | +10.60..+12.56 | 0 |
+| ff_hot | 40 | 25 | -16.94..-10.93 | +7.49..+13.09 | 3 |
+| ff_hot | 200 | 5 | -14.26..-12.41 | +9.15..+11.05 | 0 |
+| ff_cold | 40 | 25 | -14.86..-9.50 | +7.30..+12.47 | 0 |
+| ff_cold | 200 | 5 | -12.51..-10.80 | +8.77..+10.53 | 0 |
+
+Six of the 125 windows of 40 samples would have missed the 15 mV row, three of them at ff_hot,
+while the least figure over 1000 samples is -13.49 mV. No window of 200 missed it. The 200-sample
+estimate of mean - 3 sigma at ff_hot spans 1.85 mV over five windows, against 6.01 mV for the
+40-sample windows.
+
+### Share of each device group
+
+The kit draws each transistor's threshold mismatch as a Gaussian divided by sqrt(l w mult) and
+uses `mult` nowhere else. A group run therefore sets `mult=1e12` on every transistor outside
+the group, which takes those transistors out of the draw without moving the operating point,
+while the group's own transistors get the same draws as in the full run of the same seed. The
+groups follow the gate net of each transistor of the extracted netlist:
+
+| group | gate net | devices |
+| --- | --- | --- |
+| pair | `inp`, `inn` | M1a, M1b |
+| mirror_a | `pa` | M2a, M3a |
+| mirror_b | `pb` | M2b, M3b |
+| nmirror | `nm` | M4, M5 |
+| tail | `nbias` | the tail and the bias diode |
+| other | any other | dummies and the power-down devices |
+
+From the same run (seeds 30001 to 31000), each group's variance as a share of the full run's:
+
+| corner | pair | mirror_a | mirror_b | nmirror | tail | other | sum | residual rms |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 18.6% | 24.9% | 26.5% | 24.3% | 0.0% | 0.0% | 94.2% | 0.017 mV |
+| ss_hot | 16.1% | 26.5% | 28.1% | 23.6% | 0.0% | 0.0% | 94.3% | 0.025 mV |
+| ff_hot | 17.3% | 25.9% | 27.5% | 23.5% | 0.0% | 0.0% | 94.3% | 0.013 mV |
+
+The group sigmas are 1.63 mV to 1.64 mV for the pair, 1.89 mV to 2.10 mV for `mirror_a`,
+1.94 mV to 2.17 mV for `mirror_b`, 1.86 mV to 1.99 mV for the nfet mirror and 0.02 mV or less for
+the tail.
+
+The sum lies within 10% of the full run's variance at every corner. The residual is the rms over
+the samples of the full run's deviation from its mean less the sum of the groups' deviations, so
+the offset is linear in the draws to within 0.7% of its sigma, and the missing 6% is the
+correlation between groups in this one set of 1000 draws. The corners share that set, which is
+why the sum is the same at all three. The three mirrors carry 83% of the summed variance at
+ss_hot and the pair 17%. The largest single share is that of `mirror_b` (M2b and M3b), 26.5% to
+28.1%.
 
 ## Tables of the resize
 
