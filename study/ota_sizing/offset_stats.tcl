@@ -353,6 +353,9 @@ proc stats_main {arguments} {
             error "window size '$size' is not a whole number of at least 2"
         }
     }
+    if {[llength $sizes] && "all" ni $groups} {
+        error "-windows needs the group all"
+    }
     foreach group $groups {
         if {$group ni $group_names} {
             error "unknown group '$group', want one of $group_names"

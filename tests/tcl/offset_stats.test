@@ -133,6 +133,7 @@ case bad_options {
         {table x -first 0}
         {table x -jobs two}
         {table x -windows 1}
+        {table x -windows 40 -groups pair}
         {table x -groups mirror_c}
         {table x -corners nokit_hot}
     } {
