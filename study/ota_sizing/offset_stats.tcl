@@ -191,21 +191,6 @@ proc residual_rms {offsets} {
     return [expr {sqrt($square / $count)}]
 }
 
-proc select_corners {names} {
-    global root
-    set corners [read_corners [file join $root signoff sc_integrator.limits.toml]]
-    if {![llength $names]} {
-        return $corners
-    }
-    set chosen [lmap corner $corners {
-        expr {[dict get $corner name] in $names ? $corner : [continue]}
-    }]
-    if {[llength $chosen] != [llength $names]} {
-        error "unknown corner in '$names'"
-    }
-    return $chosen
-}
-
 proc run_offsets {netlist rundir corners groups seeds} {
     global root spice_init queue results
     set text [read_text $netlist]

@@ -56,6 +56,22 @@ proc read_corners {path} {
     return $corners
 }
 
+# the named corners of the limits file, or all of them
+proc select_corners {names} {
+    global root
+    set corners [read_corners [file join $root signoff sc_integrator.limits.toml]]
+    if {![llength $names]} {
+        return $corners
+    }
+    set chosen [lmap corner $corners {
+        expr {[dict get $corner name] in $names ? $corner : [continue]}
+    }]
+    if {[llength $chosen] != [llength $names]} {
+        error "unknown corner in '$names'"
+    }
+    return $chosen
+}
+
 # threshold mismatch coefficients of the kit, in mV um
 proc read_mismatch {} {
     global kit
@@ -386,15 +402,7 @@ proc main {arguments} {
     if {$table ni {corners summary}} usage
     if {![string is integer -strict $::jobs] || $::jobs < 1} usage
 
-    set corners [read_corners [file join $root signoff sc_integrator.limits.toml]]
-    if {[llength $corner_names]} {
-        set corners [lmap corner $corners {
-            expr {[dict get $corner name] in $corner_names ? $corner : [continue]}
-        }]
-        if {[llength $corners] != [llength $corner_names]} {
-            error "unknown corner in '$corner_names'"
-        }
-    }
+    set corners [select_corners $corner_names]
     if {$transfer ni {none all}} {
         foreach name $transfer {
             if {$name ni [lmap corner $corners {dict get $corner name}]} {
