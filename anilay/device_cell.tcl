@@ -42,11 +42,12 @@ proc anilay::device_cell {spec} {
 
 # drawing steps
 
+# a row may carry its own width and length
 proc anilay::plan_rows {rows kind width length rail devices equal} {
     set planned {}
     foreach row $rows {
-        lappend planned [plan_row [dict merge [dict create rises {}] $row [dict create kind $kind \
-            width $width length $length rail $rail devices $devices equal $equal]]]
+        lappend planned [plan_row [dict merge [dict create rises {} width $width length $length] $row \
+            [dict create kind $kind rail $rail devices $devices equal $equal]]]
     }
     return $planned
 }

@@ -4,10 +4,10 @@ anilay
 anilay is a Tcl package that draws SKY130 3.3 V transistor cells in Magic
 with Magic's own device layers (``mvndiff``, ``mvnfet``, ``mvpdiff``,
 ``mvpfet``, their contacts and taps) and places them into a block. It calls
-none of the kit's device generators. Four generators each make one cell: a
-finger row (``device_row``), a differential pair (``diffpair``), a current
-mirror (``mirror``) and a tap ring around a box or around another cell
-(``guard_ring``). Five placement procedures build a block from those cells:
+none of the kit's device generators. The generators draw a finger row
+(``device_row``), a differential pair (``diffpair``), a current mirror
+(``mirror``), a tap ring around a box or around another cell
+(``guard_ring``) and a transmission gate with its inverter (``tgate``). Five placement procedures build a block from those cells:
 ``rows_by_size`` makes rows of single devices, ``stack`` places the cells in
 a column, ``channel`` runs one metal3 trunk per net beside them,
 ``supply_labels`` labels the supplies and ``write_layout`` saves the cells
@@ -21,7 +21,7 @@ it with::
     lappend auto_path /path/to/anilay
     package require anilay
 
-The nine procedures are called as ``anilay::NAME`` with options in pairs
+The ten procedures are called as ``anilay::NAME`` with options in pairs
 (``-width 2``). An unknown option is refused with the list of known ones, and
 a required option that is missing is refused by name.
 
@@ -428,6 +428,92 @@ for a pfet ring. With ``-box`` the ``box`` is the one given. With
 names the enclosed cell, and ``ports`` holds the ring's net and every port
 labelled again. The dict has no ``ring`` or ``buses`` key, so ``stack`` and
 ``channel`` do not take a ring cell.
+
+tgate
+-----
+
+``anilay::tgate`` draws a 3.3 V transmission gate: an nfet and a pfet in
+parallel between two terminals, closed while the control input is high, with
+a local inverter that makes the pfet's gate from the control input. The gate
+is made of three cells. ``NAME_nfet`` holds the nfet switch and the
+inverter's nfet in a p+ tap ring on ``vss``, and ``NAME_pfet`` holds the pfet
+switch and the inverter's pfet in an n+ tap ring on ``vdd``. The top cell
+``NAME`` places the pfet cell above the nfet cell with the well gap of
+``stack`` (0.5 um), both rings right-aligned.
+
+In each half the inverter's device lies in a flipped row below the switch
+row, so that the strip tracks of both rows meet between them and the gate
+tracks lie outside. Each row has its own width and length, and neither has
+dummies. The two terminals, the control and the complement each get a
+metal1 column to the right of both rings, 0.4 um from the rings' outer edge
+at a pitch of 1 um, and every metal2 bus of the net in either half runs on
+across the ring to its column and drops to it with a via1. The columns join
+the control's gate tracks of both rows and the complement's drain and gate
+tracks, so the halves need no join columns of their own.
+
+The terminals and the control are labelled on metal1 at the top of their
+columns, and ``vss`` and ``vdd`` on the lower-left corners of the nfet and
+pfet rings. The complement is labelled only in the halves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - option
+     - default
+     - meaning
+   * - ``-name``
+     - required
+     - name of the top cell. ``NAME_nfet`` and ``NAME_pfet`` must not exist
+       either
+   * - ``-width``
+     - required
+     - finger width of the nfet switch in um
+   * - ``-pfet_width``
+     - twice ``-width``
+     - finger width of the pfet switch
+   * - ``-length``
+     - 0.5
+     - gate length of both switch devices
+   * - ``-fingers``
+     - 1
+     - fingers of each switch device
+   * - ``-inverter_width``
+     - 0.5
+     - width of the inverter's nfet
+   * - ``-inverter_pfet_width``
+     - twice ``-inverter_width``
+     - width of the inverter's pfet
+   * - ``-inverter_length``
+     - 1
+     - gate length of both inverter devices. The integrator draws its
+       switches' inverters at 1 um or more, where an nfet leaks about 30
+       times less than at 0.5 um
+   * - ``-terminals``
+     - ``a b``
+     - the two switched nets, drain and source of both switch devices
+   * - ``-control``
+     - ``ctl``
+     - control input, high to close
+   * - ``-complement``
+     - ``ctlb``
+     - the inverter's output, the pfet switch's gate
+   * - ``-clearance``
+     - 0.4
+     - space from each half's content to its ring, at least 0.37
+
+Every width must be at least 0.42 um and every length at least 0.5 um. The
+two terminals, the control and the complement must be four different nets,
+neither of them ``vdd`` or ``vss``. A refused call leaves none of the three
+cells.
+
+The returned dict holds ``cell``, ``kind`` (``tgate``), ``bbox``, ``ports``,
+``terminals``, ``control``, ``complement``, ``cells`` (the names of the
+``nfet`` and ``pfet`` halves), ``rings`` (for each half its ``net`` and the
+``inner`` and ``outer`` edges of its tap, and ``nwell`` for the pfet half,
+as placed in the top cell), ``columns`` (the x of each net's column) and
+``buses`` (for each net the metal2 runs from the halves to its column, as
+``{metal2 y start end width}``), with the sizes given.
 
 rows_by_size
 ------------

@@ -1,0 +1,3 @@
+.subckt tgate a b ctl vdd vss
+B1 a b I = V(a,b) / (1000 + 1000 * (3.3 - V(b)))
+.ends tgate

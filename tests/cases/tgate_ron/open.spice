@@ -1,0 +1,3 @@
+.subckt tgate a b ctl vdd vss
+R1 ctl vss 1k
+.ends tgate
