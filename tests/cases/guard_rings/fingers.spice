@@ -1,0 +1,5 @@
+* one finger of the generated ring-check layouts, kept apart to test a second schematic file
+
+.subckt one_finger d g s vss
+XM1 d g s vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
+.ends one_finger

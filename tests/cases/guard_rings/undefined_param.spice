@@ -1,0 +1,5 @@
+* closed_nfet with a finger count that names no parameter
+
+.subckt closed_nfet d g s vss
+XM1 d g s vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf={finger_nf}
+.ends closed_nfet
