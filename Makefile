@@ -3,8 +3,12 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 BLOCKS := ota
 ANILAY := $(wildcard anilay/*.tcl)
+ifeq ($(strip $(PYTHON_EXE)),)
+PYTHON_EXE := /opt/eda/bin/python3
+endif
+export PYTHON_EXE
 
-.PHONY: all layouts netlists params test clean
+.PHONY: all layouts netlists params check-rings test clean
 .SECONDEXPANSION:
 
 all: params netlists layouts
@@ -39,8 +43,32 @@ build/gallery.ok: blocks/gallery/layout.tcl $(ANILAY)
 		|| { tail -20 build/log/gallery.layout.txt; echo "layout script for the gallery did not finish"; exit 1; }
 	@touch $@
 
+# Every built GDS is checked against its own schematic. The other blocks'
+# schematics are read too, so that a block placing another block as a
+# subcircuit can be counted.
+check-rings: layouts
+	@$(PYTHON_EXE) -c 'import klayout.db' > /dev/null 2>&1 \
+		|| { echo "check-rings: PYTHON_EXE=$(PYTHON_EXE) is not a python with the klayout module"; exit 1; }
+	@status=0; checked=0; \
+	for gds in build/gds/*.gds; do \
+		[ -f "$$gds" ] || continue; \
+		name=$$(basename "$$gds" .gds); \
+		if [ -f "blocks/$$name/$$name.spice" ]; then schematic="blocks/$$name/$$name.spice"; \
+		elif [ -f "blocks/gallery/$$name.spice" ]; then schematic="blocks/gallery/$$name.spice"; \
+		else echo "$$name: no schematic for $$gds in blocks/$$name/ or blocks/gallery/"; status=1; continue; fi; \
+		others=""; \
+		for block in $(BLOCKS); do \
+			[ "$$block" = "$$name" ] || others="$$others --schematic blocks/$$block/$$block.spice"; \
+		done; \
+		$(PYTHON_EXE) checks/guard_rings.py "$$gds" --top "$$name" --schematic "$$schematic" $$others || status=1; \
+		checked=$$((checked + 1)); \
+	done; \
+	[ "$$checked" -gt 0 ] || { echo "check-rings: no GDS under build/gds"; status=1; }; \
+	exit $$status
+
 test: all
 	tclsh tests/run.tcl
+	$(MAKE) check-rings
 	signoff run signoff/sc_integrator.toml
 
 clean:
