@@ -638,3 +638,156 @@ outline, with the sizes of its ``params.tcl`` written out::
         -ports {inp inn out ibias pd}
     anilay::supply_labels -placed $placed
     anilay::write_layout -name ota -gds build/gds/ota.gds
+
+Ring check
+----------
+
+``checks/guard_rings.py`` is the library's own layout check. It is a
+KLayout Python script, run with the Python named by ``PYTHON_EXE`` (by
+default ``/opt/eda/bin/python3``, which has the ``klayout`` module)::
+
+    $PYTHON_EXE checks/guard_rings.py build/gds/ota.gds --top ota \
+        --schematic blocks/ota/ota.spice
+
+``make check-rings`` runs it on every GDS under ``build/gds`` after building
+the layouts. A block's schematic is ``blocks/NAME/NAME.spice`` and a gallery
+cell's is ``blocks/gallery/NAME.spice``. The other blocks' schematics are
+given as well, so that a block that places another block as a subcircuit is
+counted through it. A GDS with neither schematic fails. ``make test`` runs
+``make check-rings`` after the unit tests.
+
+The check reads the GDS, refuses a cell that is referenced but not defined in
+the file, and flattens the top cell. It uses these layers of the GDS that
+Magic writes for sky130A:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 64
+
+   * - layer
+     - GDS
+     - use
+   * - nwell
+     - 64/20
+     - splits diffusion into pfet (inside) and nfet (outside), and taps into
+       n+ (inside) and p+ (outside)
+   * - diff, poly
+     - 65/20, 66/20
+     - a gate is poly over diff, the source and drain are diff beside it
+   * - tap
+     - 65/44
+     - the guard rings
+   * - licon, li, mcon, met1, via, met2, via2, met3
+     - 66/44 to 70/20
+     - connectivity of the devices' terminals
+   * - via3, met4, capm
+     - 70/44, 71/20, 89/44
+     - MiM units, with via3 over capm joining the top plate to met4 and via3
+       elsewhere joining met3 to met4
+
+Every transistor, counted or not, must lie inside a closed ring of its own
+type: a p+ tap ring around an nfet and an n+ tap ring in an nwell around a
+pfet. The tap of one type is merged into polygons, with shapes that touch
+only at a corner kept apart. A ring is closed around a transistor when one of
+those polygons has a hole that holds the transistor's gate, and the metal1
+that lies over that polygon also merges into a loop with a hole that holds
+the gate. A gap of one grid (0.005 um) in the tap or in the strap opens the
+ring. A neck of one grid that still joins it leaves it closed. Rings that
+abut merge into one polygon with a hole per ring, and each hole is judged on
+its own. A transistor whose own ring is open still passes when a larger
+closed ring of its type holds it.
+
+The layout's devices are extracted with KLayout's ``LayoutToNetlist``: a
+three-terminal MOS extractor for each kind, a capacitor extractor for capm
+over met3, and the connection stack of the table above. A transistor is one
+finger. A finger whose gate, source and drain are all on one net (a dummy
+tied to the rail) is not counted. A MiM unit is one capm polygon over met3
+whose two plates are on different nets. The count of gates on diffusion must
+equal the count of extracted transistors, and the count of capm polygons that
+of extracted MiM units.
+
+The schematic is read as hand-written SPICE, with the first line of every
+file taken as its title. The check counts, under the top cell's subcircuit,
+every ``sky130_fd_pr__nfet_g5v0d10v5`` and ``sky130_fd_pr__pfet_g5v0d10v5``
+instance as m times nf fingers and every ``sky130_fd_pr__cap_mim_m3_1``
+instance as m units, and follows instances of the subcircuits defined in the
+given files. The same rule for shorted fingers applies, with nets followed
+through subcircuit ports, so a dummy that the schematic lists on the rail is
+not counted either. Continuation lines and ``.param`` values are read.
+An nf or m value may be a number, a parameter or an expression of
+parameters with ``+``, ``-``, ``*``, ``/`` and parentheses, and it must come
+out as a positive whole number. Anything else is refused with the file and
+line: an element other than an ``X`` or ``M`` line, an instance of a
+subcircuit that is neither a counted kit device nor defined in the files,
+``m=`` on an own subcircuit, an undefined parameter, an unclosed brace, a
+dot command other than ``.subckt``, ``.ends``, ``.param``, ``.global`` and
+``.end``, and a ``.subckt`` without ``.ends``.
+
+The check passes when every transistor lies in a closed ring of its type,
+the layout's counts of transistors and MiM units both equal the schematic's,
+and they are not both zero. It then prints one line, for example::
+
+    ota: 51 transistors in rings, 0 MiM units, schematic 51 and 0 (3 shorted dummies not counted)
+
+Otherwise it prints one line per problem and exits with status 1, or with
+status 2 after an internal error, which is also reported on one line. Every line
+begins with the top cell's name. Ring and count problems are all listed and
+followed by ``CELL: ring check failed with N problems``. A file, cell or
+schematic that cannot be read stops the check at its first message.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 48
+
+   * - message (after ``CELL:``)
+     - cause
+   * - ``nfet at (X, Y) um: it lies outside any tap ring``
+     - no tap ring of either type around the gate, whose centre is given in
+       the top cell's coordinates
+   * - ``nfet at (X, Y) um: its p+ tap ring is open``
+     - the gate lies within the extent of a p+ tap polygon but in none of its
+       holes
+   * - ``nfet at (X, Y) um: the metal1 strap of its p+ tap ring is open``
+     - the tap is closed around the gate, the metal1 over it is not
+   * - ``nfet at (X, Y) um: it lies in an n+ tap ring, a ring of the wrong type``
+     - only a ring of the other type is around the gate
+   * - ``N gates on diffusion but M transistors extracted, so a gate lacks a
+       source or a drain``
+     - a gate that the extractor does not take as a transistor
+   * - ``N capm polygons but M MiM units extracted, so a capm lacks its metal3
+       plate``
+     - a capm without met3 below it
+   * - ``no transistor and no MiM unit in the layout``
+     - nothing was counted, as when a hierarchy was not read
+   * - ``the layout has N transistors and N MiM units, the schematic N and N``
+     - the counts differ
+   * - ``GDS PATH is missing``, ``GDS PATH cannot be read (REASON)``
+     - no file, or one that KLayout cannot read
+   * - ``no cell CELL in PATH``
+     - the top cell is not in the GDS
+   * - ``cell NAME is referenced but not defined in PATH``
+     - a subcell that the GDS does not hold
+   * - ``schematic PATH is missing``, ``schematic PATH cannot be read (not
+       text)``
+     - no schematic, or one that is not text
+   * - ``PATH line N: ...``
+     - a schematic line that is refused, with the reason
+   * - ``no subcircuit CELL in PATHS``
+     - the schematics lack the top cell's subcircuit
+
+The pfet messages read the same with ``pfet`` and the n+ ring. The check does
+not judge spacing, the ring's net or its connection to the rail, the li and
+contacts of the ring, or device sizes. DRC and LVS of the sign-off cover
+those.
+
+The tests (``tests/tcl/guard_rings.test``) draw their layouts afresh in a
+scratch folder with ``tests/cases/guard_rings/make_cases.py`` and check the
+exit status and message of every case: closed rings of both types, a
+one-grid gap in the tap and in the strap alone, a one-grid neck, no ring,
+rings of the wrong type, devices and rings in different subcells and
+arrays, abutting rings with and without a gap, counts one above and one
+below the schematic's, shorted dummies on both sides, a MiM-only cell, and
+missing, truncated, garbled and incomplete GDS and schematic files. The tests
+need ``PYTHON_EXE`` and fail when it is not set. The fault
+``open_guard_ring`` (``tests/faults/open_guard_ring.patch``) erases a strip
+of the OTA tail mirror's ring and must make ``make check-rings`` fail.

@@ -22,12 +22,15 @@ root:
 | command | does |
 | --- | --- |
 | `make` | builds every layout (`build/mag`, `build/gds`), the OTA's and the gallery's, and every netlist (`build/spice`) from source, after checking each block's schematic against its `params.tcl` |
-| `make test` | runs the unit tests (`tclsh tests/run.tcl`, ending with the line `N passed, N failed`), then `signoff run signoff/sc_integrator.toml` |
+| `make test` | runs the unit tests (`tclsh tests/run.tcl`, ending with the line `N passed, N failed`), then `make check-rings`, then `signoff run signoff/sc_integrator.toml` |
+| `make check-rings` | runs the library's ring check (`checks/guard_rings.py`) on every built GDS against its schematic: every transistor in a closed tap ring of its type, and the device counts equal |
 
 ## Tools
 
 The project needs Magic, Netgen, ngspice, Tcl 8.6, GNU Make, GNU patch, rsync, the sky130A kit
-under `PDK_ROOT` and the machine's sign-off command, `signoff`. `signoff`
+under `PDK_ROOT` and the machine's sign-off command, `signoff`. The ring
+check needs a Python 3 with KLayout's `klayout` module, named by
+`PYTHON_EXE` (by default `/opt/eda/bin/python3`). `signoff`
 judges the layouts, the extracted netlists and the specification rows, and
 the project builds what it judges. Only a last line of `SIGNOFF PASS` from
 `signoff run` means signed off. `SIGNOFF OPEN` means that everything that
@@ -47,6 +50,7 @@ built, are listed in `signoff/pending`.
 | `anilay/` | the Tcl package: generators, placement procedures and rule values |
 | `blocks/` | one folder per block with its `params.tcl`, layout script and schematic, `check_params.tcl`, which compares each schematic with its `params.tcl`, and `blocks/gallery/`, the primitives drawn on their own at several sizes with their schematics |
 | `benches/` | ngspice testbenches, and `benches/measure/` for the shared measurement scripts |
+| `checks/` | the library's own ring check, `guard_rings.py` |
 | `study/` | sizing sweeps and their result tables |
 | `signoff/` | the sign-off configuration, the locked limits copy and `pending` |
 | `tests/` | `run.tcl`, which runs `tests/tcl/` under tclsh and `tests/magic/` under Magic, `tests/cases/` for inputs written here, and `tests/misses` for failing cases that are kept |
