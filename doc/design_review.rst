@@ -88,9 +88,17 @@ gives.
      - The check flattens, counts transistors, and fails on zero or on a
        count that differs from the schematic's. Every transistor group,
        switches included, sits in a ring.
-     - Every OTA transistor group is drawn inside a ring. The check is not
-       written yet (pending rows ``anilay:check:guard_rings``,
-       ``anilay:fault:open_guard_ring``).
+     - ``checks/guard_rings.py`` with ``tests/tcl/guard_rings.test``: a
+       closed ring of each kind, a one-grid neck, abutting rings, a
+       one-grid gap in the tap and in the strap, no ring, rings of the
+       wrong type, a device in a subcell and a ring in a sibling, a
+       schematic with one device more and one fewer, a shorted dummy, a
+       zero count, a MiM-only cell, a garbled, truncated and missing GDS, an
+       unknown top cell and unreadable schematics. ``make check-rings``
+       runs it on every built GDS in ``make test``, and the fault
+       ``open_guard_ring`` (a gap in the tail mirror's ring) is caught by
+       it in ``signoff run``. The transmission gate ``tgate`` has a ring
+       around each half.
    * - R6
      - MiM units of different capacitors placed at capm.2a (0.84 um) break
        capm.2b, which keeps their bottom plates 1.2 um apart (1.48 um between
