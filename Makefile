@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-BLOCKS := ota
+BLOCKS := ota caparray
 ANILAY := $(wildcard anilay/*.tcl)
 
 .PHONY: all layouts netlists params test clean

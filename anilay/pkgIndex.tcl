@@ -1,5 +1,5 @@
 package ifneeded anilay 0.1 [list apply {{dir} {
-    foreach file {units rules checks params shapes guard_ring finger_order device_cell device_row diffpair mirror placement} {
+    foreach file {units rules checks params shapes guard_ring finger_order device_cell device_row diffpair mirror caparray placement} {
         source [file join $dir $file.tcl]
     }
     package provide anilay 0.1

@@ -50,6 +50,25 @@ namespace eval anilay {
     dict set rules via2_m2_end 0.085        ;# via2.4a
     dict set rules via2_m3_end 0.065        ;# met3.4
     dict set rules stub_overlap 0.2         ;# a trunk stub starts this far inside the bus end
+
+    # MiM units
+    dict set rules mim_size_min 1.0         ;# capm.1
+    dict set rules mim_space 1.48           ;# capm.2b, 1.2 between bottom plates that each enclose their capm by capm.3
+    dict set rules mim_enclosure 0.14       ;# capm.3
+    dict set rules mim_clearance 1.34       ;# capm.11 in Magic's rules, from a capm to metal3 other than its own plate
+    dict set rules mim_contact 2.0          ;# side of the top-plate contact, centred on the unit
+    dict set rules mim_contact_inset 0.08   ;# capm.4 less via3.4, as Magic's mimcc holds via3.4
+    dict set rules mim_contact_min 0.32     ;# via3.1 + 2 via3.4
+    dict set rules mim_metal4_overlap 0.005 ;# met4.3 less via3.4
+    dict set rules mim_track 0.4
+    dict set rules mim_track_pitch 1.2      ;# a metal3 and a metal4 track side by side, then 0.4 to the next pair
+    dict set rules mim_via 0.32             ;# via3.1 + 2 via3.4, also used for via2
+    dict set rules mim_via_end 0.04         ;# met3.4 and via3.5 on the metal3 pads, with margin
+    dict set rules mim_pad_length 0.7       ;# metal3 between a stacked via2 and via3, met3.6 asks 0.24 um2
+    dict set rules mim_bus 0.5
+    dict set rules mim_bus_pitch 1.0
+    dict set rules mim_bus_end 0.09         ;# via2.4a beyond the last via
+    dict set rules mim_tie_offset 0.3       ;# a dummy's via3 below its capm, capm.5 asks 0.14 to the cut
 }
 
 proc anilay::rule {name} {

@@ -1,7 +1,17 @@
 namespace eval check_params {
-    variable keys {kind w l nf}
+    variable keys {nfet {kind w l nf} pfet {kind w l nf} mim {kind w l units}}
     variable least_width 0.42
     variable least_length 0.5
+    variable least_mim 1.0
+}
+
+# the keys of a group's kind, those of a transistor for an unknown kind
+proc check_params::group_keys {sizes} {
+    variable keys
+    if {[dict exists $sizes kind] && [dict exists $keys [dict get $sizes kind]]} {
+        return [dict get $keys [dict get $sizes kind]]
+    }
+    return [dict get $keys nfet]
 }
 
 proc check_params::read_text {path} {
@@ -32,7 +42,7 @@ proc check_params::read_dict {path} {
     return $params
 }
 
-# .param GROUP_KEY=VALUE lines and the kit transistors that use them
+# .param GROUP_KEY=VALUE lines and the kit transistors and MiM units that use them
 proc check_params::read_spice {path} {
     set text [read_text $path]
     set lines {}
@@ -74,6 +84,19 @@ proc check_params::read_spice {path} {
             continue
         }
         if {[string match -nocase x* $word]} {
+
+            # one instance per MiM unit, top plate first
+            if {[regexp {sky130_fd_pr__cap_mim_m3_1\s+(.*)$} $line -> sizes]} {
+                set sizes [string trim $sizes]
+                if {![regexp {^w=\{(\w+)_w\}\s+l=\{(\w+)_l\}$} $sizes -> group second] || $group ne $second
+                        || [llength [split [regsub -all {\s+} [string trim $line] " "]]] != 6} {
+                    lappend problems "$path:$number: cannot parse '$line', a MiM unit wants XNAME TOP BOTTOM\
+                        sky130_fd_pr__cap_mim_m3_1 w={GROUP_w} l={GROUP_l}"
+                    continue
+                }
+                lappend uses [list $number [lindex [split $line] 0] $group mim]
+                continue
+            }
             if {![regexp {sky130_fd_pr__(nfet|pfet)_g5v0d10v5\s+(.*)$} $line -> kind sizes]} {
                 if {[regexp {=} $line]} {
                     lappend problems "$path:$number: cannot parse '$line'"
@@ -106,9 +129,9 @@ proc check_params::read_spice {path} {
 }
 
 proc check_params::compare {folder} {
-    variable keys
     variable least_width
     variable least_length
+    variable least_mim
     set name [file tail [file normalize $folder]]
     set params [read_dict [file join $folder params.tcl]]
     set spice [file join $folder $name.spice]
@@ -121,6 +144,7 @@ proc check_params::compare {folder} {
             dict unset params $group
             continue
         }
+        set keys [group_keys $sizes]
         foreach key $keys {
             if {![dict exists $sizes $key]} {
                 lappend problems "params.tcl: group $group has no $key"
@@ -131,8 +155,8 @@ proc check_params::compare {folder} {
                 lappend problems "params.tcl: group $group has an extra key $key"
             }
         }
-        if {[dict exists $sizes kind] && [dict get $sizes kind] ni {nfet pfet}} {
-            lappend problems "params.tcl: group $group has kind '[dict get $sizes kind]', want nfet or pfet"
+        if {[dict exists $sizes kind] && [dict get $sizes kind] ni {nfet pfet mim}} {
+            lappend problems "params.tcl: group $group has kind '[dict get $sizes kind]', want nfet, pfet or mim"
         }
         foreach key {w l} {
             if {[dict exists $sizes $key] && ![string is double -strict [dict get $sizes $key]]} {
@@ -140,9 +164,19 @@ proc check_params::compare {folder} {
                 dict unset params $group $key
             }
         }
-        if {[dict exists $sizes nf] && (![string is integer -strict [dict get $sizes nf]] || [dict get $sizes nf] < 1)} {
-            lappend problems "params.tcl: group $group has nf '[dict get $sizes nf]', want a whole number of 1 or more"
-            dict unset params $group nf
+        foreach key {nf units} {
+            if {[dict exists $sizes $key] && (![string is integer -strict [dict get $sizes $key]] || [dict get $sizes $key] < 1)} {
+                lappend problems "params.tcl: group $group has $key '[dict get $sizes $key]', want a whole number of 1 or more"
+                dict unset params $group $key
+            }
+        }
+        if {[dict exists $sizes kind] && [dict get $sizes kind] eq "mim"} {
+            foreach key {w l} {
+                if {[dict exists $params $group $key] && [dict get $params $group $key] < $least_mim} {
+                    lappend problems "params.tcl: group $group has $key [dict get $sizes $key] um, under $least_mim um (capm.1)"
+                }
+            }
+            continue
         }
         if {[dict exists $params $group w] && [dict get $params $group w] < $least_width} {
             lappend problems "params.tcl: group $group has w [dict get $sizes w] um per finger, under $least_width um"
@@ -162,12 +196,13 @@ proc check_params::compare {folder} {
             lappend problems "group $group has .param values in $name.spice but is not in params.tcl"
             continue
         }
+        set keys [lrange [group_keys [dict get $params $group]] 1 end]
         foreach key [dict keys [dict get $values $group]] {
-            if {$key ni {w l nf}} {
+            if {$key ni $keys} {
                 lappend problems "$name.spice sets ${group}_$key, which params.tcl does not have"
             }
         }
-        foreach key {w l nf} {
+        foreach key $keys {
             if {![dict exists $values $group $key]} {
                 lappend problems "$name.spice has no .param ${group}_$key"
             } elseif {[dict exists $params $group $key]
@@ -178,21 +213,26 @@ proc check_params::compare {folder} {
         }
     }
 
-    # device kinds and unused groups
-    set used {}
+    # device kinds, unit counts and unused groups
+    set used [dict create]
     foreach use $uses {
         lassign $use number instance group kind
-        lappend used $group
+        dict incr used $group
         if {![dict exists $params $group]} {
             lappend problems "$name.spice:$number: $instance uses group $group, which params.tcl does not have"
         } elseif {[dict exists $params $group kind] && [dict get $params $group kind] ne $kind} {
-            lappend problems "$name.spice:$number: $instance is an $kind but group $group is\
-                a [dict get $params $group kind] in params.tcl"
+            lappend problems "$name.spice:$number: $instance is [expr {$kind eq "mim" ? "a MiM unit" : "an $kind"}]\
+                but group $group is a [dict get $params $group kind] in params.tcl"
         }
     }
     foreach group [dict keys $params] {
-        if {$group ni $used} {
-            lappend problems "group $group is used by no transistor in $name.spice"
+        if {![dict exists $used $group]} {
+            lappend problems "group $group is used by no [expr {[dict exists $params $group kind]
+                && [dict get $params $group kind] eq "mim" ? "MiM unit" : "transistor"}] in $name.spice"
+        } elseif {[dict exists $params $group units] && [dict get $params $group kind] eq "mim"
+                && [dict get $used $group] != [dict get $params $group units]} {
+            lappend problems "group $group has [dict get $params $group units] units in params.tcl\
+                but [dict get $used $group] MiM instances in $name.spice"
         }
     }
     return $problems

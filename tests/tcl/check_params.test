@@ -109,7 +109,7 @@ case kind_wrong {
     expect_problem [variant params.tcl "kind nfet w 1   l 0.5" "kind pfet w 1   l 0.5"] "*XMn is an nfet but group inv_n is a pfet*"
 }
 case kind_unknown {
-    expect_problem [variant params.tcl "kind nfet w 1   l 0.5" "kind nmos w 1   l 0.5"] "*kind 'nmos', want nfet or pfet"
+    expect_problem [variant params.tcl "kind nfet w 1   l 0.5" "kind nmos w 1   l 0.5"] "*kind 'nmos', want nfet, pfet or mim"
 }
 
 # device limits, each side of the edge

@@ -1,0 +1,30 @@
+set root $::env(ANILAY_ROOT)
+lappend auto_path [file join $root anilay]
+package require anilay
+source [file join $root blocks caparray params.tcl]
+
+file mkdir [file join $root build mag] [file join $root build gds]
+cd [file join $root build mag]
+file delete caparray.mag
+
+# equal square units
+anilay::same_size $params cin cout
+anilay::same_size $params cin cs
+set size [anilay::group_value $params cin w]
+if {$size != [anilay::group_value $params cin l]} {
+    error "caparray: units must be square, cin is $size by [anilay::group_value $params cin l] um"
+}
+
+# buses follow this order, so the virtual ground's bus (cout_top) lies next to the dummy bus
+set units {}
+foreach group {cout cin cs} {
+    lappend units $group [anilay::group_value $params $group units]
+}
+anilay::caparray -name caparray -units $units -size $size \
+    -rows [dict get $array rows] -columns [dict get $array columns] \
+    -spacing [dict get $array spacing] -dummies [dict get $array dummies]
+load caparray
+save caparray
+gds write [file join $root build gds caparray.gds]
+puts "layout written"
+quit -noprompt
