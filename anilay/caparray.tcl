@@ -95,8 +95,10 @@ proc anilay::check_plate_nets {command units nets dummy_net dummies} {
 # common-centroid order
 
 # Positions mirrored through the array's centre are taken in pairs, nearest
-# the centre first, and the smallest capacitors take the nearest pairs. A
-# capacitor with an odd count also takes the centre unit.
+# the centre first, and the smallest capacitors take the nearest pairs. Of two
+# pairs equally near, the one whose lower position comes first, row by row
+# from the bottom, is taken first. A capacitor with an odd count also takes
+# the centre unit.
 proc anilay::mim_order {units rows columns} {
     set pairs {}
     for {set r 0} {$r < $rows} {incr r} {
@@ -109,7 +111,7 @@ proc anilay::mim_order {units rows columns} {
             lappend pairs [list [expr {$dx * $dx + $dy * $dy}] $r $c $mirror_r $mirror_c]
         }
     }
-    set pairs [lsort -integer -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $pairs]]]
+    set pairs [lsort -integer -index 0 [lsort -integer -index 1 [lsort -integer -index 2 $pairs]]]
 
     set grid [dict create]
     set by_size [lsort -stride 2 -index 1 -integer $units]
