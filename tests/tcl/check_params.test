@@ -184,6 +184,109 @@ case missing_spice_file {
     expect_error {check_params::compare $folder} "no file *match.spice"
 }
 
+# MiM groups, with a transistor group beside them
+set mim_base [file join $::test_root tests cases caparray array]
+
+proc mim_variant {file from to} {
+    global mim_base scratch count
+    set folder [file join $scratch [incr count] array]
+    file mkdir $folder
+    foreach name {params.tcl array.spice} {
+        set text [read_text [file join $mim_base $name]]
+        if {$name eq $file && $from ne ""} {
+            if {[string first $from $text] < 0} {
+                error "test set-up: '$from' is not in $name"
+            }
+            set text [string map [list $from $to] $text]
+        }
+        set channel [open [file join $folder $name] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return $folder
+}
+
+case mim_match {
+    set problems [check_params::compare $mim_base]
+    expect {$problems eq {}} "the MiM case: [join $problems {; }]"
+}
+case block_caparray {
+    set problems [check_params::compare [file join $::test_root blocks caparray]]
+    expect {$problems eq {}} "blocks/caparray: [join $problems {; }]"
+}
+case mim_size_off_in_dict {
+    expect_problem [mim_variant params.tcl "cin  \{kind mim  w 11 " "cin  \{kind mim  w 11.5 "] "cin_w is 11.5 in params.tcl but 11 in*"
+}
+case mim_size_off_in_spice {
+    expect_problem [mim_variant array.spice "cout_l=11" "cout_l=10.5"] "cout_l is 11 in params.tcl but 10.5 in*"
+}
+case mim_units_off_in_spice {
+    expect_problem [mim_variant array.spice "+ cout_units=4" "+ cout_units=5"] "cout_units is 4 in params.tcl but 5 in*"
+}
+case mim_instance_missing {
+    expect_problem [mim_variant array.spice "XCout4 top out sky130_fd_pr__cap_mim_m3_1 w=\{cout_w\} l=\{cout_l\}\n" ""] \
+        "group cout has 4 units in params.tcl but 3 MiM instances in array.spice"
+}
+case mim_instance_extra {
+    expect_problem [mim_variant array.spice "XCin2 top" "XCin3 top cin_bottom sky130_fd_pr__cap_mim_m3_1 w=\{cin_w\} l=\{cin_l\}\nXCin2 top"] \
+        "group cin has 2 units in params.tcl but 3 MiM instances in array.spice"
+}
+case mim_units_missing_in_dict {
+    expect_problem [mim_variant params.tcl "l 11  units 2" "l 11"] "params.tcl: group cin has no units"
+}
+case mim_units_missing_in_spice {
+    expect_problem [mim_variant array.spice " cin_units=2" ""] "array.spice has no .param cin_units"
+}
+case mim_fingers_extra {
+    expect_problem [mim_variant params.tcl "l 11  units 2" "l 11  units 2 nf 1"] "params.tcl: group cin has an extra key nf"
+}
+case mim_fingers_in_spice {
+    expect_problem [mim_variant array.spice "cin_units=2" "cin_units=2 cin_nf=1"] "array.spice sets cin_nf, *"
+}
+case mim_units_not_whole {
+    expect_problem [mim_variant params.tcl "units 2" "units 1.5"] "*group cin has units '1.5'*"
+}
+case mim_least_size {
+    set folder [mim_variant params.tcl "cin  \{kind mim  w 11  l 11 " "cin  \{kind mim  w 1  l 1.0 "]
+    set spice [file join $folder array.spice]
+    set text [string map {cin_w=11 cin_w=1 cin_l=11 cin_l=1} [read_text $spice]]
+    set channel [open $spice w]
+    puts -nonewline $channel $text
+    close $channel
+    set problems [check_params::compare $folder]
+    expect {$problems eq {}} "a unit of 1 um refused: [join $problems {; }]"
+}
+case mim_under_size {
+    expect_problem [mim_variant params.tcl "cin  \{kind mim  w 11  l 11 " "cin  \{kind mim  w 11  l 0.995 "] \
+        "*group cin has l 0.995 um, under 1.0 um (capm.1)"
+}
+case mim_kind_of_transistor {
+    expect_problem [mim_variant params.tcl "sw   {kind nfet w 1   l 0.5 nf 1}" "sw   {kind mim w 1   l 0.5 nf 1}"] \
+        "*XMsw is an nfet but group sw is a mim*"
+}
+case mim_unit_of_transistor_group {
+    expect_problem [mim_variant params.tcl "cin  \{kind mim " "cin  \{kind nfet "] "*XCin1 is a MiM unit but group cin is a nfet*"
+}
+case mim_group_unused {
+    expect_problem [mim_variant params.tcl "set params \{\n" "set params \{\n    spare {kind mim w 11 l 11 units 1}\n"] \
+        "group spare is used by no MiM unit*"
+}
+case mim_multiplier_refused {
+    expect_problem [mim_variant array.spice "XCin1 top cin_bottom sky130_fd_pr__cap_mim_m3_1 w=\{cin_w\} l=\{cin_l\}" \
+        "XCin1 top cin_bottom sky130_fd_pr__cap_mim_m3_1 w=\{cin_w\} l=\{cin_l\} m=2"] "*cannot parse*a MiM unit wants*"
+}
+case mim_three_nodes {
+    expect_problem [mim_variant array.spice "XCin1 top cin_bottom sky130" "XCin1 top cin_bottom vss sky130"] "*cannot parse*a MiM unit wants*"
+}
+case mim_of_two_groups {
+    expect_problem [mim_variant array.spice "XCin1 top cin_bottom sky130_fd_pr__cap_mim_m3_1 w=\{cin_w\} l=\{cin_l\}" \
+        "XCin1 top cin_bottom sky130_fd_pr__cap_mim_m3_1 w=\{cin_w\} l=\{cout_l\}"] "*cannot parse*a MiM unit wants*"
+}
+case mim_fixed_size {
+    expect_problem [mim_variant array.spice "XCin1 top cin_bottom sky130_fd_pr__cap_mim_m3_1 w=\{cin_w\} l=\{cin_l\}" \
+        "XCin1 top cin_bottom sky130_fd_pr__cap_mim_m3_1 w=11 l=11"] "*cannot parse*a MiM unit wants*"
+}
+
 # the command line
 case command_passes {
     set output [exec tclsh [file join $::test_root blocks check_params.tcl] $base 2>@1]
