@@ -1,0 +1,11 @@
+* the same capacitors with the ports in another order and no substrate tie
+.subckt caparray dummy cs_bottom cs_top cout_bottom cout_top cin_bottom cin_top
+Cin cin_top cin_bottom 1p
+Cout cout_top cout_bottom 4p
+Cs cs_top cs_bottom 0.5p
+Cw0 cin_top substrate 10f
+Cw1 cout_top cin_bottom 0.3f
+Cw2 cout_bottom dummy 20f
+Cw3 cs_top cout_top 5f
+Cw4 cs_bottom substrate 2.5e-15
+.ends caparray
