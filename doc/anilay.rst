@@ -429,6 +429,162 @@ names the enclosed cell, and ``ports`` holds the ring's net and every port
 labelled again. The dict has no ``ring`` or ``buses`` key, so ``stack`` and
 ``channel`` do not take a ring cell.
 
+caparray
+--------
+
+``anilay::caparray`` draws an array of equal square MiM units
+(``sky130_fd_pr__cap_mim_m3_1``) and assigns them to named capacitors in
+common-centroid order, with rings of dummy units around them. Each unit is a
+``mimcap`` square on a metal3 bottom plate that encloses it by 0.14 um
+(capm.3). Its top plate is contacted by a ``mimcc`` square of 2 um at its
+centre (smaller on units under 2.16 um) under a metal4 pad. The units are
+placed in a grid with one spacing between capm edges in both directions,
+which must be at least 1.48 um, because metal3 other than a unit's own plate
+must keep 1.34 um from its capm (capm.11 in Magic's rules) and each plate
+reaches 0.14 um beyond its capm (capm.2b asks 1.2 um between bottom plates).
+
+Order
+~~~~~
+
+The positions of the active array are taken in pairs mirrored through its
+centre, nearest the centre first. Of two pairs equally near, the one whose
+lower position comes first, row by row from the bottom, is taken first. The
+capacitors take pairs in the order of their unit counts, smallest first, and
+in the order of ``-units`` where counts are equal. A capacitor with an odd
+count also takes the centre unit, so an odd count needs an odd number of rows
+and of columns, and only one capacitor can have one. Every capacitor's
+centroid then lies on the array's centre. With ``-units {cout 8 cin 2 cs 2}``
+on 3 rows of 4 the order is, top row first::
+
+    cout cout cs   cout
+    cout cin  cin  cout
+    cout cs   cout cout
+
+Wiring
+~~~~~~
+
+Units are joined by tracks in vertical channels between the columns, never
+by metal over another unit, so the top-plate wiring of one capacitor stays
+1.34 um or more from the capm of every other unit. Columns share a channel in
+pairs. With an odd number of columns the middle one has a channel on each
+side, and the lower half of its rows, rounded down, use the left one. A
+column left over at an edge has a channel on its outer side. The set of channels is
+mirrored through the centre and every channel has the width of the busiest,
+so the columns keep the array's symmetry. Units of one capacitor in
+consecutive rows on one side of a channel share a pair of tracks, a metal3
+track for the bottom plates beside a metal4 track for the top plates, 0.4 um
+wide at a pitch of 1.2 um. Each unit reaches its tracks with a metal3 stub
+from its plate a quarter of the unit's height above its bottom edge and a
+metal4 stub from its contact at its centre line. The lowest pair of tracks
+lies outermost, so no stub crosses a track of its own layer, and the
+outermost metal3 track keeps 1.34 um from the capm.
+
+The tracks run down past the lowest row to metal2 buses, 0.5 um wide at a
+pitch of 1 um, the first 1.34 um below the lowest capm. From the top the
+buses carry the bottom-plate nets in the order of ``-units``, then the dummy
+net, then the top-plate nets in the order of ``-units``. A metal3 track lands
+on its bus with a via2, and a metal4 track with a via3 stacked on a via2 on a
+metal3 pad. The bottom-plate tracks end above the top-plate buses, so those
+pads meet no metal3 track. Each bus runs from its farthest via to the edge
+given by ``-side``, where its net is labelled as a port on metal2. The order
+of ``-units`` therefore places the first capacitor's top-plate bus next to the
+dummy bus, which suits a virtual ground.
+
+Dummies
+~~~~~~~
+
+The dummy units have the same plates and contacts as the active ones. Their
+plates are joined on metal3 and metal4 by 0.4 um bridges between neighbours,
+except across a channel below the top dummy rows, where the tracks pass. Each
+joined piece reaches the lowest row, and its leftmost unit there drops a
+metal3 stub to the dummy bus and ties its metal4 to that stub with a via3
+0.3 um below its capm. Both plates of every dummy are on the dummy net, so
+the dummies extract as shorted capacitors, which LVS drops. The schematic
+lists only the active units.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 70
+
+   * - option
+     - default
+     - meaning
+   * - ``-name``
+     - required
+     - name of the new cell
+   * - ``-units``
+     - required
+     - capacitor names with their unit counts, such as ``{cout 8 cin 2 cs 2}``
+   * - ``-rows``, ``-columns``
+     - required
+     - rows and columns of active units, whose product must equal the sum of
+       the counts
+   * - ``-size``
+     - required
+     - capm side of a unit in um, at least 1.0 (capm.1). The contact needs
+       0.48 um (0.32 um of ``mimcc`` and 0.08 um of capm around it), so capm.1
+       governs
+   * - ``-spacing``
+     - 1.48
+     - capm edge to capm edge in um, at least 1.48
+   * - ``-nets``
+     - ``NAME_top`` and ``NAME_bottom``
+     - for each capacitor that does not take the defaults, ``{top NET bottom
+       NET}``
+   * - ``-dummies``
+     - 1
+     - rings of dummy units, 0 or more
+   * - ``-dummy_net``
+     - ``dummy``
+     - net of both plates of every dummy
+   * - ``-side``
+     - ``left``
+     - ``left`` or ``right``, the edge where the buses end
+
+The call is refused, and no cell is made, when the counts do not fill the
+array, when a capacitor has no units or a count that is not a whole number,
+when a capacitor is named twice, when more capacitors have odd counts than
+the array can centre, when the size or the spacing is under its minimum or
+off the grid, when a capacitor has one net on both plates, when a net is a
+top plate of one capacitor and a bottom plate of another, when the dummy net
+is also a plate, or when ``-nets`` names a capacitor that has no units. The
+usual checks of the name, the options and the nets apply. Capacitors may
+share a bottom-plate net or a top-plate net.
+
+The returned dict has these keys:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - key
+     - value
+   * - ``cell``
+     - cell name
+   * - ``kind``
+     - ``mim``
+   * - ``bbox``
+     - bounding box ``{x0 y0 x1 y1}``, with x0 and y0 at 0
+   * - ``ports``
+     - for each net, ``{x y metal2}`` of its label's centre at the side edge
+   * - ``buses``
+     - for each net, one ``{metal2 y start end width}``, where its wire
+       leaves the array
+   * - ``side``, ``size``, ``spacing``, ``rows``, ``columns``
+     - as given
+   * - ``order``
+     - capacitor names of the active units, one list per row, bottom row
+       first
+   * - ``centre``
+     - ``{x y}`` of the active array's centre
+   * - ``capacitors``
+     - for each capacitor, its ``units``, its ``top`` and ``bottom`` nets,
+       the ``positions`` of its units' capm centres and their ``centroid``
+   * - ``dummies``
+     - one ``{x y}`` per dummy unit
+   * - ``dummy_net``
+     - present when there are dummies
+
 rows_by_size
 ------------
 
