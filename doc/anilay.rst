@@ -468,9 +468,9 @@ by metal over another unit, so the top-plate wiring of one capacitor stays
 1.34 um or more from the capm of every other unit. Columns share a channel in
 pairs. With an odd number of columns the middle one has a channel on each
 side, and the lower half of its rows, rounded down, use the left one. A
-column left over at an edge has a channel on its outer side. The set of channels is
-mirrored through the centre and every channel has the width of the busiest,
-so the columns keep the array's symmetry. Units of one capacitor in
+column left over at an edge has a channel on its outer side. The set of
+channels is mirrored through the centre and every channel has the width of
+the busiest, so the columns keep the array's symmetry. Units of one capacitor in
 consecutive rows on one side of a channel share a pair of tracks, a metal3
 track for the bottom plates beside a metal4 track for the top plates, 0.4 um
 wide at a pitch of 1.2 um. Each unit reaches its tracks with a metal3 stub

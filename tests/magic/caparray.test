@@ -83,6 +83,9 @@ set draws {
         -nets {a {top vg bottom vin} b {top vg2 bottom out}} -dummy_net vss}
     t_five {anilay::caparray -name t_five -units {a 2 b 8} -rows 2 -columns 5 -size 1.5}
     t_least {anilay::caparray -name t_least -units {a 1 b 2} -rows 3 -columns 1 -size 1 -spacing 1.48}
+    t_column {anilay::caparray -name t_column -units {a 1 b 2} -rows 3 -columns 1 -size 2 -dummies 0 -side right}
+    t_shared {anilay::caparray -name t_shared -units {a 2 b 2} -rows 2 -columns 2 -size 2 \
+        -nets {a {top vg bottom ina} b {top vg bottom inb}}}
 }
 set drawn [dict create]
 dict for {cell script} $draws {
@@ -122,6 +125,22 @@ case ratio3_order {
 case five_columns_order {
     expect_assignment t_five [dict get $drawn t_five]
     expect_assignment t_least [dict get $drawn t_least]
+    expect_assignment t_column [dict get $drawn t_column]
+}
+
+# two capacitors on one top net share its bus
+case shared_top_net {
+    set units [mim_units t_shared]
+    expect {[llength [lsearch -all -index 0 $units vg]] == 4} "t_shared: [llength [lsearch -all -index 0 $units vg]] units on vg"
+    foreach bottom {ina inb} {
+        set found [lsearch -all -inline -index 1 $units $bottom]
+        expect {[llength $found] == 2} "t_shared: [llength $found] units on $bottom"
+        lassign [centroid [lmap unit $found {lrange $unit 2 3}]] x y
+        lassign [dict get $drawn t_shared centre] cx cy
+        expect {abs($x - $cx) < 1e-6 && abs($y - $cy) < 1e-6} "t_shared: $bottom centred at $x $y"
+    }
+    expect {[lsort [dict keys [dict get $drawn t_shared buses]]] eq {dummy ina inb vg}} \
+        "t_shared buses [dict keys [dict get $drawn t_shared buses]]"
 }
 
 # the order in other shapes: every capacitor centred, the smallest nearest the centre
@@ -235,7 +254,7 @@ case top_plates_apart {
 
 # every net a port on metal2 at the array's side edge, as the returned dict says
 case ports_at_side {
-    foreach cell {t_integrator t_odd t_third t_ratio3} {
+    foreach cell {t_integrator t_odd t_third t_ratio3 t_column t_shared} {
         set result [dict get $drawn $cell]
         set nets {}
         dict for {capacitor entry} [dict get $result capacitors] {
