@@ -8,11 +8,13 @@ cd [file join $root build mag]
 file delete caparray.mag
 
 # equal square units
-anilay::same_size $params cin cout
-anilay::same_size $params cin cs
 set size [anilay::group_value $params cin w]
-if {$size != [anilay::group_value $params cin l]} {
-    error "caparray: units must be square, cin is $size by [anilay::group_value $params cin l] um"
+foreach group {cin cout cs} {
+    foreach key {w l} {
+        if {[anilay::group_value $params $group $key] != $size} {
+            error "caparray: units must be equal squares, $group has $key [anilay::group_value $params $group $key] um, cin has w $size um"
+        }
+    }
 }
 
 # buses follow this order, so the virtual ground's bus (cout_top) lies next to the dummy bus
