@@ -140,9 +140,9 @@ proc anilay::mim_order {units rows columns} {
 # routing channels
 
 # Gap k lies left of active column k. The channels form a set that is mirrored
-# through the array's centre, so that the columns stay symmetric: pairs of
-# columns share a channel, and in an odd count the middle column has one on
-# each side.
+# through the array's centre, so that the columns stay symmetric. Pairs of
+# columns share a channel, in an odd count the middle column has one on each
+# side, and a column left over at an edge has one on its outer side.
 proc anilay::mim_channels {columns} {
     if {$columns % 2 == 0} {
         set gaps {}
@@ -156,10 +156,7 @@ proc anilay::mim_channels {columns} {
     for {set k [expr {$middle - 2}]} {$k >= 0} {incr k -2} {
         lappend gaps $k [expr {$columns - $k}]
     }
-    if {$middle % 2 == 0 && $middle > 0} {
-        lappend gaps 0 $columns
-    }
-    return [lsort -integer -unique $gaps]
+    return [lsort -integer $gaps]
 }
 
 # the channel and side of a unit's tracks: a unit on the left side of its
@@ -468,8 +465,8 @@ proc anilay::caparray {args} {
         set sum_y 0.0
         foreach point [dict get $positions $capacitor] {
             lassign $point x y
-            set x [expr {($x - $origin_x) / 200.0}]
-            set y [expr {($y - $origin_y) / 200.0}]
+            set x [um [expr {$x - $origin_x}]]
+            set y [um [expr {$y - $origin_y}]]
             lappend points [list $x $y]
             lappend xs_active $x
             lappend ys_active $y
@@ -502,6 +499,7 @@ proc anilay::caparray {args} {
     return $result
 }
 
+# the piece of joined dummies that a dummy belongs to
 proc anilay::mim_root {piece cell} {
     while {[dict get $piece $cell] ne $cell} {
         set cell [dict get $piece $cell]
