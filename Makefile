@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-BLOCKS := ota tgate
+BLOCKS := ota tgate caparray
 ANILAY := $(wildcard anilay/*.tcl)
 ifeq ($(strip $(PYTHON_EXE)),)
 PYTHON_EXE := /opt/eda/bin/python3

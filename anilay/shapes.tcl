@@ -1,13 +1,15 @@
 namespace eval anilay {
-    namespace export device_row guard_ring diffpair mirror tgate stack channel supply_labels rows_by_size write_layout
+    namespace export device_row guard_ring diffpair mirror tgate caparray stack channel supply_labels rows_by_size write_layout
     variable shapes {}
     variable labels {}
     variable instances {}
 
-    # paint order: a contact painted over its residues, mcon, via1 and via2 stacked last
+    # paint order: a contact painted over its residues, mcon, via1 and via2
+    # stacked last, and the array's mimcc over its mimcap and metal4, via3 over
+    # metal3 and metal4
     variable layer_order {
         nwell mvndiff mvpdiff mvpsd mvnsd mvnfet mvpfet poly locali metal1 metal2 metal3
-        mvndc mvpdc mvpsc mvnsc polycont mcon via1 via2
+        mvndc mvpdc mvpsc mvnsc polycont mcon via1 via2 metal4 mimcap mimcc via3
     }
 }
 
