@@ -106,8 +106,12 @@ gives.
      - medium
      - Units of different capacitors are placed 1.48 um apart or more. The
        fault cuts the spacing below 0.84 um.
-     - Not built yet (pending rows ``anilay:cell:caparray``,
-       ``anilay:fault:cut_mim_spacing``).
+     - ``anilay::caparray`` refuses a spacing under 1.48 um, and
+       ``tests/magic/caparray.test`` (``spacing_between_capacitors``,
+       ``refusals``, ``drc_clean``) measures the spacing between units of
+       different capacitors and runs Magic's full rules. ``drc`` of the
+       ``caparray`` cell passes in ``signoff run``, and the fault
+       ``cut_mim_spacing`` (units 0.8 um apart) fails it on capm.2a.
    * - R7
      - A settling window that ends at the 50% point of ``phi2`` falling
        counts the charge that S3 and S4 inject as they open (0.35 mV to

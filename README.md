@@ -4,8 +4,9 @@ anilay is a Tcl library of Magic layout generators for the SKY130 3.3 V
 devices (`sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5` and
 `sky130_fd_pr__cap_mim_m3_1`), with hand-written SPICE schematics and ngspice
 testbenches beside it. The generators draw thick-oxide finger rows,
-common-centroid differential pairs with dummies, ratioed current mirrors and
-guard rings with Magic's own layers. Placement procedures in the same package
+common-centroid differential pairs with dummies, ratioed current mirrors,
+guard rings, 3.3 V transmission gates and common-centroid MiM unit-capacitor
+arrays with Magic's own layers. Placement procedures in the same package
 stack the cells of a block, run its metal3 trunks and write its layout, so a
 block's layout script holds only the block's own choices. `doc/anilay.rst` is
 the package's reference. The first block built with the package is the
@@ -21,7 +22,7 @@ root:
 
 | command | does |
 | --- | --- |
-| `make` | builds every layout (`build/mag`, `build/gds`), the OTA's and the gallery's, and every netlist (`build/spice`) from source, after checking each block's schematic against its `params.tcl` |
+| `make` | builds every layout (`build/mag`, `build/gds`), those of the OTA, the transmission gate, the capacitor array and the gallery, and every netlist (`build/spice`) from source, after checking each block's schematic against its `params.tcl` |
 | `make test` | runs the unit tests (`tclsh tests/run.tcl`, ending with the line `N passed, N failed`), then `make check-rings`, then `signoff run signoff/sc_integrator.toml` |
 | `make check-rings` | runs the library's ring check (`checks/guard_rings.py`) on every built GDS against its schematic: every transistor in a closed tap ring of its type, and the device counts equal |
 
@@ -49,10 +50,10 @@ built, are listed in `signoff/pending`.
 | --- | --- |
 | `anilay/` | the Tcl package: generators, placement procedures and rule values |
 | `blocks/` | one folder per block with its `params.tcl`, layout script and schematic, `check_params.tcl`, which compares each schematic with its `params.tcl`, and `blocks/gallery/`, the primitives drawn on their own at several sizes with their schematics |
-| `benches/` | ngspice testbenches, and `benches/measure/` for the shared measurement scripts |
+| `benches/` | ngspice testbenches, the capacitor array's ratio script (`caparray_ratio.tcl`), and `benches/measure/` for the shared measurement scripts |
 | `checks/` | the library's own ring check, `guard_rings.py` |
 | `study/` | sizing sweeps and their result tables |
 | `signoff/` | the sign-off configuration, the locked limits copy and `pending` |
 | `tests/` | `run.tcl`, which runs `tests/tcl/` under tclsh and `tests/magic/` under Magic, `tests/cases/` for inputs written here, and `tests/misses` for failing cases that are kept |
-| `doc/` | the package reference, the gallery's area table, the OTA's reference and the design review table |
+| `doc/` | the package reference, the gallery's area table, the references of the OTA, the transmission gate (`tgate.rst`) and the capacitor array (`caparray.rst`), and the design review table |
 | `build/` | everything `make` and `signoff` write, not kept in git |
