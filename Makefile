@@ -1,7 +1,9 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-BLOCKS := ota tgate caparray
+BLOCKS := ota tgate caparray sc_integrator
+# the integrator's layout is not drawn yet
+LAID := ota tgate caparray
 ANILAY := $(wildcard anilay/*.tcl)
 ifeq ($(strip $(PYTHON_EXE)),)
 PYTHON_EXE := /opt/eda/bin/python3
@@ -26,7 +28,7 @@ build/spice/%.spice: blocks/$$*/$$*.spice build/params/%.ok
 	@mkdir -p $(@D)
 	cp $< $@
 
-layouts: $(BLOCKS:%=build/gds/%.gds) build/gallery.ok
+layouts: $(LAID:%=build/gds/%.gds) build/gallery.ok
 
 build/gds/%.gds: blocks/$$*/layout.tcl blocks/$$*/params.tcl $(ANILAY) build/params/%.ok
 	@mkdir -p build/gds build/mag build/log

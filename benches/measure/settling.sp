@@ -58,6 +58,9 @@ end
 let settle_t = time
 let settle_half = settle_high/2
 let settle_top = 0.99*settle_high
+let settle_low = 0.1*settle_high
+let settle_before = 0
+let settle_before_seen = 0
 let settle_count = 0
 let settle_worst = -1
 let settle_worst_at = 0
@@ -74,12 +77,27 @@ while settle_i < settle_points - 1
   let settle_c0 = settle_clock[settle_i]
   let settle_c1 = settle_clock[settle_i + 1]
 
+  * The step starts from the output at the last point before the rising
+  * edge passes 10%, before the switches close, so charge shared at the edge
+  * counts as part of the step.
+  if settle_c0 < settle_low
+    if settle_c1 >= settle_low
+      let settle_before = settle_out[settle_i]
+      let settle_before_seen = 1
+    end
+  end
+
   * rising edge
   if settle_c0 < settle_half
     if settle_c1 >= settle_half
       let settle_rise = settle_t0 + (settle_half - settle_c0)/(settle_c1 - settle_c0)*(settle_t1 - settle_t0)
       let settle_rise_index = settle_i
       let settle_fall_start = -1
+      let settle_start = settle_out[settle_i] + (settle_rise - settle_t0)/(settle_t1 - settle_t0)*(settle_out[settle_i + 1] - settle_out[settle_i])
+      if settle_before_seen
+        let settle_start = settle_before
+      end
+      let settle_before_seen = 0
       if settle_rise < settle_from
         let settle_rise = -1
       end
@@ -112,9 +130,8 @@ while settle_i < settle_points - 1
           quit 1
         end
 
-        * output at the window's ends
+        * output at the window's end
         let settle_j = settle_rise_index
-        let settle_start = settle_out[settle_j] + (settle_rise - settle_t[settle_j])/(settle_t[settle_j + 1] - settle_t[settle_j])*(settle_out[settle_j + 1] - settle_out[settle_j])
         let settle_k = settle_i
         while settle_t[settle_k] > settle_end
           let settle_k = settle_k - 1

@@ -66,6 +66,15 @@ case known_time {
     expect_settling known 164.55 0.0105 1 0
 }
 
+# The output halves between 10.2 ns and 10.4 ns, inside the rising edge, then
+# falls from 0.5 V with 10 ns. The step counts from 1 V, the output before the
+# edge passes 10% at 10.1 ns, so the band is 1 mV and is entered for good at
+# 10 ln 500 = 62.15 ns. Counted from 0.5 V at the 50% point it would be
+# 10 ln 1000 = 69.08 ns.
+case step_from_before_the_edge {
+    expect_settling edge_share 62.15 0.0105 1 0
+}
+
 # The step is 0.8 V with a 5 ns time constant, so the band is 0.8 mV and the
 # output enters it for good at 5 ln 1000 = 34.54 ns. A triangle of 0.72 mV
 # from 179 ns to 181 ns stays inside. One of 0.88 mV leaves the band at

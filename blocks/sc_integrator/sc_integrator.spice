@@ -1,0 +1,49 @@
+* parasitic-insensitive switched-capacitor integrator with power-down
+
+.subckt sc_integrator vdd vss vin vcm phi1 phi2 rst pd ibias out
+
+* sizes, kept equal to blocks/sc_integrator/params.tcl
+.param gate_n_w=1 gate_n_l=1 gate_n_nf=1
+.param gate_p_w=2 gate_p_l=1 gate_p_nf=1
+
+* amplifier and capacitors (Cin left to right, Cout vg to out, CS csn to out)
+Xota vdd vss vcm vg out ibias pd ota
+Xcaps right left vg out csn out vss caparray
+
+* input switches
+Xs1 vin left c1 vdd vss tgate
+Xs2 right vcm c1 vdd vss tgate
+Xs3 left vcm c2 vdd vss tgate
+Xs4 right vg c2 vdd vss tgate
+
+* reset, park and CS switches
+Xrst vg out rst vdd vss tgate
+Xpark out vcm pd vdd vss tgate
+Xcs csn vcm n2 vdd vss tgate
+
+* clock gating
+* nK = NOR(phiK, pd) is the clock's complement and low in power-down, and
+* drives the CS switch for phi2; cK = NOR(nK, pd) closes the phase's switches.
+* The pfet on pd sits at vdd, so a clock that runs in power-down moves no
+* charge from vdd.
+XMn1t n1t pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
+XMn1p n1 phi1 n1t vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
+XMn1a n1 phi1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
+XMn1b n1 pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
+
+XMc1t c1t pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
+XMc1p c1 n1 c1t vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
+XMc1a c1 n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
+XMc1b c1 pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
+
+XMn2t n2t pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
+XMn2p n2 phi2 n2t vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
+XMn2a n2 phi2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
+XMn2b n2 pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
+
+XMc2t c2t pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
+XMc2p c2 n2 c2t vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
+XMc2a c2 n2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
+XMc2b c2 pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
+
+.ends sc_integrator
