@@ -119,8 +119,11 @@ gives.
      - medium
      - The final value is taken, and the window ends, 2 ns before ``phi2``
        starts to fall.
-     - Not built yet: the settling measurement and its tests (pending row
-       ``sc_integrator:spec:settling``).
+     - ``benches/measure/settling.sp`` with ``tests/tcl/settling.test``
+       (``injection_at_phase_end``: a 5 mV jump between the window's end
+       and the 50% fall is not counted). ``integrator_step`` uses it on the
+       schematic at every CI corner in ``signoff run`` of commit 053b42e.
+       The row stays pending until the layout is signed off.
    * - R8
      - The first plan's leakage of 1 nA per um at L = 1 um is 13 times too
        high, and a 3-sigma offset estimated from 40 samples scatters by
@@ -180,7 +183,11 @@ gives.
      - The ports table must state the ``vin`` range, and
        ``integrator_step`` must include transfers at both ends of that
        range, starting from both ends of the output range, at every corner.
-     - Not built yet (pending row ``sc_integrator:spec:settling``).
+     - ``doc/sc_integrator.rst`` states ``vin`` as ``vcm`` ± 1.0 V.
+       ``integrator_step`` steps with ``vin`` at ``vcm`` + 1.0 V from
+       ``vcm`` - 0.75 V and at ``vcm`` - 1.0 V from ``vcm`` + 0.75 V, on the
+       schematic at every CI corner (worst 324.8 ns at ss_hot, commit
+       053b42e). Extracted: pending with the layout.
    * - R14
      - Settling and wake are judged with nothing on ``out``. A 0.5 pF
        sampling capacitor on ``out`` in phase 2 raises the load to ``vcm``
@@ -190,8 +197,10 @@ gives.
        the phase in which it may connect, and ``integrator_step`` and
        ``integrator_wake`` must place at least a 0.5 pF sampling capacitor
        on ``out``.
-     - Not built yet (pending rows ``sc_integrator:spec:settling``,
-       ``sc_integrator:spec:wake``).
+     - ``doc/sc_integrator.rst`` states 0.5 pF, reset in phase 1 and on
+       ``out`` in phase 2. ``integrator_step`` and ``integrator_power``
+       carry it on the schematic at every CI corner. ``integrator_wake`` is
+       not built yet (pending row ``sc_integrator:spec:wake``).
    * - R15
      - The offset row was judged as mean + 3 sigma at tt only. The first
        extracted OTA passed it, but its mean offset is negative (-0.7 mV to
@@ -245,8 +254,10 @@ gives.
        every corner but ff_cold (351.5 ns)
        (``study/ota_sizing/results.md``). The gain half is ``ota_ac`` with
        ``out_shift`` of -0.75 V and +0.75 V at ten fingers, 43.17 dB or more
-       in the run of 2026-12-25. Not built yet: ``integrator_step`` at ss_hot
-       (pending row ``sc_integrator:spec:settling``).
+       in the run of 2026-12-25. ``integrator_step`` on the schematic with
+       real switches, CS switched and the reset load settles in 324.8 ns at
+       ss_hot (``signoff run`` of commit 053b42e). Extracted: pending with
+       the integrator's layout.
    * - R18
      - A target of 13 mV at 3 sigma about the mean leaves the mean out. With
        a mean of -2.4 mV at ff_hot it allows -15.4 mV, which is the failing
@@ -302,9 +313,14 @@ gives.
        NOR gate per clock line. The gating devices and the switches'
        inverters are drawn at L of 1 um or more, and the disabled case runs
        with the clocks running.
-     - Not built yet: ``integrator_power`` at ff_hot with the clocks running
-       (pending rows ``sc_integrator:spec:disabled_current`` and
-       ``anilay:cell:tgate``).
+     - Two NOR gates per clock line, because one NOR of the clock and
+       ``pd`` gives the clock's complement, which would close an active-high
+       switch in power-down (``doc/sc_integrator.rst``). Gates and the
+       switches' inverters at L = 1 um. ``integrator_power`` with the clocks
+       running gives 0.59 nA at ff_hot on the schematic (commit 053b42e),
+       and ``tests/tcl/integrator_benches.test`` holds it against the sum
+       of the 17 blocking devices' off currents (0.60 nA). Extracted:
+       pending with the layout.
    * - R21
      - The external load kept its charge from one phase to the next. A real
        sampling capacitor is reset in ``phi1`` and shares charge with
@@ -315,8 +331,11 @@ gives.
      - In ``integrator_step`` and ``integrator_wake`` the load is reset to
        ``vcm`` in ``phi1`` and joins ``out`` in ``phi2``, and the datasheet
        states the load that way.
-     - Not built yet: ``integrator_step`` at ss_hot with the reset load
-       (pending row ``sc_integrator:spec:settling``).
+     - ``integrator_step`` and ``integrator_power`` reset the load in
+       ``phi1`` and join it in ``phi2``. The settling measurement counts the
+       step from the output before the edge of ``phi2``, so the charge the
+       load shares is part of the transfer (``step_from_before_the_edge`` in
+       ``tests/tcl/settling.test``). ``integrator_wake`` is not built yet.
    * - R22
      - The offset target costs more phase margin than a floorplan gives
        back. Over 1000 samples (seeds 10001 on) the extracted OTA gives

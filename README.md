@@ -11,9 +11,9 @@ stack the cells of a block, run its metal3 trunks and write its layout, so a
 block's layout script holds only the block's own choices. `doc/anilay.rst` is
 the package's reference. The first block built with the package is the
 load-compensated current-output OTA of *The CMOS amplifier in
-switched-capacitor circuits* (section 6.3.1), which will serve a
-parasitic-insensitive switched-capacitor integrator with power-down and a fast
-wake path.
+switched-capacitor circuits* (section 6.3.1). It serves a
+parasitic-insensitive switched-capacitor integrator with power-down, whose
+schematic and benches are built and whose wake path and layout are not yet.
 
 ## Set-up
 
@@ -55,5 +55,5 @@ built, are listed in `signoff/pending`.
 | `study/` | sizing sweeps and their result tables |
 | `signoff/` | the sign-off configuration, the locked limits copy and `pending` |
 | `tests/` | `run.tcl`, which runs `tests/tcl/` under tclsh and `tests/magic/` under Magic, `tests/cases/` for inputs written here, and `tests/misses` for failing cases that are kept |
-| `doc/` | the package reference, the gallery's area table, the references of the OTA, the transmission gate (`tgate.rst`) and the capacitor array (`caparray.rst`), and the design review table |
+| `doc/` | the package reference, the gallery's area table, the references of the OTA, the transmission gate (`tgate.rst`), the capacitor array (`caparray.rst`) and the integrator (`sc_integrator.rst`), and the design review table |
 | `build/` | everything `make` and `signoff` write, not kept in git |
