@@ -5,6 +5,7 @@
 * sizes, kept equal to blocks/sc_integrator/params.tcl
 .param gate_n_w=1 gate_n_l=1 gate_n_nf=1
 .param gate_p_w=2 gate_p_l=1 gate_p_nf=1
+.param kick_w=0.5 kick_l=3 kick_nf=1
 
 * amplifier and capacitors (Cin left to right, Cout vg to out, CS csn to out)
 Xota vdd vss vcm vg out ibias pd ota
@@ -45,5 +46,15 @@ XMc2t c2t pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate
 XMc2p c2 n2 c2t vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
 XMc2a c2 n2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
 XMc2b c2 pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
+
+* wake kick
+* kickn = NAND(c2, rst) is low while pd is low and both rst and phi2 are high,
+* and the long pfet then sources about 10 uA into the bias line. Logic alone
+* times it, so it cannot stay on.
+XMkpa kickn c2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
+XMkpb kickn rst vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
+XMkna kickn c2 kickx vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
+XMknb kickx rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
+XMkick ibias kickn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={kick_w*kick_nf} l={kick_l} nf={kick_nf}
 
 .ends sc_integrator

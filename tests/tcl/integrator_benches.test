@@ -54,12 +54,13 @@ proc read_figures {output names} {
     return $figures
 }
 
-# The worst transfer at tt starts from vcm + 0.5 V with vin at vcm + 1.0 V.
-# The OTA slews over about 0.65 (vin - vcm), the plan's figure for a transfer
-# from the end of the input range, at SR = I0 / CT with the transfer-phase
-# load CT = CST + Cout (Cin + Ce) / (Cout + Cin + Ce), until the error falls to
-# SR tau, and then settles to 0.1% of the 0.25 V step with
-# tau = CT / (beta gm1), beta = Cout / (Cout + Cin + Ce). Ce is the input
+# The worst transfer at tt is one of the two that start 0.5 V from vcm with
+# vin 1.0 V from vcm on the same side (at 3.5 us and 9.5 us), which take out
+# to an end of its range. The OTA slews over about 0.65 (vin - vcm), the
+# plan's figure for a transfer from the end of the input range, at SR = I0 / CT
+# with the transfer-phase load CT = CST + Cout (Cin + Ce) / (Cout + Cin + Ce),
+# until the error falls to SR tau, and then settles to 0.1% of the 0.25 V step
+# with tau = CT / (beta gm1), beta = Cout / (Cout + Cin + Ce). Ce is the input
 # pair's gate capacitance.
 case settling_against_hand_calculation {
     set op [read_figures [run_deck [file join $cases integrator_step operating_point.sp] op_tt tt] \
@@ -79,7 +80,9 @@ case settling_against_hand_calculation {
 
     set bench [read_figures [run_deck [file join $::test_root benches integrator_step.sp] step_tt tt] \
         {settling_ns settling_worst_us}]
-    expect_near [dict get $bench settling_worst_us] 9.5105 1e-3 "worst transfer"
+    set worst [dict get $bench settling_worst_us]
+    expect {abs($worst - 3.5105) < 1e-3 || abs($worst - 9.5105) < 1e-3} \
+        "worst transfer at $worst us, not one from the end of the input range to the end of the output range"
     set ratio [expr {[dict get $bench settling_ns] / $hand}]
     expect {$ratio > 0.75 && $ratio < 1.33} \
         "settling [dict get $bench settling_ns] ns against [format %.1f $hand] ns by hand (ratio [format %.3f $ratio])"
@@ -96,6 +99,18 @@ case disabled_against_off_currents {
     set ratio [expr {[dict get $bench disabled_na] / [dict get $leakage blocking_na]}]
     expect {$ratio > 0.75 && $ratio < 1.33} \
         "disabled [dict get $bench disabled_na] nA against [dict get $leakage blocking_na] nA of off currents"
+}
+
+# pd falls with phi2 rising. rst holds Cout through that phi2 and the next
+# phi1, and the first transfer is the phi2 after them, so by hand the first
+# settled sample ends three half periods less one non-overlap gap after pd
+# falls: 3 x 0.5 us - 20 ns = 1.48 us. The bench must agree within one phase.
+case wake_against_phase_count {
+    set bench [read_figures [run_deck [file join $::test_root benches integrator_wake.sp] wake_tt tt] \
+        {wake_us wake_transfer wake_unmatched}]
+    set hand [expr {3 * 0.5 - 0.02}]
+    expect {[dict get $bench wake_unmatched] == 0} "no settled sample at tt"
+    expect_near [dict get $bench wake_us] $hand 0.5 "wake at tt against the phase count"
 }
 
 file delete -force $scratch
