@@ -38,9 +38,12 @@ gives.
      - ``rst`` is held through the first ``phi1`` phase after ``pd`` falls, in
        the wake bench and in the datasheet's wake sequence, and both instances
        of the bench get the same ``rst``.
-     - Not built yet: the integrator and ``integrator_wake`` (pending row
-       ``sc_integrator:spec:wake``). The early-release case is to be kept as
-       a listed miss.
+     - ``integrator_wake`` holds ``rst`` through that ``phi1`` and gives
+       1.48 us at every CI corner on the schematic (``signoff run`` of commit
+       f8bb3b4). The early release is a listed case of
+       ``study/wake/cases.tcl`` (``study/wake/results.md``): at every corner
+       the woken output stays 70 mV to 80 mV from the always-on output and
+       never settles. Extracted: pending with the layout.
    * - R2
      - A self-limiting kick on the bias line never releases, because its
        sensing inverter switches at 1.2 V to 1.6 V while the bias line sits
@@ -50,10 +53,11 @@ gives.
        ``out`` at ``vcm`` through power-down. The bias line is still too slow
        on the reference alone, and the kick of R19, timed by logic, takes the
        place of this one.
-     - The OTA cell has no kick (``blocks/ota/ota.spice``). The park switch,
-       the kick and the wake and power rows belong to the integrator, which
-       is not built yet (pending rows ``sc_integrator:spec:wake``,
-       ``sc_integrator:spec:supply_current``).
+     - The OTA cell has no kick (``blocks/ota/ota.spice``). The
+       integrator's kick is timed by a NAND gate of c2 and ``rst`` and
+       cannot stay on. ``integrator_power`` (24.84 uA at worst, ff_hot) and
+       ``integrator_wake`` (1.48 us) on the schematic at every CI corner,
+       commit f8bb3b4. Extracted: pending with the layout.
    * - R3
      - At b = 2 the mirror pole falls as 1/(b(1+b)) while the pfet mirror's
        share of the offset grows by the same factor, so no mirror area meets
@@ -173,7 +177,11 @@ gives.
        too short, ``rst`` is held through the second, which still ends within
        2 us. R19 found that this fallback ends later than 2 us and replaces
        it with a kick timed by logic.
-     - Not built yet (pending row ``sc_integrator:spec:wake``).
+     - ``integrator_wake`` applies a 200 ns delay into 0.5 pF with the line
+       discharged. ``study/wake/cases.tcl`` raised both until the row was
+       missed: the block accepts 600 ns with 0.5 pF, or 1 pF with 200 ns, at
+       every CI corner (worst at ss_hot), as ``doc/sc_integrator.rst``
+       states.
    * - R13
      - No ``vin`` range is set, so the settling row can pass on small steps
        while a full-range step misses 400 ns. Charge sharing first moves
@@ -298,10 +306,12 @@ gives.
        0.42/10 um kick pfet, a 200 ns reference delay and 0.5 pF on the line,
        the bias node was within 0.03% of its final value when ``rst`` fell at
        every CI corner, against 1.2% low at ss_cold without the kick.
-     - Not built yet: ``integrator_wake`` at ss_cold and ss_hot with the
-       stated reference delay and line capacitance (pending row
-       ``sc_integrator:spec:wake``). The kick belongs to the integrator, not
-       to the OTA cell.
+     - The kick pfet is drawn at 0.5/3 um and sources 7.2 uA (ss_hot) to
+       20.8 uA (ff_cold) into the line. ``integrator_wake`` gives 1.48 us at
+       every CI corner on the schematic (commit f8bb3b4), and without the
+       kick ss_cold and ss_hot never settle (``study/wake/results.md``).
+       ``tests/tcl/integrator_benches.test`` holds the figure at tt against
+       a count of phases. Extracted: pending with the layout.
    * - R20
      - The disabled current was judged with the clocks held low, but shared
        clocks keep running in power-down. A clocked transmission gate's

@@ -13,7 +13,7 @@ the package's reference. The first block built with the package is the
 load-compensated current-output OTA of *The CMOS amplifier in
 switched-capacitor circuits* (section 6.3.1). It serves a
 parasitic-insensitive switched-capacitor integrator with power-down, whose
-schematic and benches are built and whose wake path and layout are not yet.
+schematic, wake path and benches are built and whose layout is not yet.
 
 ## Set-up
 
@@ -52,7 +52,7 @@ built, are listed in `signoff/pending`.
 | `blocks/` | one folder per block with its `params.tcl`, layout script and schematic, `check_params.tcl`, which compares each schematic with its `params.tcl`, and `blocks/gallery/`, the primitives drawn on their own at several sizes with their schematics |
 | `benches/` | ngspice testbenches, the capacitor array's ratio script (`caparray_ratio.tcl`), and `benches/measure/` for the shared measurement scripts |
 | `checks/` | the library's own ring check, `guard_rings.py` |
-| `study/` | sizing sweeps and their result tables |
+| `study/` | the OTA sizing sweeps and the wake cases (`study/wake/`), with their result tables |
 | `signoff/` | the sign-off configuration, the locked limits copy and `pending` |
 | `tests/` | `run.tcl`, which runs `tests/tcl/` under tclsh and `tests/magic/` under Magic, `tests/cases/` for inputs written here, and `tests/misses` for failing cases that are kept |
 | `doc/` | the package reference, the gallery's area table, the references of the OTA, the transmission gate (`tgate.rst`), the capacitor array (`caparray.rst`) and the integrator (`sc_integrator.rst`), and the design review table |
