@@ -1,11 +1,11 @@
-operating point of the integrator's OTA with its inputs at vcm, enabled
+operating point of the integrator's OTA with its inputs at vcm, enabled, the kick off with phi2 low
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vdd/2}
 Vpd pd 0 0
 Vphi1 phi1 0 0
-Vphi2 phi2 0 {vdd}
+Vphi2 phi2 0 0
 Vrst rst 0 {vdd}
 Vin vin vcm 0
 Iref vdd ibias {1u*iref_scale}
