@@ -146,6 +146,9 @@ proc anilay::check_common {command values} {
     check_net $command rail $rail
     check_count $command dummies $dummies 0
     check_bool $command ring $ring
+    if {$bus_ends ni {ring vias}} {
+        error "$command: -bus_ends must be ring or vias, got '$bus_ends'"
+    }
     check_ring $command $kind $clearance [rule_um tap_width]
 }
 

@@ -2,6 +2,7 @@
 proc anilay::device_cell {spec} {
     set equal 0
     set aligned {}
+    set bus_ends ring
     dict with spec {}
     begin
     set planned [plan_rows $rows $kind $width $length $rail $devices $equal]
@@ -20,7 +21,7 @@ proc anilay::device_cell {spec} {
         lassign [dict get $ring_plan outer] left bottom right top
         set span [list [expr {$left + [rule bus_end]}] $bottom [expr {$right - [rule bus_end]}] $top]
     }
-    set bus_list [draw_buses $buses $span $aligned $rail $ring]
+    set bus_list [draw_buses $buses $span $aligned $rail $ring $bus_ends]
 
     lassign [bounds] origin_x origin_y
     shift [expr {-$origin_x}] [expr {-$origin_y}]
@@ -109,11 +110,12 @@ proc anilay::draw_cell_ring {kind content clearance rail buses} {
 # abutting rings keep met2.2
 # Without a ring, the bus of a net that only the last strip carries would be
 # shorter than its label, so it runs on to the label's end.
-proc anilay::draw_buses {buses span aligned rail ring} {
+proc anilay::draw_buses {buses span aligned rail ring bus_ends} {
     variable shapes
     lassign $span left bottom right top
     set track [expr {[rule track_width] / 2}]
     set starts [dict create]
+    set stops [dict create]
     foreach shape $shapes {
         lassign $shape layer x0 y0 x1 y1
         if {$layer ne "via1"} continue
@@ -121,12 +123,18 @@ proc anilay::draw_buses {buses span aligned rail ring} {
         if {![dict exists $starts $y] || $x0 < [dict get $starts $y]} {
             dict set starts $y $x0
         }
+        if {![dict exists $stops $y] || $x1 > [dict get $stops $y]} {
+            dict set stops $y $x1
+        }
     }
     set common {}
+    set common_stop {}
     foreach net $aligned {
         foreach y [dict get $buses $net] {
             set start [expr {max($left, [dict get $starts $y] - [rule via1_end])}]
             set common [expr {$common eq {} ? $start : min($common, $start)}]
+            set stop [expr {[dict get $stops $y] + [rule via1_end]}]
+            set common_stop [expr {$common_stop eq {} ? $stop : max($common_stop, $stop)}]
         }
     }
     set bus_list {}
@@ -134,7 +142,12 @@ proc anilay::draw_buses {buses span aligned rail ring} {
         set first {}
         foreach y [lsort -integer -unique $heights] {
             set start [expr {$net in $aligned ? $common : max($left, [dict get $starts $y] - [rule via1_end])}]
-            set stop [expr {max($right, $start + 2 * $track)}]
+            if {$bus_ends eq "vias"} {
+                set stop [expr {$net in $aligned ? $common_stop : [dict get $stops $y] + [rule via1_end]}]
+                set stop [expr {max(min($stop, $right), $start + 2 * $track)}]
+            } else {
+                set stop [expr {max($right, $start + 2 * $track)}]
+            }
             rect metal2 $start [expr {$y - $track}] $stop [expr {$y + $track}]
             lappend bus_list [list $net $y $start $stop]
             if {$first eq {}} {

@@ -206,7 +206,7 @@ proc anilay::device_row {args} {
     variable required
     set values [options $command [dict create name $required kind nfet width $required \
         length $required fingers 0 sequence {} devices {M {gate g drain d source s}} \
-        rail {} dummies 1 ring 1 clearance [rule_um ring_clearance]] $args]
+        rail {} dummies 1 ring 1 clearance [rule_um ring_clearance] bus_ends ring] $args]
     if {[dict get $values rail] eq {}} {
         dict set values rail [default_rail [dict get $values kind]]
     }
@@ -242,5 +242,6 @@ proc anilay::device_row {args} {
     set row [dict create slots $slots strips $strips x 0 y 0 flip 0 \
         gate_tracks $gate_tracks strip_tracks $strip_tracks rises $rises]
     return [device_cell [dict create name $name kind $kind width [internal_units $width] length [internal_units $length] \
-        rail $rail ring $ring clearance [internal_units $clearance] devices $all rows [list $row] joins $joins]]
+        rail $rail ring $ring clearance [internal_units $clearance] devices $all rows [list $row] joins $joins \
+        bus_ends $bus_ends]]
 }

@@ -13,7 +13,7 @@ proc anilay::diffpair {args} {
     variable required
     set values [options $command [dict create name $required kind nfet width $required \
         length $required fingers 2 rows 1 gates {ga gb} drains {da db} source s \
-        rail {} dummies 1 ring 1 clearance [rule_um ring_clearance]] $args]
+        rail {} dummies 1 ring 1 clearance [rule_um ring_clearance] bus_ends ring] $args]
     if {[dict get $values rail] eq {}} {
         dict set values rail [default_rail [dict get $values kind]]
     }
@@ -56,7 +56,8 @@ proc anilay::diffpair {args} {
             strip_tracks [concat [list $source $drain_a $drain_b] $rail_strip]]
         return [device_cell [dict create name $name kind $kind width [internal_units $width] \
             length [internal_units $length] rail $rail ring $ring clearance [internal_units $clearance] \
-            devices $all rows [list $row] joins {} equal 1 aligned [concat $gates [list $source] $drains]]]
+            devices $all rows [list $row] joins {} equal 1 aligned [concat $gates [list $source] $drains] \
+            bus_ends $bus_ends]]
     }
 
     # cross-coupled rows that face each other, the lower one flipped, with the
@@ -83,7 +84,7 @@ proc anilay::diffpair {args} {
             strip_tracks [list $source $drain_a {} $drain_b]]]
     return [device_cell [dict create name $name kind $kind width $width_units length $length_units \
         rail $rail ring $ring clearance [internal_units $clearance] devices $all rows $rows_spec \
-        joins [list $source $gate_a $gate_b] aligned $drains]]
+        joins [list $source $gate_a $gate_b] aligned $drains bus_ends $bus_ends]]
 }
 
 # strips the upper row is moved right by, the fewest for which no column holds

@@ -271,7 +271,8 @@ proc anilay::supply_labels {args} {
 proc anilay::rows_by_size {args} {
     set command anilay::rows_by_size
     variable required
-    set values [options $command [dict create prefix $required kind $required devices $required dummies 0] $args]
+    set values [options $command [dict create prefix $required kind $required devices $required dummies 0 \
+        bus_ends ring] $args]
     dict with values {}
     check_kind $command $kind
     check_count $command dummies $dummies 0
@@ -323,7 +324,7 @@ proc anilay::rows_by_size {args} {
     set status [catch {
         foreach plan $plans {
             lassign $plan name width length sequence nets
-            lappend rows [device_row -name $name -kind $kind -dummies $dummies \
+            lappend rows [device_row -name $name -kind $kind -dummies $dummies -bus_ends $bus_ends \
                 -width $width -length $length -sequence $sequence -devices $nets]
         }
     } message options]
@@ -356,4 +357,473 @@ proc anilay::write_layout {args} {
     save $name
     gds write $gds
     return [dict create cell $name bbox [um_list [cell_bounds]] ports [ports_dict]]
+}
+
+# placement in rows
+
+# edges of a placed cell in internal units: bbox, the ring's outer edge (the
+# bbox for a cell without a ring) and the kind that sets its spacing
+proc anilay::cell_edges {cell x y} {
+    lassign [box_internal [dict get $cell bbox]] x0 y0 x1 y1
+    set box [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
+    set ring $box
+    if {[dict exists $cell ring outer]} {
+        lassign [box_internal [dict get $cell ring outer]] x0 y0 x1 y1
+        set ring [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
+    }
+    return [list $box $ring]
+}
+
+proc anilay::ringed {cell} {
+    expr {[dict exists $cell ring outer] && [dict get $cell kind] in {nfet pfet}}
+}
+
+# cells of one kind abut at their rings, an nfet cell keeps stack_well_gap
+# from a pfet cell's nwell, and a cell without a ring keeps place_gap
+proc anilay::cell_gap {first second} {
+    if {[ringed $first] && [ringed $second]} {
+        if {[dict get $first kind] eq [dict get $second kind]} {
+            return abut
+        }
+        return [rule stack_well_gap]
+    }
+    return [rule place_gap]
+}
+
+proc anilay::uses_upper_metal {cell} {
+    expr {[dict get $cell kind] ni {nfet pfet tgate}}
+}
+
+# rows from the bottom, each a list of cells from left to right starting at
+# the row's shift; the rings of a row share their bottom edge, and each row
+# sits as low as the spacing to every cell below allows; pfet nwells are
+# padded to the row's height
+proc anilay::place_rows {args} {
+    set command anilay::place_rows
+    variable required
+    set values [options $command [dict create rows $required shifts {}] $args]
+    dict with values {}
+    if {[llength $rows] == 0} {
+        error "$command: -rows is empty"
+    }
+    if {$shifts eq {}} {
+        set shifts [lrepeat [llength $rows] 0]
+    }
+    if {[llength $shifts] != [llength $rows]} {
+        error "$command: -shifts needs one x shift a row, got '$shifts'"
+    }
+    foreach shift $shifts {
+        check_length $command shift $shift
+    }
+    set names {}
+    set index 0
+    foreach row $rows {
+        if {[llength $row] == 0} {
+            error "$command: row $index is empty"
+        }
+        foreach cell $row {
+            if {[catch {dict get $cell cell} name] || [catch {dict get $cell bbox}]
+                    || [catch {dict get $cell kind}]} {
+                error "$command: '[string range $cell 0 40]' is not a cell dict from a generator"
+            }
+            if {$name ni [cellname list allcells]} {
+                error "$command: cell $name does not exist"
+            }
+            if {$name in $names} {
+                error "$command: cell $name is placed twice"
+            }
+            if {[dict get $cell kind] in {nfet pfet} && ![dict exists $cell ring outer]} {
+                error "$command: cell $name has no guard ring"
+            }
+            lappend names $name
+        }
+        incr index
+    }
+
+    begin
+    set placed {}
+    set below {}
+    set base 0
+    set row_index 0
+    foreach row $rows shift $shifts {
+        # x from the row's shift, with every ring's bottom at 0
+        set items {}
+        set previous {}
+        foreach cell $row {
+            lassign [cell_edges $cell 0 0] box ring
+            if {$previous eq {}} {
+                set x [expr {[internal_units $shift] - [lindex $box 0]}]
+            } else {
+                lassign $previous previous_cell previous_box previous_ring
+                set gap [cell_gap $previous_cell $cell]
+                if {$gap eq "abut"} {
+                    set x [expr {[lindex $previous_ring 2] - [lindex $ring 0]}]
+                } else {
+                    set x [expr {[lindex $previous_box 2] + $gap - [lindex $box 0]}]
+                }
+            }
+            set y [expr {-[lindex $ring 1]}]
+            lassign [cell_edges $cell $x $y] box ring
+            lappend items [list $cell $x $y $box $ring]
+            set previous [list $cell $box $ring]
+        }
+
+        # the least lift that clears every cell below, no lower than the row below
+        set lift $base
+        foreach item $items {
+            lassign $item cell x y box ring
+            foreach lower $below {
+                lassign $lower lower_cell lower_box lower_ring
+                set gap [cell_gap $lower_cell $cell]
+                set margin [expr {$gap eq "abut" ? 0 : $gap}]
+                if {[lindex $box 0] >= [lindex $lower_box 2] + $margin
+                        || [lindex $box 2] + $margin <= [lindex $lower_box 0]} {
+                    continue
+                }
+                if {$gap eq "abut"} {
+                    set need [expr {[lindex $lower_ring 3] - [lindex $ring 1]}]
+                } else {
+                    set need [expr {[lindex $lower_box 3] + $gap - [lindex $box 1]}]
+                }
+                set lift [expr {max($lift, $need)}]
+            }
+        }
+        set base $lift
+
+        # pfet nwells padded to the row's height
+        set well_bottom {}
+        set well_top {}
+        foreach item $items {
+            lassign $item cell x y
+            if {[dict get $cell kind] eq "pfet" && [dict exists $cell ring nwell]} {
+                lassign [box_internal [dict get $cell ring nwell]] x0 y0 x1 y1
+                set well_bottom [expr {$well_bottom eq {} ? $y + $y0 : min($well_bottom, $y + $y0)}]
+                set well_top [expr {$well_top eq {} ? $y + $y1 : max($well_top, $y + $y1)}]
+            }
+        }
+        set column 0
+        set current {}
+        foreach item $items {
+            lassign $item cell x y box ring
+            set y [expr {$y + $lift}]
+            instance [dict get $cell cell] $x $y
+            lassign [cell_edges $cell $x $y] box ring
+            set well {}
+            if {[dict get $cell kind] eq "pfet" && [dict exists $cell ring nwell]} {
+                lassign [box_internal [dict get $cell ring nwell]] x0 y0 x1 y1
+                set well [list [expr {$x + $x0}] [expr {$well_bottom + $lift}] [expr {$x + $x1}] [expr {$well_top + $lift}]]
+                rect nwell {*}$well
+                lset box 3 [expr {max([lindex $box 3], $well_top + $lift)}]
+
+                # an nwell below, nearer than nwell.8 allows, is joined to this one
+                foreach lower $below {
+                    lassign $lower lower_cell lower_box lower_ring lower_well
+                    if {$lower_well eq {}} continue
+                    lassign $lower_well lx0 ly0 lx1 ly1
+                    set left [expr {max($lx0, [lindex $well 0])}]
+                    set right [expr {min($lx1, [lindex $well 2])}]
+                    set gap [expr {[lindex $well 1] - $ly1}]
+                    if {$right > $left && $gap > 0 && $gap < [rule nwell_space_hv]} {
+                        rect nwell $left $ly1 $right [lindex $well 1]
+                    }
+                }
+            }
+            lappend placed [dict create cell $cell x [um $x] y [um $y] row $row_index column $column]
+            lappend current [list $cell $box $ring $well]
+            incr column
+        }
+        set below [concat $below $current]
+        incr row_index
+    }
+    return $placed
+}
+
+# metal3 trunks over the cells, each at an x that every cell it taps spans;
+# a -nets entry is a net, which taps every cell with a bus of the net, or a
+# net and the cells that this one trunk taps, so that trunks of one net join
+# through a bus they both tap; each tapped cell's first bus of the net gets a
+# via2, extended on metal2 to the trunk where it ends short of it; a port's
+# first trunk runs up to the top of the block with its label there
+proc anilay::trunks {args} {
+    set command anilay::trunks
+    variable required
+    set values [options $command [dict create placed $required nets $required ports {}] $args]
+    dict with values {}
+    check_placed $command $placed
+    if {[llength $nets] == 0} {
+        error "$command: -nets is empty"
+    }
+    set placed_names [lmap item $placed {dict get $item cell cell}]
+    set segments {}
+    set seen {}
+    foreach entry $nets {
+        if {[llength $entry] == 0} {
+            error "$command: -nets holds an empty entry"
+        }
+        set net [lindex $entry 0]
+        check_net $command trunk $net
+        set only [lrange $entry 1 end]
+        foreach name $only {
+            if {$name ni $placed_names} {
+                error "$command: trunk of $net names $name, which is not placed"
+            }
+        }
+        if {[llength $entry] == 1 && $net in $seen} {
+            error "$command: -nets names $net twice"
+        }
+        lappend seen $net
+        lappend segments [list $net $only]
+    }
+    foreach net $ports {
+        if {$net ni $seen} {
+            error "$command: port $net has no trunk in -nets"
+        }
+    }
+
+    set top {}
+    foreach item $placed {
+        set x [internal_units [dict get $item x]]
+        set y [internal_units [dict get $item y]]
+        lassign [cell_edges [dict get $item cell] $x $y] box
+        set top [expr {$top eq {} ? [lindex $box 3] : max($top, [lindex $box 3])}]
+    }
+    set trunk_half [expr {[rule trunk_width] / 2}]
+    set via_half [expr {[rule via2] / 2 + [rule via2_m3_end]}]
+    set landing_half [expr {$via_half + [rule via2_m2_end]}]
+    set reach [expr {[rule bus_end] + $landing_half}]
+
+    # taps of each trunk: one bus a cell, and the span where a tap may go
+    set taps [dict create]
+    set allowed [dict create]
+    set preferred [dict create]
+    set index 0
+    foreach segment $segments {
+        lassign $segment net only
+        set key $index
+        incr index
+        set low {}
+        set high {}
+        set bus_low {}
+        set bus_high {}
+        foreach item $placed {
+            set cell [dict get $item cell]
+            if {[llength $only] && [dict get $cell cell] ni $only} continue
+            if {![dict exists $cell buses $net]} {
+                if {[llength $only]} {
+                    error "$command: cell [dict get $cell cell] has no bus of $net"
+                }
+                continue
+            }
+            set x [internal_units [dict get $item x]]
+            set y [internal_units [dict get $item y]]
+            lassign [cell_edges $cell $x $y] box ring
+            lassign [lindex [lsort -real -index 1 [dict get $cell buses $net]] 0] layer bus_y start stop width
+            set start [expr {$x + [internal_units $start]}]
+            set stop [expr {$x + [internal_units $stop]}]
+            dict lappend taps $key [list [dict get $cell cell] [expr {$y + [internal_units $bus_y]}] \
+                $start $stop [expr {[internal_units $width] / 2}]]
+            set left [expr {[lindex $ring 0] + $reach}]
+            set right [expr {[lindex $ring 2] - $reach}]
+            set low [expr {$low eq {} ? $left : max($low, $left)}]
+            set high [expr {$high eq {} ? $right : min($high, $right)}]
+            set bus_low [expr {$bus_low eq {} ? $start + $landing_half : max($bus_low, $start + $landing_half)}]
+            set bus_high [expr {$bus_high eq {} ? $stop - $landing_half : min($bus_high, $stop - $landing_half)}]
+        }
+        if {![dict exists $taps $key]} {
+            error "$command: net $net has no bus in any cell"
+        }
+        if {$low > $high} {
+            error "$command: no x lies over every cell that the trunk of $net taps\
+                ([join [lmap tap [dict get $taps $key] {lindex $tap 0}] {, }])"
+        }
+        dict set allowed $key [list $low $high]
+        dict set preferred $key [expr {$bus_low <= $bus_high ? ($bus_low + $bus_high) / 2 : ($low + $high) / 2}]
+    }
+
+    # The trunks of a net with more than one join on a metal4 strap over the
+    # cells, at the middle of their taps' heights or the nearest height that
+    # keeps the strap pitch from every other strap over the same x.
+    set counts [dict create]
+    set reaches [dict create]
+    set levels [dict create]
+    dict for {key tap_list} $taps {
+        set net [lindex $segments $key 0]
+        dict incr counts $net
+        lassign [dict get $allowed $key] low high
+        if {[dict exists $reaches $net]} {
+            lassign [dict get $reaches $net] left right
+            dict set reaches $net [list [expr {min($left, $low)}] [expr {max($right, $high)}]]
+        } else {
+            dict set reaches $net [list $low $high]
+        }
+        foreach tap $tap_list {
+            dict lappend levels $net [lindex $tap 1]
+        }
+    }
+    set straps [dict create]
+    set pitch [rule trunk_pitch_over]
+    set strap_pitch [rule strap_pitch]
+    foreach net [dict keys $counts] {
+        if {[dict get $counts $net] < 2} continue
+        set heights [dict get $levels $net]
+        set want [expr {([tcl::mathfunc::min {*}$heights] + [tcl::mathfunc::max {*}$heights]) / 2}]
+        lassign [dict get $reaches $net] left right
+        set found {}
+        for {set step 0} {$found eq {}} {incr step} {
+            foreach y [list [expr {$want - $step}] [expr {$want + $step}]] {
+                if {$found ne {}} continue
+                set free 1
+                dict for {other strap} $straps {
+                    lassign $strap other_y other_left other_right
+                    if {abs($y - $other_y) < $strap_pitch && $left < $other_right + $pitch
+                            && $right > $other_left - $pitch} {
+                        set free 0
+                        break
+                    }
+                }
+                if {$free} {
+                    set found $y
+                }
+            }
+        }
+        dict set straps $net [list $found $left $right]
+    }
+
+    # vertical spans: a port's first trunk runs up to the top, a strapped
+    # trunk to its strap
+    set spans [dict create]
+    set labelled {}
+    dict for {key tap_list} $taps {
+        lassign [lindex $segments $key] net
+        set heights [lmap tap $tap_list {lindex $tap 1}]
+        set low [expr {[tcl::mathfunc::min {*}$heights] - $trunk_half}]
+        set high [expr {[tcl::mathfunc::max {*}$heights] + $trunk_half}]
+        set label [expr {$net in $ports && $net ni $labelled && ![dict exists $straps $net]}]
+        if {$label} {
+            lappend labelled $net
+            set high [expr {max($high, $top)}]
+        }
+        if {[dict exists $straps $net]} {
+            set strap_y [lindex [dict get $straps $net] 0]
+            set low [expr {min($low, $strap_y - $trunk_half)}]
+            set high [expr {max($high, $strap_y + $trunk_half)}]
+        }
+        if {$high - $low < [rule trunk_length_min]} {
+            set high [expr {$low + [rule trunk_length_min]}]
+        }
+        dict set spans $key [list $low $high $label]
+    }
+
+    # each trunk at the free x nearest its preferred one, on the 0.005 um
+    # grid, the narrowest windows first; trunks whose spans overlap keep the
+    # pitch
+    set pitch [rule trunk_pitch_over]
+    set space [expr {$pitch - [rule trunk_width]}]
+    set taken {}
+    set trunk_x [dict create]
+    set order [lsort -integer -index 1 [lmap key [dict keys $taps] {
+        lassign [dict get $allowed $key] low high
+        list $key [expr {$high - $low}]
+    }]]
+    foreach key [lmap entry $order {lindex $entry 0}] {
+        lassign [lindex $segments $key] net
+        lassign [dict get $allowed $key] low high
+        lassign [dict get $spans $key] bottom upper
+        set want [expr {min(max([dict get $preferred $key], $low), $high)}]
+        set found {}
+        for {set step 0} {$want - $step >= $low || $want + $step <= $high} {incr step} {
+            foreach x [list [expr {$want - $step}] [expr {$want + $step}]] {
+                if {$x < $low || $x > $high || $found ne {}} continue
+                set free 1
+                foreach other $taken {
+                    lassign $other other_x other_bottom other_upper
+                    if {abs($x - $other_x) < $pitch && $bottom < $other_upper + $space
+                            && $upper > $other_bottom - $space} {
+                        set free 0
+                        break
+                    }
+                }
+                if {$free} {
+                    set found $x
+                }
+            }
+            if {$found ne {}} break
+        }
+        if {$found eq {}} {
+            set near [lmap other [lsort -integer -index 0 $taken] {
+                lassign $other x
+                expr {$x > $low - $pitch && $x < $high + $pitch ? [um $x] : [continue]}
+            }]
+            error "$command: no room for the trunk of $net between [um $low] and [um $high] um\
+                (trunks at [join $near {, }] um)"
+        }
+        lappend taken [list $found $bottom $upper]
+        dict set trunk_x $key $found
+    }
+
+    # no trunk over a cell that uses metal3 or metal4
+    set trunks [dict create]
+    dict for {key tap_list} $taps {
+        lassign [lindex $segments $key] net
+        set centre [dict get $trunk_x $key]
+        lassign [dict get $spans $key] low high label
+        foreach item $placed {
+            set cell [dict get $item cell]
+            if {![uses_upper_metal $cell]} continue
+            lassign [cell_edges $cell [internal_units [dict get $item x]] [internal_units [dict get $item y]]] box
+            lassign $box x0 y0 x1 y1
+            if {$centre + $trunk_half > $x0 && $centre - $trunk_half < $x1 && $high > $y0 && $low < $y1} {
+                error "$command: the trunk of $net would run over [dict get $cell cell], which uses metal3 or metal4"
+            }
+        }
+        dict set trunks $key [list $net $centre $low $high $label]
+    }
+
+    # taps, bus extensions and trunks
+    set result {}
+    dict for {key trunk} $trunks {
+        lassign $trunk net centre low high label
+        set extended 0
+        foreach tap [dict get $taps $key] {
+            lassign $tap name y start stop half
+            if {$centre + $landing_half > $stop} {
+                rect metal2 [expr {$stop - [rule stub_overlap]}] [expr {$y - $half}] [expr {$centre + $landing_half}] [expr {$y + $half}]
+                incr extended [expr {$centre + $landing_half - $stop}]
+            } elseif {$centre - $landing_half < $start} {
+                rect metal2 [expr {$centre - $landing_half}] [expr {$y - $half}] [expr {$start + [rule stub_overlap]}] [expr {$y + $half}]
+                incr extended [expr {$start - $centre + $landing_half}]
+            }
+            rect metal2 [expr {$centre - $landing_half}] [expr {$y - $via_half}] [expr {$centre + $landing_half}] [expr {$y + $via_half}]
+            foreach layer {metal3 via2} {
+                rect $layer [expr {$centre - $via_half}] [expr {$y - $via_half}] [expr {$centre + $via_half}] [expr {$y + $via_half}]
+            }
+        }
+        rect metal3 [expr {$centre - $trunk_half}] $low [expr {$centre + $trunk_half}] $high
+        if {$label} {
+            port_label $net metal3 [expr {$centre - $trunk_half}] [expr {$high - [rule trunk_width]}] \
+                [expr {$centre + $trunk_half}] $high
+        }
+        lappend result [dict create net $net x [um $centre] span [um_list [list $low $high]] \
+            cells [lmap tap [dict get $taps $key] {lindex $tap 0}] extended [um $extended]]
+    }
+
+    set via [expr {[rule via3] / 2}]
+    dict for {net strap} $straps {
+        set y [lindex $strap 0]
+        set xs {}
+        dict for {key trunk} $trunks {
+            lassign $trunk trunk_net centre
+            if {$trunk_net ne $net} continue
+            lappend xs $centre
+            rect via3 [expr {$centre - $via}] [expr {$y - $via}] [expr {$centre + $via}] [expr {$y + $via}]
+        }
+        set left [expr {[tcl::mathfunc::min {*}$xs] - $trunk_half}]
+        set right [expr {[tcl::mathfunc::max {*}$xs] + $trunk_half}]
+        rect metal4 $left [expr {$y - $trunk_half}] $right [expr {$y + $trunk_half}]
+        if {$net in $ports} {
+            port_label $net metal4 $left [expr {$y - $trunk_half}] [expr {$left + [rule trunk_width]}] \
+                [expr {$y + $trunk_half}]
+        }
+    }
+    return $result
 }

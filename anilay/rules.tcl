@@ -43,6 +43,7 @@ namespace eval anilay {
 
     # placement of cells in a block
     dict set rules stack_well_gap 0.5       ;# diff/tap.20 asks 0.76 from an n tap to a p tap, less nwell_ntap, rounded up
+    dict set rules nwell_space_hv 2.0       ;# nwell.8, nwells of 3.3 V devices apart or merged
     dict set rules channel_offset 1.0       ;# first trunk edge from the rightmost cell
     dict set rules trunk_width 0.4
     dict set rules trunk_pitch 1.6
@@ -50,6 +51,11 @@ namespace eval anilay {
     dict set rules via2_m2_end 0.085        ;# via2.4a
     dict set rules via2_m3_end 0.065        ;# met3.4
     dict set rules stub_overlap 0.2         ;# a trunk stub starts this far inside the bus end
+    dict set rules place_gap 1.0            ;# around a cell without a ring, such as the capacitor array
+    dict set rules trunk_pitch_over 0.8     ;# trunks over cells: 0.4 wide with met3.2 and margin
+    dict set rules trunk_length_min 0.8     ;# met3.6 asks 0.24 um2 of a 0.4 um trunk
+    dict set rules via3 0.32                ;# via3.1 with via3.4 on each side, as Magic draws it
+    dict set rules strap_pitch 0.8          ;# 0.4 wide straps with met4.2 and margin
 
     # MiM units
     dict set rules mim_size_min 1.0         ;# capm.1

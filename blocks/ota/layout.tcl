@@ -16,53 +16,58 @@ proc size_options {group} {
     global params
     set size [anilay::group_size $params $group]
     return [list -width [dict get $size width] -length [dict get $size length] \
-        -fingers [dict get $size fingers]]
+        -fingers [dict get $size fingers] -bus_ends vias]
+}
+
+# one power-down device a cell
+proc single {name kind label group nets} {
+    lindex [anilay::rows_by_size -prefix $name -kind $kind -bus_ends vias \
+        -devices [list $label [sized $group $nets]]] 0
 }
 
 anilay::same_size $params pmirror pout
 anilay::same_size $params bias tail
 
-# bias and power-down rows
-set bias_rows [anilay::rows_by_size -prefix ota_pdn -kind nfet -devices [list \
-    SW [sized sw_bias {gate pdb drain ibias source nbias}] \
-    PB [sized pull_bias {gate pd drain nbias source vss}] \
-    IN [sized inv_n {gate pd drain pdb source vss}]]]
-
+# matched cells
 set tail [anilay::mirror -name ota_tail -kind nfet {*}[size_options bias] \
     -ratio [anilay::group_ratio $params bias tail] -gate nbias -outputs tail]
-
-# mirror nodes, each pull in a row of its own
-set nmirror [anilay::mirror -name ota_nmirror -kind nfet {*}[size_options nmirror] \
-    -ratio [anilay::group_ratio $params nmirror nmirror] -gate nm -outputs out]
-set pull_n [anilay::rows_by_size -prefix ota_pn -kind nfet -devices [list \
-    PN [sized pull_n {gate pd drain nm source vss}]]]
-
-set pmirror_b [anilay::mirror -name ota_pmirror_b -kind pfet {*}[size_options pmirror] \
-    -ratio [anilay::group_ratio $params pmirror pout] -gate pb -outputs nm]
-set pull_b [anilay::rows_by_size -prefix ota_ppb -kind pfet -devices [list \
-    PB [sized pull_p {gate pdb drain pb source vdd}]]]
-
 set pair [anilay::diffpair -name ota_pair -kind nfet {*}[size_options pair] -rows 2 \
     -gates {inp inn} -drains {pa pb} -source tail]
-
-set pull_a [anilay::rows_by_size -prefix ota_ppa -kind pfet -devices [list \
-    PA [sized pull_p {gate pdb drain pa source vdd}]]]
+set nmirror [anilay::mirror -name ota_nmirror -kind nfet {*}[size_options nmirror] \
+    -ratio [anilay::group_ratio $params nmirror nmirror] -gate nm -outputs out]
 set pmirror_a [anilay::mirror -name ota_pmirror_a -kind pfet {*}[size_options pmirror] \
     -ratio [anilay::group_ratio $params pmirror pout] -gate pa -outputs out]
+set pmirror_b [anilay::mirror -name ota_pmirror_b -kind pfet {*}[size_options pmirror] \
+    -ratio [anilay::group_ratio $params pmirror pout] -gate pb -outputs nm]
 
-set inverter [anilay::rows_by_size -prefix ota_pup -kind pfet -devices [list \
-    IP [sized inv_p {gate pd drain pdb source vdd}]]]
+# bias switch, power-down pulls and the pd inverter
+set switch [single ota_sw nfet SW sw_bias {gate pdb drain ibias source nbias}]
+set pull_bias [single ota_pb nfet PB pull_bias {gate pd drain nbias source vss}]
+set pull_n [single ota_pn nfet PN pull_n {gate pd drain nm source vss}]
+set inverter_n [single ota_in nfet IN inv_n {gate pd drain pdb source vss}]
+set pull_a [single ota_ppa pfet PA pull_p {gate pdb drain pa source vdd}]
+set pull_b [single ota_ppb pfet PB pull_p {gate pdb drain pb source vdd}]
+set inverter_p [single ota_pup pfet IP inv_p {gate pd drain pdb source vdd}]
 
-# The pair sits between the two pfet mirrors, next to both diodes. This splits
-# the pfet cells into two nwells and the nfet cells into two groups, which only
-# the vdd and vss trunks join.
-set placed [anilay::stack -cells [concat $bias_rows [list $tail $nmirror] $pull_n \
-    [list $pmirror_b] $pull_b [list $pair] $pull_a [list $pmirror_a] $inverter]]
+# The pulls of pa, pb and nm sit between the pair and the pfet mirrors, each
+# under the mirror it pulls, and the nfet mirror above both pfet mirrors, so
+# that every mirror node is one trunk over its cells. The power-down nets
+# and the supplies take one trunk for each group of cells, joined on metal4
+# above the block.
+set placed [anilay::place_rows -shifts {0 0 14.3 0 10.5} -rows [list \
+    [list $tail] \
+    [list $pair $switch $pull_bias $inverter_n] \
+    [list $pull_b $pull_n $pull_a] \
+    [list $pmirror_b $pmirror_a] \
+    [list $nmirror $inverter_p]]]
 
-# mirror nodes share the nearest column, nbias keeps the others off it
-anilay::channel -placed $placed -taps nearest \
-    -nets {{nm pb pa} nbias out {tail inp} inn pdb pd ibias vdd vss} \
-    -ports {inp inn out ibias pd}
+anilay::trunks -placed $placed -ports {inp inn out ibias pd} -nets [list \
+    pa pb nm out tail inp inn ibias \
+    [list nbias ota_tail ota_sw_0] [list nbias ota_tail ota_pb_0] \
+    [list pd ota_pb_0] [list pd ota_pn_0] [list pd ota_in_0] [list pd ota_pup_0] \
+    [list pdb ota_sw_0] [list pdb ota_in_0] [list pdb ota_ppa_0] [list pdb ota_ppb_0] [list pdb ota_pup_0] \
+    [list vss ota_tail ota_pn_0] [list vss ota_tail ota_nmirror] \
+    [list vdd ota_ppb_0 ota_pmirror_b] [list vdd ota_ppa_0 ota_pmirror_a] [list vdd ota_pup_0 ota_pmirror_a]]
 anilay::supply_labels -placed $placed
 anilay::write_layout -name ota -gds [file join $root build gds ota.gds]
 puts "layout written"

@@ -253,6 +253,175 @@ case rows_by_size_islands {
     expect_near [dict get [lindex $rows 1] width] 2.0 1e-9 "second row width"
 }
 
+# rows of cells and trunks over them
+
+case draw_row_cells {
+    set r_mirror [anilay::mirror -name r_mirror -kind nfet -width 2 -length 1 -fingers 2 -ratio 1 \
+        -gate g -outputs out -bus_ends vias]
+    set r_row [anilay::device_row -name r_row -kind nfet -width 2 -length 1 -fingers 2 \
+        -devices {M {gate g drain out source vss}} -bus_ends vias]
+    set r_short [anilay::device_row -name r_short -kind pfet -width 1 -length 1 -fingers 2 \
+        -devices {M {gate pg drain out source vdd}} -bus_ends vias]
+    set r_tall [anilay::device_row -name r_tall -kind pfet -width 3 -length 1 -fingers 2 \
+        -devices {M {gate pg drain out source vdd}} -bus_ends vias]
+    set r_above [anilay::mirror -name r_above -kind pfet -width 2 -length 1 -fingers 2 -ratio 1 \
+        -gate pg -outputs out -bus_ends vias]
+    set r_caps [anilay::caparray -name r_caps -units {a 1 b 2} -rows 1 -columns 3 -size 2 -dummies 0]
+}
+
+# A bus with -bus_ends vias stops at its last via, short of the ring.
+case bus_ends_at_last_via {
+    lassign [dict get $r_mirror ring outer] - - ring_right
+    foreach net {g out} {
+        lassign [lindex [dict get $r_mirror buses $net] 0] layer y start stop
+        expect {$stop < $ring_right - 0.5} "$net bus of r_mirror ends at $stop, ring at $ring_right"
+    }
+}
+
+case row_same_kind_abut {
+    set placed [anilay::place_rows -rows [list [list $r_mirror $r_row]]]
+    lassign [placed_box [placement_of $placed r_mirror] ring] x0 y0 x1 y1
+    lassign [placed_box [placement_of $placed r_row] ring] u0 v0 u1 v1
+    expect_near $u0 $x1 1e-9 "r_row ring left against r_mirror ring right"
+    expect_near $v0 $y0 1e-9 "ring bottoms"
+}
+
+case row_nfet_beside_pfet {
+    set placed [anilay::place_rows -rows [list [list $r_mirror $r_short]]]
+    lassign [placed_box [placement_of $placed r_mirror] bbox] - - right
+    lassign [placed_box [placement_of $placed r_short] bbox] left
+    expect_near [expr {$left - $right}] [anilay::rule_um stack_well_gap] 1e-9 "gap from the nfet ring to the nwell"
+}
+
+case row_shift_and_stacking {
+    set placed [anilay::place_rows -shifts {0 3} -rows [list [list $r_mirror] [list $r_row]]]
+    lassign [placed_box [placement_of $placed r_mirror] ring] x0 y0 x1 y1
+    lassign [placed_box [placement_of $placed r_row] bbox] u0
+    lassign [placed_box [placement_of $placed r_row] ring] - v0
+    expect_near $u0 3 1e-9 "shifted row"
+    expect_near $v0 $y1 1e-9 "rings of one kind abut between rows"
+}
+
+# Two pfet cells of unequal height and a pfet mirror above: both nwells are
+# padded to the row's height, so none is left with a notch.
+case unequal_pfets_padded {
+    set placed [anilay::place_rows -rows [list [list $r_short $r_tall] [list $r_above]]]
+    set trunks [anilay::trunks -placed $placed -ports {out} -nets {
+        {pg r_short r_above} {pg r_tall r_above} {out r_short r_above} {out r_tall r_above}
+        {vdd r_short r_above} {vdd r_tall r_above}}]
+    anilay::supply_labels -placed $placed
+    anilay::write_layout -name padded -gds padded.gds
+    lassign [placed_box [placement_of $placed r_short] ring] - - - short_top
+    lassign [placed_box [placement_of $placed r_tall] ring] - - - tall_top
+    expect {$tall_top - $short_top > 0.5} "cells of equal height"
+    lassign [placed_box [placement_of $placed r_short] ring] x0 - x1
+    set x [expr {round(($x0 + $x1) * 100)}]
+    set y [expr {round(($tall_top + 0.5 * [anilay::rule_um nwell_ntap]) * 200)}]
+    set covered 0
+    foreach well [layer_rects [mag_rects padded] nwell] {
+        lassign $well u0 v0 u1 v1
+        if {$u0 < $x && $x < $u1 && $v0 < $y && $y < $v1} {
+            set covered 1
+        }
+    }
+    expect {$covered} "no nwell over r_short at the height of r_tall's nwell"
+}
+
+# g runs over the out bus of r_row and taps only g; out is extended to its
+# trunk and ends there
+case trunks_tap_and_cross {
+    set placed [anilay::place_rows -rows [list [list $r_mirror] [list $r_row]]]
+    set trunks [anilay::trunks -placed $placed -nets {g out vss} -ports {out}]
+    anilay::supply_labels -placed $placed
+    anilay::write_layout -name crossed -gds crossed.gds
+    expect {[llength $trunks] == 3} "trunks $trunks"
+    foreach trunk $trunks {
+        expect {[llength [dict get $trunk cells]] == 2} "[dict get $trunk net] taps [dict get $trunk cells]"
+    }
+    set rects [mag_rects crossed]
+    set landing [expr {[anilay::rule via2] / 2 + [anilay::rule via2_m3_end] + [anilay::rule via2_m2_end]}]
+    foreach trunk $trunks {
+        set x [expr {round([dict get $trunk x] * 200)}]
+        foreach cell [dict get $trunk cells] {
+            set item [placement_of $placed $cell]
+            lassign [lindex [dict get $item cell buses [dict get $trunk net]] 0] - y
+            set y [expr {round(([dict get $item y] + $y) * 200)}]
+            set found 0
+            foreach via [layer_rects $rects via2] {
+                lassign $via x0 y0 x1 y1
+                if {$x0 < $x && $x < $x1 && $y0 < $y && $y < $y1} {
+                    incr found
+                }
+            }
+            expect {$found == 1} "[dict get $trunk net] tapped $found times in $cell"
+            foreach piece [layer_rects $rects metal2] {
+                lassign $piece x0 y0 x1 y1
+                if {$y0 < $y && $y < $y1 && $x0 < $x} {
+                    expect {$x1 <= $x + $landing} "metal2 at $cell's bus runs past the trunk: $piece"
+                }
+            }
+        }
+    }
+}
+
+case rows_connected {
+    set devices [extract_gds crossed]
+    expect {[llength $devices] == 10} "[llength $devices] devices, want 10"
+    set gates {}
+    set drains {}
+    foreach device $devices {
+        if {[dict get $device gate] eq "vss"} continue
+        lappend gates [dict get $device gate]
+        lappend drains {*}[lsearch -all -inline -not [list [dict get $device drain] [dict get $device source]] vss]
+    }
+    expect {[llength $gates] == 6} "active gates $gates"
+    expect {[llength [lsort -unique $gates]] == 1} "gates on [lsort -unique $gates]"
+    expect {[lsort -unique $drains] eq "out" || [llength [lsort -unique $drains]] == 2} "drains on [lsort -unique $drains]"
+    expect {"out" in $drains && [lindex $gates 0] ni {out vss}} "g and out not kept apart: $gates $drains"
+}
+
+# two trunks of one net that share no cell are joined on a metal4 strap
+case strapped_segments {
+    set placed [anilay::place_rows -rows [list [list $r_mirror $r_row] [list $r_above]]]
+    set trunks [anilay::trunks -placed $placed -nets {
+        {out r_mirror r_above} {out r_row r_above} {g r_mirror} {g r_row} pg {vss r_mirror} vdd}]
+    anilay::supply_labels -placed $placed
+    anilay::write_layout -name strapped -gds strapped.gds
+    set straps [components [layer_rects [mag_rects strapped] {metal4 via3}]]
+    expect {[llength $straps] == 2} "[llength $straps] metal4 straps, want 2"
+    expect {[llength [components [layer_rects [mag_rects strapped] via3]]] == 4} "via3 count"
+}
+
+case rows_drc_clean {
+    drc style drc(full)
+    foreach cell {padded crossed strapped} {
+        set reasons [drc_reasons $cell]
+        expect {[llength $reasons] == 0} "$cell has DRC errors: $reasons"
+    }
+}
+
+case place_rows_bad_input {
+    expect_error {anilay::place_rows -rows {}} "*-rows is empty*"
+    expect_error {anilay::place_rows -rows [list [list $r_mirror] {}]} "*row 1 is empty*"
+    expect_error {anilay::place_rows -rows [list [list $r_mirror] [list $r_mirror]]} "*r_mirror is placed twice*"
+    expect_error {anilay::place_rows -rows [list [list [dict replace $r_mirror cell gone]]]} "*gone does not exist*"
+    expect_error {anilay::place_rows -rows {{{cell}}}} "*not a cell dict*"
+    expect_error {anilay::place_rows -rows [list [list $bare]]} "*bare has no guard ring*"
+    expect_error {anilay::place_rows -rows [list [list $r_mirror]] -shifts {0 1}} "*one x shift a row*"
+}
+
+case trunks_bad_input {
+    set placed [anilay::place_rows -rows [list [list $r_mirror $r_row] [list $r_caps]]]
+    expect_error {anilay::trunks -placed $placed -nets {g} -ports {pd}} "*port pd has no trunk*"
+    expect_error {anilay::trunks -placed $placed -nets {g g}} "*names g twice*"
+    expect_error {anilay::trunks -placed $placed -nets {nothere}} "*nothere has no bus in any cell*"
+    expect_error {anilay::trunks -placed $placed -nets {{g r_mirror gone}}} "*gone, which is not placed*"
+    expect_error {anilay::trunks -placed $placed -nets {{g r_mirror r_row}}} "*no x lies over every cell*"
+    expect_error {anilay::trunks -placed $placed -nets {{out r_mirror r_caps}}} "*r_caps has no bus of out*"
+    set placed [anilay::place_rows -rows [list [list $r_mirror] [list $r_caps] [list $r_row]]]
+    expect_error {anilay::trunks -placed $placed -nets {g}} "*trunk of g would run over r_caps, which uses metal3 or metal4*"
+}
+
 # bad input
 
 case stack_bad_input {
