@@ -9,11 +9,12 @@ The generators draw a finger row (``device_row``), a differential pair
 (``diffpair``), a current mirror (``mirror``), a tap ring around a box or
 around another cell (``guard_ring``), a transmission gate with its inverter
 (``tgate``) and an array of MiM units in common centroid (``caparray``).
-Five placement procedures build a block from those cells:
-``rows_by_size`` makes rows of single devices, ``stack`` places the cells in
-a column, ``channel`` runs one metal3 trunk per net beside them,
-``supply_labels`` labels the supplies and ``write_layout`` saves the cells
-and writes the GDS.
+Seven placement procedures build a block from those cells:
+``rows_by_size`` makes rows of single devices, ``place_rows`` places the
+cells in rows, ``trunks`` runs metal3 trunks over them, ``stack`` and
+``channel`` place cells in one column with the trunks in a channel beside
+it, ``supply_labels`` labels the supplies and ``write_layout`` saves the
+cells and writes the GDS.
 
 The package runs inside Magic, started in batch mode with the kit's rc file
 (``magic -dnull -noconsole -rcfile
@@ -23,7 +24,7 @@ it with::
     lappend auto_path /path/to/anilay
     package require anilay
 
-The eleven procedures are called as ``anilay::NAME`` with options in pairs
+The thirteen procedures are called as ``anilay::NAME`` with options in pairs
 (``-width 2``). An unknown option is refused with the list of known ones, and
 a required option that is missing is refused by name.
 
@@ -77,8 +78,9 @@ wide at a pitch of 1 um, and the centre of the first lies 0.65 um from the
 diffusion edge. Gate tracks follow the order of the fingers. Strip tracks come
 in the order drains, sources, rail, so that the drains take the shortest
 risers. Each track becomes a metal2 bus that starts at its first via and runs
-right to 0.07 um inside the ring's outer edge, where ``channel`` picks it up.
-The 0.07 um keeps met2.2 between the buses of abutting cells. In a cell
+right to 0.07 um inside the ring's outer edge, where ``channel`` picks it up,
+or with ``-bus_ends vias`` ends just past its last via. The 0.07 um keeps
+met2.2 between the buses of abutting cells. In a cell
 without a ring the buses run to the cell's right edge, and a bus that starts
 less than its label's width (0.32 um) from that edge runs on to the end of
 its label.
@@ -135,6 +137,13 @@ The three generators share these options:
      - 0.4
      - space in um from the cell's content to the ring's inner edge, at
        least 0.37 for nfets (diff/tap.15b) and 0.27 for pfets (diff/tap.3)
+   * - ``-bus_ends``
+     - ``ring``
+     - ``ring`` runs every bus to 0.07 um inside the ring's outer edge, where
+       ``channel`` picks it up. ``vias`` ends each bus 0.03 um past its last
+       via, so that ``trunks`` extends it only as far as its trunk. Rail
+       buses, which are tied to both sides of the ring, run across in both
+       cases
 
 They return a dict with these keys:
 
@@ -705,6 +714,9 @@ by the second's. Every other device gets an island of its own.
    * - ``-dummies``
      - 0
      - dummy fingers at each end of each island
+   * - ``-bus_ends``
+     - ``ring``
+     - passed to ``device_row``
 
 A label given twice is refused. The result is a list of ``device_row``
 dicts, one per row, in the order of the sizes.
@@ -790,6 +802,105 @@ columns, or the call is refused.
 A listed net that has no bus in any cell is refused. The result is a dict
 with one entry per net: the trunk's centre ``x``, its ``span {y0 y1}`` and
 ``taps``, the number of cells connected to it.
+
+place_rows
+----------
+
+``anilay::place_rows`` starts the plan of a new top cell and places the
+given cells in rows, each row a list of cells from left to right, the rows
+from bottom to top. A row starts at its ``-shifts`` entry. Two neighbouring
+cells of one kind abut at the outer edges of their rings, so that their taps
+and straps merge. Between an nfet cell and a pfet cell the bounding boxes
+(the nwell of the pfet cell) are 0.5 um apart, as in ``stack``, and a cell
+without a ring, such as the capacitor array, keeps 1 um from its neighbours.
+
+The rings of one row share their bottom edge. Each row is placed as low as
+it can go, no lower than the row below, with every cell clear of every cell
+below it whose bounding box comes within the spacing in x. Cells of one kind
+abut there too, ring on ring. The nwells of the pfet cells of a row are
+padded to the row's lowest and highest nwell edges, so that pfet cells of
+different heights leave no notch between them (design review R24). Where
+the nwell of a pfet cell lies less than 2 um (nwell.8) above the nwell of a
+pfet cell in a lower row, as when a cell of the other kind in the lower row
+lifts the row, the gap between the two is filled with nwell over the width
+that both share.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - option
+     - default
+     - meaning
+   * - ``-rows``
+     - required
+     - rows of cell dicts from the generators, bottom row first. A
+       transistor cell must have a ring, and every cell must still exist in
+       Magic
+   * - ``-shifts``
+     - 0 for every row
+     - x of each row's first cell's left edge in um, one a row
+
+An empty row, a cell placed twice, a cell that no longer exists and a
+transistor cell without a ring are refused. The result is a list with one
+dict per cell: ``cell`` (the generator's dict), the instance offset ``x``
+and ``y``, and the ``row`` and ``column`` indices.
+
+trunks
+------
+
+``anilay::trunks`` draws vertical metal3 trunks over the cells that
+``place_rows`` placed, which use no metal above metal2. A ``-nets`` entry is
+either a net, whose one trunk taps every cell that has a bus of the net, or
+a braced list of a net and the cells that this trunk taps. A net may have
+several such trunks. Trunks of one net that tap one cell in common join
+through that cell's bus. A net with more than one trunk also gets a metal4
+strap that joins all of them with via3, at the middle height of their taps,
+or the nearest height that keeps 0.8 um from every other strap over the same
+x.
+
+Each trunk lies at an x over every cell it taps, at least 0.32 um (the bus
+end and half a via2 landing) inside each cell's ring, nearest to the middle
+of the range where the tapped buses overlap. Trunks whose vertical spans
+come within 0.4 um of each other keep 0.8 um between centres, and the
+trunks with the narrowest choice of x are placed first. In each tapped cell
+the lowest bus of the net gets a metal2 landing and a via2 under the trunk.
+A bus that ends short of the trunk is extended on metal2 along its own track
+to the trunk and no further, so a bus drawn with ``-bus_ends vias`` ends at
+the trunk that taps it. A trunk runs from its lowest tap to its highest
+tap, or to its strap, and is at least 0.8 um long (met3.6). The first trunk
+of a port net that has no strap runs up to the top of the block and carries
+the port label there on metal3. A strapped port is labelled on its strap on
+metal4.
+
+A trunk crosses the buses of other nets on metal3 without a via, which
+couples it to them. It must not run over a cell that uses metal3 or metal4
+(a cell of kind other than ``nfet``, ``pfet`` and ``tgate``, such as the
+capacitor array), and such an arrangement is refused.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - option
+     - default
+     - meaning
+   * - ``-placed``
+     - required
+     - the list that ``place_rows`` returned
+   * - ``-nets``
+     - required
+     - trunks, each a net or a net followed by the cells it taps
+   * - ``-ports``
+     - empty
+     - nets that carry a port label. Each must have a trunk
+
+A net named twice without cells, a cell that is not placed, a named cell
+without a bus of the net, a net with no bus in any cell, cells that no single
+x lies over, a trunk for which no x is free and a trunk over a cell with
+metal3 or metal4 are refused. The result is a list with one dict per trunk:
+``net``, the centre ``x``, its ``span {y0 y1}``, the ``cells`` it taps and
+``extended``, the metal2 added to reach it, in um.
 
 supply_labels
 -------------

@@ -4,12 +4,13 @@ Design review
 This table carries every finding of the review of the first plan (R1 to R11),
 the cases of the second reading of the plan (R12 to R14), the two cases found
 on the first extracted OTA of commit 8bab0a2 (R15, R16), the cases of a
-further reading of the changed plan (R17 to R21) and two cases of a reading
-of the placement in rows and the offset target (R22, R23). The figures in the
-failing cases of R17 to R21 come from schematic runs made for that reading,
-with the OTA's drawn wiring as lumped capacitors inside an integrator of ideal
-2 kOhm switches and ideal capacitors, and those of R22 and R23 from runs of
-that reading on the extracted OTA of commit 8cbd1f0. They are not figures of
+further reading of the changed plan (R17 to R21) and three cases of a reading
+of the placement in rows and the offset target (R22 to R24). The figures in
+the failing cases of R17 to R21 come from schematic runs made for that
+reading, with the OTA's drawn wiring as lumped capacitors inside an
+integrator of ideal 2 kOhm switches and ideal capacitors, and those of R22 to
+R24 from runs of that reading on the extracted OTA of commit 8cbd1f0 and a
+trial row. They are not figures of
 this project's runs.
 
 Each row gives the failing case, its severity, what the design does about it,
@@ -367,8 +368,13 @@ gives.
        the variance, the ``pa`` mirror 26.5%, the ``pb`` mirror 28.1%, the
        nfet mirror 23.6% and the tail less than 0.1%, 94.3% in all, and
        the three mirrors 83% of that sum. tt and ff_hot give the same
-       picture (``doc/ota.rst``). Not built yet: the resize and the redraw,
-       which come after the placement in rows.
+       picture (``doc/ota.rst``). The redraw in rows (commit 0d74860) ends
+       every bus at its last via and extends it only to its trunk. Its
+       extracted wiring is 14.42 fF on ``pa``, 12.45 fF on ``pb`` and
+       11.96 fF on ``nm`` (13.41, 13.41 and 11.47 fF in the column), so the
+       trunks over the cells gave back what the shorter buses saved, and the
+       least phase margin is 58.08 degrees at ff_cold. Not built yet: the
+       resize.
    * - R23
      - The CI's 40 seeds read low, and a redraw deals them again. At ff_hot
        seeds 1 to 40 give -11.03 mV where 4000 samples give -13.19 mV, and
@@ -387,4 +393,21 @@ gives.
        -13.49 mV. Of the disjoint windows of that run, 6 of 125 windows of
        40 samples miss 15 mV (3 at ff_hot) and none of 25 windows of 200,
        and the 200-sample estimate at ff_hot spans -14.26 mV to
-       -12.41 mV over its five windows.
+       -12.41 mV over its five windows. After the redraw in rows (commit
+       0d74860) the CI's 200 samples give -14.24 mV at ff_hot and the same
+       1000 seeds -12.64 mV (``doc/ota.rst``).
+   * - R24
+     - pfet cells of unequal height in one row leave an nwell notch. A pull
+       cell (ring 6.24 um high) beside another (4.74 um) with a mirror
+       stacked above leaves a 0.84 um notch, and the kit's deck reports two
+       nwell.2a errors. Any two pfet ring heights that differ by 0.66 um to
+       1.93 um do this.
+     - low
+     - The row procedure pads every pfet cell's nwell to the row's height.
+     - ``anilay::place_rows`` pads the nwells of a row and joins an nwell to
+       one below it that lies closer than nwell.8 allows.
+       ``tests/magic/placement.test`` (``unequal_pfets_padded``,
+       ``rows_drc_clean``): two pfet rows of 1 um and 3 um with a pfet mirror
+       above, nwell over the shorter cell up to the row's top, and no error
+       in Magic's full rules. The OTA, whose row 2 mixes kinds under the pfet
+       mirrors, passes ``drc`` in ``signoff run`` (commit 0d74860).

@@ -189,6 +189,37 @@ holds all of its transistors in one ring. The overhead is largest at the
 least size, where the ring, the tracks and two dummies surround a single
 0.42 um finger, and falls to about 1.45 at the larger mirrors.
 
+OTA cell utilisation
+--------------------
+
+The same cells make up the OTA. The table compares the share of the OTA's
+bounding box that its cells with their rings cover, read from
+``build/gds/ota.gds`` with KLayout (instance bounding boxes of the top
+cell), for the column of ``stack`` and ``channel`` on main at commit 8cbd1f0
+and for the rows of ``place_rows`` and ``trunks`` (``doc/ota.rst``, Layout).
+The rows split the power-down devices into single-device cells, so the cell
+count rose by one and the cells' area fell slightly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 20 22 18
+
+   * - floorplan
+     - cells
+     - cells (um2)
+     - bounding box (um2)
+     - utilisation
+   * - one column, channel beside
+     - 11
+     - 1746.4
+     - 5126.0 (61.82 by 82.93 um)
+     - 34.1%
+   * - rows, trunks over the cells
+     - 12
+     - 1739.9
+     - 2225.3 (45.85 by 48.54 um)
+     - 78.2%
+
 Checks
 ------
 

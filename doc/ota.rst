@@ -253,86 +253,73 @@ Layout
 ------
 
 ``blocks/ota/layout.tcl`` holds only the OTA's own choices: which groups go
-into which cell, the order of the stack, the order of the trunks and which
-nets are ports. Every shape is drawn by the procedures of the ``anilay``
-package, which ``doc/anilay.rst`` describes. The script refuses to draw a
-mirror whose two groups differ in kind, w or l, and it draws each mirror ratio
-as the ratio of the groups' finger counts.
+into which cell, the rows and their order, the trunks and which nets are
+ports. Every shape is drawn by the procedures of the ``anilay`` package,
+which ``doc/anilay.rst`` describes. The script refuses to draw a mirror whose
+two groups differ in kind, w or l, and it draws each mirror ratio as the
+ratio of the groups' finger counts. Every cell is drawn with ``-bus_ends
+vias``, so each bus ends at its last via and runs on only as far as the trunk
+that taps it.
 
-Each transistor group is its own cell inside its own guard ring. The cells
-are stacked from bottom to top as follows:
+.. figure:: layouts/ota.png
+
+   The OTA drawn in rows (``doc/layouts/ota.png``, rendered from
+   ``build/gds/ota.gds`` of commit 0d74860 by ``$PYTHON_EXE
+   doc/layouts/render.py build/gds doc/layouts``). Metal2 is magenta, metal3
+   cyan and metal4 olive.
+
+Each transistor group is its own cell inside its own guard ring, and the
+cells are placed by ``place_rows`` in five rows, from the bottom:
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 26 56
+   :widths: 10 40 50
 
-   * - cell
-     - procedure
+   * - row
+     - cells
      - devices
-   * - ``ota_pdn_0``
-     - ``rows_by_size``
-     - XMsw and XMin, each on an island of its own
-   * - ``ota_pdn_1``
-     - ``rows_by_size``
-     - XMpb
-   * - ``ota_tail``
-     - ``mirror``
+   * - 0
+     - ``ota_tail``
      - XMbias as the reference on an island of its own, with an island of
        five XMtail fingers on each side
-   * - ``ota_nmirror``
-     - ``mirror``
-     - XM4 as the reference, XM5 as the output
-   * - ``ota_pn_0``
-     - ``rows_by_size``
-     - XMpn
-   * - ``ota_pmirror_b``
-     - ``mirror``
-     - XM2b as the reference, XM3b as the output to ``nm``
-   * - ``ota_ppb_0``
-     - ``rows_by_size``
-     - XMppb
-   * - ``ota_pair``
-     - ``diffpair``, two rows
-     - XM1a and XM1b, cross-coupled as ``A A B B`` below ``B B A A``
-   * - ``ota_ppa_0``
-     - ``rows_by_size``
-     - XMppa
-   * - ``ota_pmirror_a``
-     - ``mirror``
-     - XM2a as the reference, XM3a as the output to ``out``
-   * - ``ota_pup_0``
-     - ``rows_by_size``
-     - XMip
+   * - 1
+     - ``ota_pair``, ``ota_sw_0``, ``ota_pb_0``, ``ota_in_0``
+     - XM1a and XM1b cross-coupled as ``A A B B`` below ``B B A A``, then
+       XMsw, XMpb and XMin, one to a cell
+   * - 2
+     - ``ota_ppb_0``, ``ota_pn_0``, ``ota_ppa_0``, from 14.3 um
+     - XMppb, XMpn and XMppa
+   * - 3
+     - ``ota_pmirror_b``, ``ota_pmirror_a``
+     - XM2b with XM3b to ``nm``, and XM2a with XM3a to ``out``
+   * - 4
+     - ``ota_nmirror``, ``ota_pup_0``, from 10.5 um
+     - XM4 and XM5, then XMip
 
-The order keeps the three mirror nodes short. The pair sits between the two
-pfet mirrors, with the pull-up of each drain between the pair and its diode,
-so ``pa`` and ``pb`` each run from the pair to the next two cells only.
-M3b's ``nm`` bus lies at the bottom of ``ota_pmirror_b``, right above XMpn
-and M4. Every island of the tail, the pair and the mirrors has one dummy
-finger at each end on its own diffusion. The rows of ``rows_by_size`` hold
-unmatched switches and have no dummies.
+The pull of each mirror node sits in row 2 under the pfet mirror of its node
+and over the pair, and the nfet mirror sits over both pfet mirrors, across
+the boundary between them. Each of ``pa``, ``pb``, ``nm``, ``out`` and
+``tail`` is then one trunk over all of its cells: ``pa`` over the pair,
+XMppa and M2a, ``pb`` over the pair, XMppb and M2b, ``nm`` over XMpn, M2b and
+the nfet mirror, ``out`` over M3a and M5, and ``tail`` over the tail and the
+pair. The nfet cells of rows 0 and 1 abut ring on ring, and so do the two
+pfet mirrors. Row 2 mixes both kinds, so rows 2 and 3 keep the 0.5 um well
+gap, and the nwells of XMppa and XMppb are joined to the mirrors' nwell
+above them, as is that of XMip to the nwell below it.
 
-The cells are right-aligned on the outer edges of their rings. Cells of one
-kind that are placed next to each other have abutting rings, which share
-their nwell in the pfet case, and 0.5 um separates cells of different kinds.
-The order makes two groups of each kind, so ``vss`` and ``vdd`` also get a
-trunk of their own, which joins the rings of both groups.
+``nbias``, ``pd``, ``pdb``, ``vdd`` and ``vss`` reach cells of one row or
+cells that no single x lies over, so they take one trunk for each group of
+cells that one x reaches. The trunks of one net join through a bus they both
+tap or on a metal4 strap over the cells. ``inp``, ``inn``, ``out`` and
+``ibias`` are labelled on metal3 at the top of their trunks, ``pd`` on its
+metal4 strap, and ``vss`` and ``vdd`` on metal1 at the lower-left corner of
+the lowest nfet ring and the lowest pfet ring.
 
-Every bus leaves its cell on metal2 towards a channel on the right, where each
-net has one metal3 trunk and each cell taps the bus of a net that keeps the
-trunk shortest (``-taps nearest``). From the cells outward the trunk columns
-are ``nm``, ``pb`` and ``pa`` in one column, then ``nbias``, ``out``,
-``tail`` and ``inp`` in one column, ``inn``, ``pdb``, ``pd``, ``ibias``,
-``vdd`` and ``vss``. The three mirror-node trunks are short and lie at
-different heights, so they share the column nearest the cells. ``nbias``
-runs only along the bias rows at the bottom and keeps the ``out`` trunk one
-column away from the mirror nodes. The ports ``inp``, ``inn``, ``out``,
-``ibias`` and ``pd`` are labelled on metal3 at the top of their trunks, and
-``vss`` and ``vdd`` on metal1 at the lower-left corner of the lowest nfet ring
-and the lowest pfet ring.
-
-``make`` runs the script in Magic and writes the cells to ``build/mag`` and
-the layout to ``build/gds/ota.gds``.
+The bounding box is 45.85 um by 48.54 um, 2225.3 um2, against 61.82 um by
+82.93 um (5126.0 um2) in one column with the trunks in a channel beside it,
+and the cells with their rings cover 78% of it against 34%
+(``doc/gallery.rst``). ``make`` runs the script in Magic and writes the cells
+to ``build/mag`` and the layout to ``build/gds/ota.gds``.
 
 Figures by run
 --------------
@@ -374,6 +361,102 @@ run. The script is tested on ideal two-pole networks in
 ``offset_mv``, the output minus ``inp``, for one mismatch sample.
 ``signoff`` runs it over 200 fixed-seed samples (seeds 1 to 200) at every CI
 corner and reports mean - 3 sigma and mean + 3 sigma.
+
+Sign-off run of 2026-12-25, redrawn in rows
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The figures below come from ``signoff run signoff/sc_integrator.toml`` on
+commit 0d74860, with the OTA drawn in rows at today's sizes. DRC, LVS and
+PEX pass, and ``ota.area_um2`` is 2225.3 um2 (5126.0 um2 before).
+``ota.wiring_fF`` is 193.3 fF (208.1 fF before). The wiring of each net is
+read as in the run below. The column "column" is that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - column (fF)
+     - rows (fF)
+   * - ``pa``
+     - 13.41
+     - 14.42
+   * - ``pb``
+     - 13.41
+     - 12.45
+   * - ``nm``
+     - 11.47
+     - 11.96
+   * - ``out``
+     - 15.98
+     - 9.87
+   * - ``tail``
+     - 29.27
+     - 26.27
+   * - ``inp``
+     - 18.34
+     - 19.05
+   * - ``inn``
+     - 19.11
+     - 21.44
+   * - ``nbias``
+     - 18.13
+     - 15.81
+   * - ``pdb``
+     - 16.52
+     - 18.00
+   * - ``pd``
+     - 17.30
+     - 13.44
+   * - ``ibias``
+     - 11.16
+     - 6.42
+
+Every mirror node stays under 15 fF, metal3 over it included. The buses now
+end at their last via, but the trunks of ``pa`` and ``nm`` run over the
+cells between their taps (the pair's height for ``pa``, the pfet mirrors for
+``nm``), so ``pa`` and ``nm`` gained about 1 fF and ``pb`` lost 1 fF.
+``out`` lost 6 fF, because its trunk now runs from M3a straight up to M5
+instead of through a channel.
+
+The gain and phase margin are those of the run below to within 0.2 degrees:
+the least gain is 43.17 dB at ss_hot with ``out_shift`` of +0.75 V, and the
+least phase margin is 58.08 degrees at ff_cold (59.79 tt, 59.24 ss_cold,
+62.31 ss_hot, 60.77 ff_hot), so the 57-degree target holds.
+
+The redraw renumbers the extracted devices and deals every seed new draws
+(design review R23). Over the CI's 200 samples the offset row gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mean - 3 sigma (mV)
+     - mean + 3 sigma (mV)
+   * - tt
+     - -12.81
+     - 9.77
+   * - ss_cold
+     - -12.03
+     - 9.95
+   * - ss_hot
+     - -13.65
+     - 10.90
+   * - ff_hot
+     - -14.24
+     - 9.42
+   * - ff_cold
+     - -12.44
+     - 8.97
+
+The row holds with 0.76 mV to spare at ff_hot. Over seeds 30001 to 31000
+(``tclsh study/ota_sizing/offset_stats.tcl run NETLIST RUNDIR -corners
+"ff_hot ss_hot" -first 30001 -samples 1000 -groups "all pair mirror_a
+mirror_b nmirror tail"`` on the extracted netlist of this run) the redrawn OTA
+gives mean - 3 sigma of -12.64 mV at ff_hot (mean -1.38 mV, sigma 3.75 mV)
+and -11.99 mV at ss_hot (mean -0.31 mV, sigma 3.89 mV), against -13.49 mV
+and -12.86 mV for the column on the same seeds. The 12.5 mV target is still
+missed at ff_hot. The mirrors carry 82% of the variance at ff_hot and 83% at
+ss_hot, the pair the rest, as before.
 
 Sign-off run of 2026-12-25, resized for the transfer phase
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
