@@ -7,8 +7,9 @@ testbenches beside it. The generators draw thick-oxide finger rows,
 common-centroid differential pairs with dummies, ratioed current mirrors,
 guard rings, 3.3 V transmission gates and common-centroid MiM unit-capacitor
 arrays with Magic's own layers. Placement procedures in the same package
-stack the cells of a block, run its metal3 trunks and write its layout, so a
-block's layout script holds only the block's own choices. `doc/anilay.rst` is
+place the cells of a block in rows, run its metal3 trunks over them and
+write its layout, so a block's layout script holds only the block's own
+choices. `doc/anilay.rst` is
 the package's reference. The first block built with the package is the
 load-compensated current-output OTA of *The CMOS amplifier in
 switched-capacitor circuits* (section 6.3.1). It serves a
@@ -55,5 +56,5 @@ built, are listed in `signoff/pending`.
 | `study/` | the OTA sizing sweeps and the wake cases (`study/wake/`), with their result tables |
 | `signoff/` | the sign-off configuration, the locked limits copy and `pending` |
 | `tests/` | `run.tcl`, which runs `tests/tcl/` under tclsh and `tests/magic/` under Magic, `tests/cases/` for inputs written here, and `tests/misses` for failing cases that are kept |
-| `doc/` | the package reference, the gallery's area table, the references of the OTA, the transmission gate (`tgate.rst`), the capacitor array (`caparray.rst`) and the integrator (`sc_integrator.rst`), and the design review table |
+| `doc/` | the package reference, the gallery's area table, the references of the OTA, the transmission gate (`tgate.rst`), the capacitor array (`caparray.rst`) and the integrator (`sc_integrator.rst`), the design review table, and `doc/layouts/` with the layout pictures and `render.py`, which draws them from `build/gds` |
 | `build/` | everything `make` and `signoff` write, not kept in git |
