@@ -437,8 +437,8 @@ The returned dict holds ``cell``, ``kind``, ``bbox``, ``box``, ``ports``,
 for a pfet ring. With ``-box`` the ``box`` is the one given. With
 ``-around`` it is the enclosed cell's bounding box as placed, ``around``
 names the enclosed cell, and ``ports`` holds the ring's net and every port
-labelled again. The dict has no ``ring`` or ``buses`` key, so ``stack`` and
-``channel`` do not take a ring cell.
+labelled again. The dict has no ``ring`` or ``buses`` key, so ``stack``,
+``channel``, ``place_rows`` and ``trunks`` do not take a ring cell.
 
 tgate
 -----
