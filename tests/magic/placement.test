@@ -364,6 +364,35 @@ case trunks_tap_and_cross {
     }
 }
 
+# every bus of another net that a trunk runs over is crossed without a via2
+case trunks_cross_without_via {
+    set rects [mag_rects crossed]
+    set crossings 0
+    foreach trunk $trunks {
+        set x [expr {round([dict get $trunk x] * 200)}]
+        lassign [lmap value [dict get $trunk span] {expr {round($value * 200)}}] low high
+        foreach item $placed {
+            dict for {net buses} [dict get $item cell buses] {
+                if {$net eq [dict get $trunk net]} continue
+                foreach bus $buses {
+                    lassign $bus - y start stop
+                    set y [expr {round(([dict get $item y] + $y) * 200)}]
+                    set start [expr {round(([dict get $item x] + $start) * 200)}]
+                    set stop [expr {round(([dict get $item x] + $stop) * 200)}]
+                    if {$x < $start || $x > $stop || $y < $low || $y > $high} continue
+                    incr crossings
+                    foreach via [layer_rects $rects via2] {
+                        lassign $via x0 y0 x1 y1
+                        expect {!($x0 < $x && $x < $x1 && $y0 < $y && $y < $y1)} \
+                            "[dict get $trunk net] has a via2 on the $net bus of [dict get $item cell cell]"
+                    }
+                }
+            }
+        }
+    }
+    expect {$crossings > 0} "no trunk crosses a bus of another net"
+}
+
 case rows_connected {
     set devices [extract_gds crossed]
     expect {[llength $devices] == 10} "[llength $devices] devices, want 10"
