@@ -538,6 +538,26 @@ proc anilay::place_rows {args} {
     return $placed
 }
 
+# the value nearest want, in steps of one internal unit within low and high
+# where given, for which the test (a lambda of one argument, run with the
+# given variables) returns 1; empty when none is free
+proc anilay::nearest_free {want low high argument body variables} {
+    set test [list [list $argument variables] "dict with variables {}\n$body"]
+    for {set step 0} {1} {incr step} {
+        set inside 0
+        foreach value [list [expr {$want - $step}] [expr {$want + $step}]] {
+            if {($low ne {} && $value < $low) || ($high ne {} && $value > $high)} continue
+            set inside 1
+            if {[apply $test $value $variables]} {
+                return $value
+            }
+        }
+        if {!$inside} {
+            return {}
+        }
+    }
+}
+
 # metal3 trunks over the cells, each at an x that every cell it taps spans;
 # a -nets entry is a net, which taps every cell with a bus of the net, or a
 # net and the cells that this one trunk taps, so that trunks of one net join
@@ -668,24 +688,17 @@ proc anilay::trunks {args} {
         set heights [dict get $levels $net]
         set want [expr {([tcl::mathfunc::min {*}$heights] + [tcl::mathfunc::max {*}$heights]) / 2}]
         lassign [dict get $reaches $net] left right
-        set found {}
-        for {set step 0} {$found eq {}} {incr step} {
-            foreach y [list [expr {$want - $step}] [expr {$want + $step}]] {
-                if {$found ne {}} continue
-                set free 1
-                dict for {other strap} $straps {
-                    lassign $strap other_y other_left other_right
-                    if {abs($y - $other_y) < $strap_pitch && $left < $other_right + $pitch
-                            && $right > $other_left - $pitch} {
-                        set free 0
-                        break
-                    }
-                }
-                if {$free} {
-                    set found $y
+        set others [dict values $straps]
+        set found [nearest_free $want {} {} {y} {
+            foreach strap $others {
+                lassign $strap other_y other_left other_right
+                if {abs($y - $other_y) < $strap_pitch && $left < $other_right + $pitch
+                        && $right > $other_left - $pitch} {
+                    return 0
                 }
             }
-        }
+            return 1
+        } [list others $others strap_pitch $strap_pitch pitch $pitch left $left right $right]]
         dict set straps $net [list $found $left $right]
     }
 
@@ -730,25 +743,16 @@ proc anilay::trunks {args} {
         lassign [dict get $allowed $key] low high
         lassign [dict get $spans $key] bottom upper
         set want [expr {min(max([dict get $preferred $key], $low), $high)}]
-        set found {}
-        for {set step 0} {$want - $step >= $low || $want + $step <= $high} {incr step} {
-            foreach x [list [expr {$want - $step}] [expr {$want + $step}]] {
-                if {$x < $low || $x > $high || $found ne {}} continue
-                set free 1
-                foreach other $taken {
-                    lassign $other other_x other_bottom other_upper
-                    if {abs($x - $other_x) < $pitch && $bottom < $other_upper + $space
-                            && $upper > $other_bottom - $space} {
-                        set free 0
-                        break
-                    }
-                }
-                if {$free} {
-                    set found $x
+        set found [nearest_free $want $low $high {x} {
+            foreach other $taken {
+                lassign $other other_x other_bottom other_upper
+                if {abs($x - $other_x) < $pitch && $bottom < $other_upper + $space
+                        && $upper > $other_bottom - $space} {
+                    return 0
                 }
             }
-            if {$found ne {}} break
-        }
+            return 1
+        } [list taken $taken pitch $pitch space $space bottom $bottom upper $upper]]
         if {$found eq {}} {
             set near [lmap other [lsort -integer -index 0 $taken] {
                 lassign $other x
