@@ -730,7 +730,6 @@ proc anilay::trunks {args} {
     # each trunk at the free x nearest its preferred one, on the 0.005 um
     # grid, the narrowest windows first; trunks whose spans overlap keep the
     # pitch
-    set pitch [rule trunk_pitch_over]
     set space [expr {$pitch - [rule trunk_width]}]
     set taken {}
     set trunk_x [dict create]
