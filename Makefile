@@ -2,8 +2,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 BLOCKS := ota tgate caparray sc_integrator
-# the integrator's layout is not drawn yet
-LAID := ota tgate caparray
+LAID := ota tgate caparray sc_integrator
 ANILAY := $(wildcard anilay/*.tcl)
 ifeq ($(strip $(PYTHON_EXE)),)
 PYTHON_EXE := /opt/eda/bin/python3
@@ -36,6 +35,10 @@ build/gds/%.gds: blocks/$$*/layout.tcl blocks/$$*/params.tcl $(ANILAY) build/par
 		|| { tail -20 build/log/$*.layout.txt; exit 1; }
 	@grep -q '^layout written' build/log/$*.layout.txt \
 		|| { tail -20 build/log/$*.layout.txt; echo "layout script for $* did not finish"; exit 1; }
+
+# the integrator places the OTA cell that the OTA's own script wrote, and
+# draws its switches and array from their blocks' parameters
+build/gds/sc_integrator.gds: build/gds/ota.gds blocks/tgate/params.tcl blocks/caparray/params.tcl
 
 build/gallery.ok: blocks/gallery/layout.tcl $(ANILAY)
 	@mkdir -p build/gds build/mag build/log

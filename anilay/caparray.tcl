@@ -439,10 +439,26 @@ proc anilay::caparray {args} {
         dict set buses $net [list $start $end $y]
     }
 
+    # The strip below the units holds the buses. A trunk from below may enter
+    # it up to the capm.11 clearance under the lowest capm, away from the
+    # array's own metal3 there.
+    variable shapes
+    set strip_top [expr {-$clearance}]
+    set keepout {}
+    foreach shape $shapes {
+        lassign $shape layer x0 y0 x1 y1
+        if {$layer ne "metal3" || $y0 >= $strip_top} continue
+        lappend keepout [list $x0 $y0 $x1 [expr {min($y1, $strip_top)}]]
+    }
+
     # origin at the lower-left corner
     lassign [bounds] origin_x origin_y
     shift [expr {-$origin_x}] [expr {-$origin_y}]
     render $name
+    set strip [dict create top [um [expr {$strip_top - $origin_y}]] keepout [lmap box $keepout {
+        lassign $box x0 y0 x1 y1
+        um_list [list [expr {$x0 - $origin_x}] [expr {$y0 - $origin_y}] [expr {$x1 - $origin_x}] [expr {$y1 - $origin_y}]]
+    }]]
 
     set capacitors [dict create]
     set xs_active {}
@@ -480,7 +496,7 @@ proc anilay::caparray {args} {
 
     set result [dict create cell $name kind mim bbox [um_list [bounds]] ports [ports_dict] \
         buses $bus_list side $side size $size spacing $spacing rows $rows columns $columns \
-        order $order centre $centre capacitors $capacitors dummies $dummy_positions]
+        order $order centre $centre capacitors $capacitors dummies $dummy_positions strip $strip]
     if {$dummies > 0} {
         dict set result dummy_net $dummy_net
     }

@@ -337,11 +337,13 @@ proc anilay::rows_by_size {args} {
     return $rows
 }
 
-# saves the placed cells and draws, saves and writes the top cell
+# saves the placed cells and draws, saves and writes the top cell, with
+# NAME.block beside NAME.mag for a block that places this one
 proc anilay::write_layout {args} {
     set command anilay::write_layout
     variable required
     variable instances
+    variable labels
     set values [options $command [dict create name $required gds $required] $args]
     dict with values {}
     check_name $command $name
@@ -356,7 +358,14 @@ proc anilay::write_layout {args} {
     load $name
     save $name
     gds write $gds
-    return [dict create cell $name bbox [um_list [cell_bounds]] ports [ports_dict]]
+    set bbox [um_list [cell_bounds]]
+    set channel [open $name.block w]
+    puts $channel [list bbox $bbox labels [lmap label $labels {
+        lassign $label net layer x0 y0 x1 y1
+        list $net $layer {*}[um_list [list $x0 $y0 $x1 $y1]]
+    }]]
+    close $channel
+    return [dict create cell $name bbox $bbox ports [ports_dict]]
 }
 
 # placement in rows
@@ -557,21 +566,26 @@ proc anilay::nearest_free {want low high argument body variables} {
         }
     }
 }
-
 # metal3 trunks over the cells, each at an x that every cell it taps spans;
-# a -nets entry is a net, which taps every cell with a bus of the net, or a
-# net and the cells that this one trunk taps, so that trunks of one net join
-# through a bus they both tap; each tapped cell's first bus of the net gets a
-# via2, extended on metal2 to the trunk where it ends short of it; a port's
-# first trunk runs up to the top of the block with its label there
+# a -nets entry is a net, which taps every cell with a bus or pin of the net,
+# or a net and the cells that this one trunk taps, so that trunks of one net
+# join through a bus they both tap; each tapped cell's first bus of the net
+# gets a via2, extended on metal2 to the trunk where it ends short of it; a
+# block's pin is met by a trunk at the pin's x that ends on it, and a
+# capacitor array's bus is tapped from below inside its bus strip; a port's
+# first listed trunk runs to the top or bottom edge of the block with its
+# label there
 proc anilay::trunks {args} {
     set command anilay::trunks
     variable required
-    set values [options $command [dict create placed $required nets $required ports {}] $args]
+    set values [options $command [dict create placed $required nets $required ports {} port_edge top] $args]
     dict with values {}
     check_placed $command $placed
     if {[llength $nets] == 0} {
         error "$command: -nets is empty"
+    }
+    if {$port_edge ni {top bottom}} {
+        error "$command: -port_edge must be top or bottom, got '$port_edge'"
     }
     set placed_names [lmap item $placed {dict get $item cell cell}]
     set segments {}
@@ -601,18 +615,35 @@ proc anilay::trunks {args} {
     }
 
     set top {}
+    set bottom {}
     foreach item $placed {
         set x [internal_units [dict get $item x]]
         set y [internal_units [dict get $item y]]
         lassign [cell_edges [dict get $item cell] $x $y] box
         set top [expr {$top eq {} ? [lindex $box 3] : max($top, [lindex $box 3])}]
+        set bottom [expr {$bottom eq {} ? [lindex $box 1] : min($bottom, [lindex $box 1])}]
     }
     set trunk_half [expr {[rule trunk_width] / 2}]
     set via_half [expr {[rule via2] / 2 + [rule via2_m3_end]}]
     set landing_half [expr {$via_half + [rule via2_m2_end]}]
     set reach [expr {[rule bus_end] + $landing_half}]
+    set pitch [rule trunk_pitch_over]
+    set space [expr {$pitch - [rule trunk_width]}]
 
-    # taps of each trunk: one bus a cell, and the span where a tap may go
+    # metal3 that the capacitor arrays keep in their bus strips
+    set obstacles {}
+    foreach item $placed {
+        set cell [dict get $item cell]
+        if {![dict exists $cell strip]} continue
+        set x [internal_units [dict get $item x]]
+        set y [internal_units [dict get $item y]]
+        foreach box [dict get $cell strip keepout] {
+            lassign [box_internal $box] x0 y0 x1 y1
+            lappend obstacles [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
+        }
+    }
+
+    # taps of each trunk: one bus or pin a cell, and the span where a tap may go
     set taps [dict create]
     set allowed [dict create]
     set preferred [dict create]
@@ -628,26 +659,44 @@ proc anilay::trunks {args} {
         foreach item $placed {
             set cell [dict get $item cell]
             if {[llength $only] && [dict get $cell cell] ni $only} continue
-            if {![dict exists $cell buses $net]} {
+            set x [internal_units [dict get $item x]]
+            set y [internal_units [dict get $item y]]
+            lassign [cell_edges $cell $x $y] box ring
+            if {[dict exists $cell pins $net]} {
+                set pin [expr {$x + [internal_units [dict get $cell pins $net]]}]
+                dict lappend taps $key [list [dict get $cell cell] [expr {[lindex $box 3] - $trunk_half}] \
+                    $pin $pin 0 pin]
+                set left $pin
+                set right $pin
+                set first $pin
+                set last $pin
+            } elseif {![dict exists $cell buses $net]} {
                 if {[llength $only]} {
                     error "$command: cell [dict get $cell cell] has no bus of $net"
                 }
                 continue
+            } else {
+                lassign [lindex [lsort -real -index 1 [dict get $cell buses $net]] 0] layer bus_y start stop width
+                set start [expr {$x + [internal_units $start]}]
+                set stop [expr {$x + [internal_units $stop]}]
+                dict lappend taps $key [list [dict get $cell cell] [expr {$y + [internal_units $bus_y]}] \
+                    $start $stop [expr {[internal_units $width] / 2}] bus]
+                if {[dict exists $cell strip]} {
+                    set left [expr {$start + $landing_half}]
+                    set right [expr {$stop - $landing_half}]
+                } elseif {[uses_upper_metal $cell]} {
+                    error "$command: cell [dict get $cell cell] uses metal3 or metal4 and has no bus strip to tap $net in"
+                } else {
+                    set left [expr {[lindex $ring 0] + $reach}]
+                    set right [expr {[lindex $ring 2] - $reach}]
+                }
+                set first [expr {$start + $landing_half}]
+                set last [expr {$stop - $landing_half}]
             }
-            set x [internal_units [dict get $item x]]
-            set y [internal_units [dict get $item y]]
-            lassign [cell_edges $cell $x $y] box ring
-            lassign [lindex [lsort -real -index 1 [dict get $cell buses $net]] 0] layer bus_y start stop width
-            set start [expr {$x + [internal_units $start]}]
-            set stop [expr {$x + [internal_units $stop]}]
-            dict lappend taps $key [list [dict get $cell cell] [expr {$y + [internal_units $bus_y]}] \
-                $start $stop [expr {[internal_units $width] / 2}]]
-            set left [expr {[lindex $ring 0] + $reach}]
-            set right [expr {[lindex $ring 2] - $reach}]
             set low [expr {$low eq {} ? $left : max($low, $left)}]
             set high [expr {$high eq {} ? $right : min($high, $right)}]
-            set bus_low [expr {$bus_low eq {} ? $start + $landing_half : max($bus_low, $start + $landing_half)}]
-            set bus_high [expr {$bus_high eq {} ? $stop - $landing_half : min($bus_high, $stop - $landing_half)}]
+            set bus_low [expr {$bus_low eq {} ? $first : max($bus_low, $first)}]
+            set bus_high [expr {$bus_high eq {} ? $last : min($bus_high, $last)}]
         }
         if {![dict exists $taps $key]} {
             error "$command: net $net has no bus in any cell"
@@ -660,9 +709,20 @@ proc anilay::trunks {args} {
         dict set preferred $key [expr {$bus_low <= $bus_high ? ($bus_low + $bus_high) / 2 : ($low + $high) / 2}]
     }
 
+    # cells that no strap may cross, with the metal4 space around them
+    set blocked {}
+    foreach item $placed {
+        set cell [dict get $item cell]
+        if {![uses_upper_metal $cell]} continue
+        lassign [cell_edges $cell [internal_units [dict get $item x]] [internal_units [dict get $item y]]] box
+        lassign $box x0 y0 x1 y1
+        lappend blocked [list [expr {$x0 - $space}] [expr {$y0 - $space}] [expr {$x1 + $space}] [expr {$y1 + $space}]]
+    }
+
     # The trunks of a net with more than one join on a metal4 strap over the
     # cells, at the middle of their taps' heights or the nearest height that
-    # keeps the strap pitch from every other strap over the same x.
+    # keeps the strap pitch from every other strap over the same x and clears
+    # every cell that uses metal4.
     set counts [dict create]
     set reaches [dict create]
     set levels [dict create]
@@ -681,7 +741,6 @@ proc anilay::trunks {args} {
         }
     }
     set straps [dict create]
-    set pitch [rule trunk_pitch_over]
     set strap_pitch [rule strap_pitch]
     foreach net [dict keys $counts] {
         if {[dict get $counts $net] < 2} continue
@@ -697,24 +756,38 @@ proc anilay::trunks {args} {
                     return 0
                 }
             }
+            foreach box $blocked {
+                lassign $box x0 y0 x1 y1
+                if {$left - $half < $x1 && $right + $half > $x0 && $y - $half < $y1 && $y + $half > $y0} {
+                    return 0
+                }
+            }
             return 1
-        } [list others $others strap_pitch $strap_pitch pitch $pitch left $left right $right]]
+        } [list others $others strap_pitch $strap_pitch pitch $pitch left $left right $right \
+            blocked $blocked half $trunk_half]]
         dict set straps $net [list $found $left $right]
     }
 
-    # vertical spans: a port's first trunk runs up to the top, a strapped
+    # vertical spans: a port's first trunk runs to the port edge, a strapped
     # trunk to its strap
+    set first [dict create]
+    foreach key [dict keys $taps] {
+        set net [lindex $segments $key 0]
+        if {![dict exists $first $net]} {
+            dict set first $net $key
+        }
+    }
     set spans [dict create]
-    set labelled {}
     dict for {key tap_list} $taps {
         lassign [lindex $segments $key] net
         set heights [lmap tap $tap_list {lindex $tap 1}]
         set low [expr {[tcl::mathfunc::min {*}$heights] - $trunk_half}]
         set high [expr {[tcl::mathfunc::max {*}$heights] + $trunk_half}]
-        set label [expr {$net in $ports && $net ni $labelled && ![dict exists $straps $net]}]
-        if {$label} {
-            lappend labelled $net
+        set label [expr {$net in $ports && [dict get $first $net] == $key}]
+        if {$label && $port_edge eq "top"} {
             set high [expr {max($high, $top)}]
+        } elseif {$label} {
+            set low [expr {min($low, $bottom)}]
         }
         if {[dict exists $straps $net]} {
             set strap_y [lindex [dict get $straps $net] 0]
@@ -729,8 +802,7 @@ proc anilay::trunks {args} {
 
     # each trunk at the free x nearest its preferred one, on the 0.005 um
     # grid, the narrowest windows first; trunks whose spans overlap keep the
-    # pitch
-    set space [expr {$pitch - [rule trunk_width]}]
+    # pitch, and every trunk keeps the space from the arrays' own metal3
     set taken {}
     set trunk_x [dict create]
     set order [lsort -integer -index 1 [lmap key [dict keys $taps] {
@@ -740,18 +812,26 @@ proc anilay::trunks {args} {
     foreach key [lmap entry $order {lindex $entry 0}] {
         lassign [lindex $segments $key] net
         lassign [dict get $allowed $key] low high
-        lassign [dict get $spans $key] bottom upper
+        lassign [dict get $spans $key] bottom_y upper
         set want [expr {min(max([dict get $preferred $key], $low), $high)}]
         set found [nearest_free $want $low $high {x} {
             foreach other $taken {
                 lassign $other other_x other_bottom other_upper
-                if {abs($x - $other_x) < $pitch && $bottom < $other_upper + $space
+                if {abs($x - $other_x) < $pitch && $bottom_y < $other_upper + $space
                         && $upper > $other_bottom - $space} {
                     return 0
                 }
             }
+            foreach box $obstacles {
+                lassign $box x0 y0 x1 y1
+                if {$x - $half < $x1 + $space && $x + $half > $x0 - $space
+                        && $bottom_y < $y1 + $space && $upper > $y0 - $space} {
+                    return 0
+                }
+            }
             return 1
-        } [list taken $taken pitch $pitch space $space bottom $bottom upper $upper]]
+        } [list taken $taken pitch $pitch space $space bottom_y $bottom_y upper $upper \
+            obstacles $obstacles half $trunk_half]]
         if {$found eq {}} {
             set near [lmap other [lsort -integer -index 0 $taken] {
                 lassign $other x
@@ -760,24 +840,31 @@ proc anilay::trunks {args} {
             error "$command: no room for the trunk of $net between [um $low] and [um $high] um\
                 (trunks at [join $near {, }] um)"
         }
-        lappend taken [list $found $bottom $upper]
+        lappend taken [list $found $bottom_y $upper]
         dict set trunk_x $key $found
     }
 
-    # no trunk over a cell that uses metal3 or metal4
+    # no trunk over a cell that uses metal3 or metal4, but for the pin it
+    # ends on and the bus strip of an array
     set trunks [dict create]
     dict for {key tap_list} $taps {
         lassign [lindex $segments $key] net
         set centre [dict get $trunk_x $key]
         lassign [dict get $spans $key] low high label
+        set pinned [lmap tap $tap_list {expr {[lindex $tap 5] eq "pin" ? [lindex $tap 0] : [continue]}}]
         foreach item $placed {
             set cell [dict get $item cell]
             if {![uses_upper_metal $cell]} continue
             lassign [cell_edges $cell [internal_units [dict get $item x]] [internal_units [dict get $item y]]] box
             lassign $box x0 y0 x1 y1
-            if {$centre + $trunk_half > $x0 && $centre - $trunk_half < $x1 && $high > $y0 && $low < $y1} {
-                error "$command: the trunk of $net would run over [dict get $cell cell], which uses metal3 or metal4"
+            if {!($centre + $trunk_half > $x0 && $centre - $trunk_half < $x1 && $high > $y0 && $low < $y1)} continue
+            if {[dict exists $cell strip]} {
+                set strip_top [expr {[internal_units [dict get $item y]] + [internal_units [dict get $cell strip top]]}]
+                if {$high <= $strip_top} continue
+            } elseif {[dict get $cell cell] in $pinned && $low >= $y1 - [rule trunk_width]} {
+                continue
             }
+            error "$command: the trunk of $net would run over [dict get $cell cell], which uses metal3 or metal4"
         }
         dict set trunks $key [list $net $centre $low $high $label]
     }
@@ -788,7 +875,8 @@ proc anilay::trunks {args} {
         lassign $trunk net centre low high label
         set extended 0
         foreach tap [dict get $taps $key] {
-            lassign $tap name y start stop half
+            lassign $tap name y start stop half kind
+            if {$kind eq "pin"} continue
             if {$centre + $landing_half > $stop} {
                 rect metal2 [expr {$stop - [rule stub_overlap]}] [expr {$y - $half}] [expr {$centre + $landing_half}] [expr {$y + $half}]
                 incr extended [expr {$centre + $landing_half - $stop}]
@@ -802,9 +890,12 @@ proc anilay::trunks {args} {
             }
         }
         rect metal3 [expr {$centre - $trunk_half}] $low [expr {$centre + $trunk_half}] $high
-        if {$label} {
+        if {$label && $port_edge eq "top"} {
             port_label $net metal3 [expr {$centre - $trunk_half}] [expr {$high - [rule trunk_width]}] \
                 [expr {$centre + $trunk_half}] $high
+        } elseif {$label} {
+            port_label $net metal3 [expr {$centre - $trunk_half}] $low \
+                [expr {$centre + $trunk_half}] [expr {$low + [rule trunk_width]}]
         }
         lappend result [dict create net $net x [um $centre] span [um_list [list $low $high]] \
             cells [lmap tap [dict get $taps $key] {lindex $tap 0}] extended [um $extended]]
@@ -823,10 +914,48 @@ proc anilay::trunks {args} {
         set left [expr {[tcl::mathfunc::min {*}$xs] - $trunk_half}]
         set right [expr {[tcl::mathfunc::max {*}$xs] + $trunk_half}]
         rect metal4 $left [expr {$y - $trunk_half}] $right [expr {$y + $trunk_half}]
-        if {$net in $ports} {
-            port_label $net metal4 $left [expr {$y - $trunk_half}] [expr {$left + [rule trunk_width]}] \
-                [expr {$y + $trunk_half}]
-        }
     }
     return $result
+}
+
+# a block written by write_layout, loaded for placement: kind block, its
+# bbox, and as pins the x of each port labelled on metal3 at its top edge,
+# keyed by the net that -nets gives the port in the placing block
+proc anilay::block {args} {
+    set command anilay::block
+    variable required
+    set values [options $command [dict create name $required nets {}] $args]
+    dict with values {}
+    check_name $command $name
+    if {[catch {dict size $nets}]} {
+        error "$command: -nets must be port and net pairs, got '$nets'"
+    }
+    set file $name.block
+    if {![file exists $file]} {
+        error "$command: $file is missing, write the block with write_layout first"
+    }
+    set channel [open $file]
+    set saved [read $channel]
+    close $channel
+    if {[catch {dict get $saved bbox} bbox] || [catch {dict get $saved labels} labels]} {
+        error "$command: $file does not hold a block written by write_layout"
+    }
+    load $name
+    set top [internal_units [lindex $bbox 3]]
+    set pins [dict create]
+    foreach label $labels {
+        lassign $label net layer x0 y0 x1 y1
+        if {$layer eq "metal3" && [internal_units $y1] == $top} {
+            if {[dict exists $nets $net]} {
+                set net [dict get $nets $net]
+            }
+            dict set pins $net [um [expr {([internal_units $x0] + [internal_units $x1]) / 2}]]
+        }
+    }
+    dict for {port net} $nets {
+        if {$net ni [dict keys $pins]} {
+            error "$command: $name has no pin $port on metal3 at its top edge"
+        }
+    }
+    return [dict create cell $name kind block bbox $bbox pins $pins]
 }

@@ -1,5 +1,5 @@
 namespace eval anilay {
-    namespace export device_row guard_ring diffpair mirror tgate caparray stack channel place_rows trunks supply_labels rows_by_size write_layout
+    namespace export device_row guard_ring diffpair mirror tgate caparray stack channel place_rows trunks block supply_labels rows_by_size write_layout
     variable shapes {}
     variable labels {}
     variable instances {}

@@ -176,6 +176,16 @@ proc anilay::tgate_join {name lower upper nets} {
             }
         }
         dict set rings $kind $ring
+
+        # the rail buses, so that a trunk can tie the rings of the block
+        set rail [dict get $cell ring net]
+        if {[dict exists $cell buses $rail]} {
+            foreach bus [dict get $cell buses $rail] {
+                lassign $bus layer y start stop width
+                dict lappend extensions $rail [list $layer [um [expr {[internal_units $y] + $dy}]] \
+                    [um [expr {[internal_units $start] + $dx}]] [um [expr {[internal_units $stop] + $dx}]] $width]
+            }
+        }
     }
     render $name
     load $name

@@ -53,7 +53,7 @@ set inverter_p [single ota_pup pfet IP inv_p {gate pd drain pdb source vdd}]
 # under the mirror it pulls, and the nfet mirror above both pfet mirrors, so
 # that every mirror node is one trunk over its cells. The power-down nets
 # and the supplies take one trunk for each group of cells, joined on metal4
-# above the block.
+# above the block, and the first listed runs to the top edge as the pin.
 set placed [anilay::place_rows -shifts {0 0 14.3 0 10.5} -rows [list \
     [list $tail] \
     [list $pair $switch $pull_bias $inverter_n] \
@@ -61,13 +61,13 @@ set placed [anilay::place_rows -shifts {0 0 14.3 0 10.5} -rows [list \
     [list $pmirror_b $pmirror_a] \
     [list $nmirror $inverter_p]]]
 
-anilay::trunks -placed $placed -ports {inp inn out ibias pd} -nets [list \
+anilay::trunks -placed $placed -ports {inp inn out ibias pd vdd vss} -nets [list \
     pa pb nm out tail inp inn ibias \
     [list nbias ota_tail ota_sw_0] [list nbias ota_tail ota_pb_0] \
-    [list pd ota_pb_0] [list pd ota_pn_0] [list pd ota_in_0] [list pd ota_pup_0] \
+    [list pd ota_pup_0] [list pd ota_pb_0] [list pd ota_pn_0] [list pd ota_in_0] \
     [list pdb ota_sw_0] [list pdb ota_in_0] [list pdb ota_ppa_0] [list pdb ota_ppb_0] [list pdb ota_pup_0] \
-    [list vss ota_tail ota_pn_0] [list vss ota_tail ota_nmirror] \
-    [list vdd ota_ppb_0 ota_pmirror_b] [list vdd ota_ppa_0 ota_pmirror_a] [list vdd ota_pup_0 ota_pmirror_a]]
+    [list vss ota_tail ota_nmirror] [list vss ota_tail ota_pn_0] \
+    [list vdd ota_pup_0 ota_pmirror_a] [list vdd ota_ppb_0 ota_pmirror_b] [list vdd ota_ppa_0 ota_pmirror_a]]
 anilay::supply_labels -placed $placed
 anilay::write_layout -name ota -gds [file join $root build gds ota.gds]
 puts "layout written"
