@@ -2,7 +2,6 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 BLOCKS := ota tgate caparray sc_integrator
-LAID := ota tgate caparray sc_integrator
 ANILAY := $(wildcard anilay/*.tcl)
 ifeq ($(strip $(PYTHON_EXE)),)
 PYTHON_EXE := /opt/eda/bin/python3
@@ -27,7 +26,7 @@ build/spice/%.spice: blocks/$$*/$$*.spice build/params/%.ok
 	@mkdir -p $(@D)
 	cp $< $@
 
-layouts: $(LAID:%=build/gds/%.gds) build/gallery.ok
+layouts: $(BLOCKS:%=build/gds/%.gds) build/gallery.ok
 
 build/gds/%.gds: blocks/$$*/layout.tcl blocks/$$*/params.tcl $(ANILAY) build/params/%.ok
 	@mkdir -p build/gds build/mag build/log

@@ -926,7 +926,9 @@ proc anilay::block {args} {
     variable required
     set values [options $command [dict create name $required nets {}] $args]
     dict with values {}
-    check_name $command $name
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        error "$command: cell name '$name' must be a word of letters, digits and underscores"
+    }
     if {[catch {dict size $nets}]} {
         error "$command: -nets must be port and net pairs, got '$nets'"
     }
@@ -940,7 +942,9 @@ proc anilay::block {args} {
     if {[catch {dict get $saved bbox} bbox] || [catch {dict get $saved labels} labels]} {
         error "$command: $file does not hold a block written by write_layout"
     }
-    load $name
+    if {$name ni [cellname list allcells]} {
+        load $name
+    }
     set top [internal_units [lindex $bbox 3]]
     set pins [dict create]
     foreach label $labels {

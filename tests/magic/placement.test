@@ -421,9 +421,115 @@ case strapped_segments {
     expect {[llength [components [layer_rects [mag_rects strapped] via3]]] == 4} "via3 count"
 }
 
+# blocks, pins and arrays tapped from below
+
+# A block written by write_layout comes back with its ports on the top edge
+# as pins, renamed by -nets.
+case block_pins {
+    set placed [anilay::place_rows -rows [list [list $r_mirror]]]
+    set written [anilay::trunks -placed $placed -ports {out g} -nets {g out vss}]
+    anilay::supply_labels -placed $placed
+    anilay::write_layout -name pinned -gds pinned.gds
+    set block [anilay::block -name pinned -nets {out y}]
+    expect {[dict get $block kind] eq "block"} "kind [dict get $block kind]"
+    expect {[lsort [dict keys [dict get $block pins]]] eq {g y}} "pins [dict get $block pins]"
+    foreach trunk $written {
+        set net [dict get $trunk net]
+        if {$net eq "vss"} continue
+        set pin [expr {$net eq "out" ? "y" : $net}]
+        expect_near [dict get $block pins $pin] [dict get $trunk x] 1e-9 "$pin pin x"
+    }
+}
+
+# trunks from a row above end on the block's pins, and the written layout
+# joins the block's devices to the row's
+case trunk_ends_on_pin {
+    set upper [anilay::device_row -name r_upper -kind nfet -width 2 -length 1 -fingers 2 \
+        -devices {M {gate g drain y source vss}} -bus_ends vias]
+    set placed [anilay::place_rows -rows [list [list $block] [list $upper]]]
+    set trunks [anilay::trunks -placed $placed -nets {{y pinned r_upper} {g pinned r_upper}} -ports {y}]
+    anilay::supply_labels -placed $placed
+    anilay::write_layout -name on_pin -gds on_pin.gds
+    set top_y [expr {[dict get [placement_of $placed pinned] y] + [lindex [dict get $block bbox] 3]}]
+    foreach trunk $trunks {
+        set net [dict get $trunk net]
+        set pin_x [expr {[dict get [placement_of $placed pinned] x] + [dict get $block pins $net]}]
+        expect_near [dict get $trunk x] $pin_x 1e-9 "$net trunk x"
+        expect_near [lindex [dict get $trunk span] 0] [expr {$top_y - 0.4}] 1e-9 "$net trunk bottom"
+    }
+    set devices [extract_gds on_pin]
+    set active [lmap device $devices {expr {[string match *vss [dict get $device gate]] ? [continue] : $device}}]
+    expect {[llength $active] == 6} "[llength $active] active devices, want 6"
+    expect {[llength [lsort -unique [lmap device $active {dict get $device gate}]]] == 1} "gates not joined"
+    set outputs {}
+    foreach device $active {
+        foreach net [list [dict get $device drain] [dict get $device source]] {
+            if {$net ne [dict get $device gate] && ![string match *vss $net]} {
+                lappend outputs $net
+            }
+        }
+    }
+    set outputs [lsort -unique $outputs]
+    expect {[llength $outputs] == 1} "mirror output and r_upper drain on [join $outputs {, }]"
+}
+
+# the strap of a net with trunks either side of a block runs clear of it
+case strap_clears_block {
+    foreach name {r_west r_east} {
+        set $name [anilay::device_row -name $name -kind nfet -width 2 -length 1 -fingers 2 \
+            -devices {M {gate z drain z source vss}} -bus_ends vias]
+    }
+    set placed [anilay::place_rows -rows [list [list $r_west $block $r_east]]]
+    anilay::trunks -placed $placed -nets {{z r_west} {z r_east}}
+    anilay::write_layout -name around -gds around.gds
+    set straps [components [layer_rects [mag_rects around] metal4]]
+    expect {[llength $straps] == 1} "[llength $straps] straps"
+    lassign [placed_box [placement_of $placed pinned] bbox] - bottom - top
+    lassign [bbox_of [lindex $straps 0]] - y0 - y1
+    set space [expr {round(([anilay::rule_um trunk_pitch_over] - [anilay::rule_um trunk_width]) * 200)}]
+    expect {$y0 >= round($top * 200) + $space || $y1 <= round($bottom * 200) - $space} \
+        "strap from [expr {$y0 / 200.0}] to [expr {$y1 / 200.0}] over the block from $bottom to $top"
+}
+
+# A row below the array taps its buses inside the bus strip, clear of the
+# array's own metal3, and the port runs down to the lower edge.
+case array_tapped_from_below {
+    set feed [anilay::device_row -name r_feed -kind nfet -width 2 -length 1 -fingers 4 \
+        -devices {M {gate a_bottom drain a_top source vss}} -bus_ends vias]
+    set placed [anilay::place_rows -rows [list [list $feed] [list $r_caps]]]
+    set trunks [anilay::trunks -placed $placed -port_edge bottom -ports {a_top} \
+        -nets {{a_top r_feed r_caps} {a_bottom r_feed r_caps}}]
+    anilay::write_layout -name fed -gds fed.gds
+    set caps [placement_of $placed r_caps]
+    set strip_top [expr {[dict get $caps y] + [dict get $r_caps strip top]}]
+    lassign [placed_box [placement_of $placed r_feed] bbox] - feed_bottom
+    set keepout [lmap box [dict get $r_caps strip keepout] {
+        lassign $box x0 y0 x1 y1
+        list [expr {[dict get $caps x] + $x0}] [expr {[dict get $caps y] + $y0}] \
+            [expr {[dict get $caps x] + $x1}] [expr {[dict get $caps y] + $y1}]
+    }]
+    foreach trunk $trunks {
+        lassign [dict get $trunk span] low high
+        set x [dict get $trunk x]
+        expect {$high <= $strip_top + 1e-9} "[dict get $trunk net] trunk ends at $high, strip top $strip_top"
+        foreach box $keepout {
+            lassign $box x0 y0 x1 y1
+            if {$high + 0.4 <= $y0} continue
+            expect {$x + 0.2 + 0.4 <= $x0 + 1e-9 || $x - 0.2 - 0.4 >= $x1 - 1e-9} \
+                "[dict get $trunk net] trunk at $x within 0.4 um of the array's metal3 $box"
+        }
+    }
+    foreach trunk $trunks {
+        if {[dict get $trunk net] eq "a_top"} {
+            expect_near [lindex [dict get $trunk span] 0] $feed_bottom 1e-9 "a_top runs to the lower edge"
+        }
+    }
+    expect {"a_top metal3" in [mag_ports fed]} "ports [mag_ports fed]"
+}
+
 case rows_drc_clean {
     drc style drc(full)
-    foreach cell {padded crossed strapped} {
+    foreach cell {padded crossed strapped pinned on_pin around fed} {
         set reasons [drc_reasons $cell]
         expect {[llength $reasons] == 0} "$cell has DRC errors: $reasons"
     }
@@ -449,6 +555,21 @@ case trunks_bad_input {
     expect_error {anilay::trunks -placed $placed -nets {{out r_mirror r_caps}}} "*r_caps has no bus of out*"
     set placed [anilay::place_rows -rows [list [list $r_mirror] [list $r_caps] [list $r_row]]]
     expect_error {anilay::trunks -placed $placed -nets {g}} "*trunk of g would run over r_caps, which uses metal3 or metal4*"
+    expect_error {anilay::trunks -placed $placed -nets {g} -port_edge middle} "*-port_edge must be top or bottom*"
+    set placed [anilay::place_rows -rows [list [list $feed] [list [dict remove $r_caps strip]]]]
+    expect_error {anilay::trunks -placed $placed -nets {{a_top r_feed r_caps}}} "*r_caps uses metal3 or metal4 and has no bus strip*"
+    set placed [anilay::place_rows -rows [list [list $r_row] [list $block] [list $upper]]]
+    expect_error {anilay::trunks -placed $placed -nets {{g r_row pinned}}} "*trunk of g would run over pinned*"
+}
+
+case block_bad_input {
+    expect_error {anilay::block -name nothere} "*nothere.block is missing*"
+    set channel [open garbled.block w]
+    puts $channel "bbox \{0 0"
+    close $channel
+    expect_error {anilay::block -name garbled} "*garbled.block does not hold a block*"
+    expect_error {anilay::block -name pinned -nets {zz y}} "*pinned has no pin zz*"
+    expect_error {anilay::block -name pinned -nets {out}} "*port and net pairs*"
 }
 
 # bad input

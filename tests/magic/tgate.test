@@ -123,6 +123,23 @@ case placement {
     }
 }
 
+# each half's rail bus is listed in the ring of its kind, so that a block can
+# tie the supplies with trunks
+case rail_buses {
+    foreach cell {g_least g_wide} {
+        set result [dict get $drawn $cell]
+        foreach {kind rail} {nfet vss pfet vdd} {
+            expect {[dict exists $result buses $rail]} "$cell has no $rail bus"
+            lassign [dict get $result rings $kind inner] x0 y0 x1 y1
+            foreach bus [dict get $result buses $rail] {
+                lassign $bus layer y start stop
+                expect {$layer eq "metal2" && $y > $y0 && $y < $y1 && $start >= $x0 - 0.5 && $stop <= $x1 + 0.5} \
+                    "$cell $rail bus $bus outside the $kind ring $x0 $y0 $x1 $y1"
+            }
+        }
+    }
+}
+
 # bad parameters stop before any of the three cells is made
 
 proc expect_no_gate {script name pattern} {
