@@ -21,9 +21,12 @@ The mirror ratio b is the finger count of the output group ``pout`` over that
 of the diode group ``pmirror``. It is 1, drawn as two fingers to two. The
 mirror pole falls as b(1+b) grows while the pfet mirror's share of the offset
 grows by the same factor, so b = 2 could not meet phase margin and offset
-together (design review R3). With two fingers per side, the b/2 fault draws
-``pout`` with one finger. That fault is not added yet (pending row
-``anilay:fault:mirror_half_ratio``).
+together (design review R3). With two fingers per side, the b/2 fault
+(``tests/faults/mirror_half_ratio.patch``) draws ``pout`` with one finger. The
+mirror generator draws that ratio as three one-finger islands, so the patch
+also shifts the layout's rows and adds dummies on ``pa`` and ``pb`` to the
+schematic. The integrator's settling is then missed at every corner but
+ff_cold (``doc/sc_integrator.rst``).
 
 ``out`` is the only high-impedance node, so the load capacitance sets the
 dominant pole and compensates the amplifier. No compensation capacitor is

@@ -68,10 +68,17 @@ set caps [anilay::caparray -name sc_integrator_caps -units $units \
 
 # The reset switch sits over the amplifier's inverting input and output pins,
 # so one trunk each carries vg and out from the amplifier to the array. The
-# array is shifted so that both trunks meet its buses clear of its own
-# metal3. The switches that reach a port stand over the gate cells, whose
-# trunks run down to the ports on the lower edge.
-set placed [anilay::place_rows -shifts {0 47 22.5 10} -rows [list \
+# array is shifted to take vg 13.68 um from its left edge, between its first
+# dummy tie and its first channel, where the out trunk also meets its bus
+# clear of the array's own metal3 if out lies within 5 um of vg. The
+# switches that reach a port stand over the gate cells, whose trunks run
+# down to the ports on the lower edge. Every shift follows the amplifier's
+# width and pins.
+set vg_pin [dict get $ota pins vg]
+set out_pin [dict get $ota pins out]
+set shifts [list 0 [expr {[lindex [dict get $ota bbox] 2] + 1.6}] \
+    [expr {min($vg_pin, $out_pin) - 1.18}] [expr {$vg_pin - 13.68}]]
+set placed [anilay::place_rows -shifts $shifts -rows [list \
     [list $ota $gates_n] \
     [list $gates_p $kick] \
     [lmap name {rst s4 s2 s3 s1 cs park} {dict get $switches $name}] \
