@@ -9,9 +9,11 @@ The generators draw a finger row (``device_row``), a differential pair
 (``diffpair``), a current mirror (``mirror``), a tap ring around a box or
 around another cell (``guard_ring``), a transmission gate with its inverter
 (``tgate``) and an array of MiM units in common centroid (``caparray``).
-Seven placement procedures build a block from those cells:
-``rows_by_size`` makes rows of single devices, ``place_rows`` places the
-cells in rows, ``trunks`` runs metal3 trunks over them, ``stack`` and
+Eight placement procedures build a block from those cells:
+``rows_by_size`` makes rows of single devices, ``block`` loads a block that
+an earlier layout script wrote so that another block can place it,
+``place_rows`` places the cells in rows, ``trunks`` runs metal3 trunks over
+them, ``stack`` and
 ``channel`` place cells in one column with the trunks in a channel beside
 it, ``supply_labels`` labels the supplies and ``write_layout`` saves the
 cells and writes the GDS.
@@ -24,7 +26,7 @@ it with::
     lappend auto_path /path/to/anilay
     package require anilay
 
-The thirteen procedures are called as ``anilay::NAME`` with options in pairs
+The fourteen procedures are called as ``anilay::NAME`` with options in pairs
 (``-width 2``). An unknown option is refused with the list of known ones, and
 a required option that is missing is refused by name.
 
@@ -464,7 +466,9 @@ tracks, so the halves need no join columns of their own.
 
 The terminals and the control are labelled on metal1 at the top of their
 columns, and ``vss`` and ``vdd`` on the lower-left corners of the nfet and
-pfet rings. The complement is labelled only in the halves.
+pfet rings. The complement is labelled only in the halves. The rail bus of
+each half is listed among the tgate's buses, so that ``trunks`` can tie the
+rings of a block's switches to its supplies.
 
 .. list-table::
    :header-rows: 1
@@ -523,8 +527,9 @@ The returned dict holds ``cell``, ``kind`` (``tgate``), ``bbox``, ``ports``,
 ``nfet`` and ``pfet`` halves), ``rings`` (for each half its ``net`` and the
 ``inner`` and ``outer`` edges of its tap, and ``nwell`` for the pfet half,
 as placed in the top cell), ``columns`` (the x of each net's column) and
-``buses`` (for each net the metal2 runs from the halves to its column, as
-``{metal2 y start end width}``), with the sizes given.
+``buses`` (for each net the metal2 runs from the halves to its column, and
+for ``vss`` and ``vdd`` the rail buses of the halves, as ``{metal2 y start
+end width}``), with the sizes given.
 
 caparray
 --------
@@ -681,6 +686,11 @@ The returned dict has these keys:
      - one ``{x y}`` per dummy unit
    * - ``dummy_net``
      - present when there are dummies
+   * - ``strip``
+     - the bus strip below the units: ``top``, the highest y that a metal3
+       trunk from below may reach (1.34 um under the lowest capm, capm.11),
+       and ``keepout``, the array's own metal3 in the strip as ``{x0 y0 x1
+       y1}`` boxes
 
 rows_by_size
 ------------
@@ -812,7 +822,9 @@ from bottom to top. A row starts at its ``-shifts`` entry. Two neighbouring
 cells of one kind abut at the outer edges of their rings, so that their taps
 and straps merge. Between an nfet cell and a pfet cell the bounding boxes
 (the nwell of the pfet cell) are 0.5 um apart, as in ``stack``, and a cell
-without a ring, such as the capacitor array, keeps 1 um from its neighbours.
+without a ring, such as the capacitor array or a block loaded by ``block``,
+keeps 1 um from its neighbours. A block keeps the nwell of its own pfet cells,
+so a pfet cell beside it must be shifted 2 um clear of it (nwell.8).
 
 The rings of one row share their bottom edge. Each row is placed as low as
 it can go, no lower than the row below, with every cell clear of every cell
@@ -850,14 +862,14 @@ trunks
 ------
 
 ``anilay::trunks`` draws vertical metal3 trunks over the cells that
-``place_rows`` placed, which use no metal above metal2. A ``-nets`` entry is
-either a net, whose one trunk taps every cell that has a bus of the net, or
-a braced list of a net and the cells that this trunk taps. A net may have
-several such trunks. Trunks of one net that tap one cell in common join
-through that cell's bus. A net with more than one trunk also gets a metal4
-strap that joins all of them with via3, at the middle height of their taps,
-or the nearest height that keeps 0.8 um from every other strap over the same
-x.
+``place_rows`` placed. A ``-nets`` entry is either a net, whose one trunk
+taps every cell that has a bus or pin of the net, or a braced list of a net
+and the cells that this trunk taps. A net may have several such trunks.
+Trunks of one net that tap one cell in common join through that cell's bus.
+A net with more than one trunk also gets a metal4 strap that joins all of
+them with via3, at the middle height of their taps, or the nearest height
+that keeps 0.8 um from every other strap over the same x and 0.4 um from
+every block and capacitor array.
 
 Each trunk lies at an x over every cell it taps, at least 0.32 um (the bus
 end and half a via2 landing) inside each cell's ring, nearest to the middle
@@ -868,15 +880,21 @@ the lowest bus of the net gets a metal2 landing and a via2 under the trunk.
 A bus that ends short of the trunk is extended on metal2 along its own track
 to the trunk and no further, so a bus drawn with ``-bus_ends vias`` ends at
 the trunk that taps it. A trunk runs from its lowest tap to its highest
-tap, or to its strap, and is at least 0.8 um long (met3.6). The first trunk
-of a port net that has no strap runs up to the top of the block and carries
-the port label there on metal3. A strapped port is labelled on its strap on
-metal4.
+tap, or to its strap, and is at least 0.8 um long (met3.6). The first listed
+trunk of a port net runs on to the top or the bottom edge of the block
+(``-port_edge``) and carries the port label there on metal3.
+
+Two kinds of cell use metal3 or metal4 and are tapped in their own way. A
+block's pin is met by a trunk at exactly the pin's x, which ends on the
+block's top edge with 0.4 um of overlap on the pin's own trunk. A capacitor
+array's bus is tapped from below inside its bus strip: the trunk lies over
+the bus, ends at the bus, stays under the strip's top and keeps 0.4 um from
+the array's own metal3 there.
 
 A trunk crosses the buses of other nets on metal3 without a via, which
 couples it to them. It must not run over a cell that uses metal3 or metal4
-(a cell of kind other than ``nfet``, ``pfet`` and ``tgate``, such as the
-capacitor array), and such an arrangement is refused.
+(a cell of kind other than ``nfet``, ``pfet`` and ``tgate``) beyond the pin
+it ends on or the array's bus strip, and such an arrangement is refused.
 
 .. list-table::
    :header-rows: 1
@@ -894,11 +912,15 @@ capacitor array), and such an arrangement is refused.
    * - ``-ports``
      - empty
      - nets that carry a port label. Each must have a trunk
+   * - ``-port_edge``
+     - ``top``
+     - ``top`` or ``bottom``, the edge that the port trunks run to
 
 A net named twice without cells, a cell that is not placed, a named cell
 without a bus of the net, a net with no bus in any cell, cells that no single
-x lies over, a trunk for which no x is free and a trunk over a cell with
-metal3 or metal4 are refused. The result is a list with one dict per trunk:
+x lies over, a trunk for which no x is free, a bus of a cell with metal3 or
+metal4 that has no bus strip and a trunk over a cell with metal3 or metal4
+are refused. The result is a list with one dict per trunk:
 ``net``, the centre ``x``, its ``span {y0 y1}``, the ``cells`` it taps and
 ``extended``, the metal2 added to reach it, in um.
 
@@ -950,7 +972,34 @@ first. A call with nothing placed is refused.
      - path of the GDS file
 
 The result holds ``cell``, ``bbox`` (the top cell with its placed cells) and
-``ports``.
+``ports``. Beside ``NAME.mag`` it writes ``NAME.block``, a Tcl dict of the
+bbox and every port label as ``{net layer x0 y0 x1 y1}``, which ``block``
+reads.
+
+block
+-----
+
+``anilay::block`` loads a block that ``write_layout`` wrote, from Magic's
+current folder, and returns a cell dict that ``place_rows`` and ``trunks``
+take: ``cell``, ``kind`` (``block``), ``bbox`` and ``pins``, the x of every
+port labelled on metal3 at the block's top edge. ``-nets`` renames pins to
+the nets of the placing block, as port and net pairs (``-nets {inn vg}``). A
+missing or unreadable ``NAME.block`` and a ``-nets`` port that is not a pin
+are refused.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - option
+     - default
+     - meaning
+   * - ``-name``
+     - required
+     - name of the written block
+   * - ``-nets``
+     - empty
+     - pins renamed to the placing block's nets
 
 Parameter groups
 ----------------

@@ -44,7 +44,8 @@ gives.
        f8bb3b4). The early release is a listed case of
        ``study/wake/cases.tcl`` (``study/wake/results.md``): at every corner
        the woken output stays 70 mV to 80 mV from the always-on output and
-       never settles. Extracted: pending with the layout.
+       never settles. Extracted: 1.48 us at every CI corner in the
+       ``signoff run`` of commit 6f63806, on the extracted integrator.
    * - R2
      - A self-limiting kick on the bias line never releases, because its
        sensing inverter switches at 1.2 V to 1.6 V while the bias line sits
@@ -58,7 +59,8 @@ gives.
        integrator's kick is timed by a NAND gate of c2 and ``rst`` and
        cannot stay on. ``integrator_power`` (24.84 uA at worst, ff_hot) and
        ``integrator_wake`` (1.48 us) on the schematic at every CI corner,
-       commit f8bb3b4. Extracted: pending with the layout.
+       commit f8bb3b4. Extracted (``signoff run`` of commit 6f63806): supply 26.09 uA at worst
+       (ff_hot), wake 1.48 us at every CI corner.
    * - R3
      - At b = 2 the mirror pole falls as 1/(b(1+b)) while the pfet mirror's
        share of the offset grows by the same factor, so no mirror area meets
@@ -81,10 +83,13 @@ gives.
        extracted corner, and every bench scales the reference by the corner
        parameter ``iref_scale``. If b/2 still passes, the miss is listed and
        the design is not slowed.
-     - ``iref_scale`` is applied in ``ota_ac`` and ``ota_offset``. The
-       integrator and the ``mirror_half_ratio`` fault are not built yet
-       (pending rows ``sc_integrator:spec:settling``,
-       ``anilay:fault:mirror_half_ratio``).
+     - ``iref_scale`` is applied in every bench. On the extracted
+       integrator (``signoff run`` of commit 6f63806) the worst corner, ss_hot at 368.6 ns, is 1.56
+       times as slow as tt (235.8 ns). The ``mirror_half_ratio`` fault is
+       caught by ``spec:settling`` at tt, ss_cold, ss_hot and ff_hot (441.7 ns
+       to 481 ns) and missed at ff_cold (339.3 ns), which
+       ``doc/sc_integrator.rst`` lists. The design was not slowed. The 20%
+       margin is not held, since the worst extracted corner leaves 8% (R13).
    * - R5
      - A ring check that reads only top-cell shapes finds no gates in a
        hierarchical GDS, so an opened ring passes. Switches without a ring
@@ -181,8 +186,9 @@ gives.
      - ``integrator_wake`` applies a 200 ns delay into 0.5 pF with the line
        discharged. ``study/wake/cases.tcl`` raised both until the row was
        missed: the block accepts 600 ns with 0.5 pF, or 1 pF with 200 ns, at
-       every CI corner (worst at ss_hot), as ``doc/sc_integrator.rst``
-       states.
+       every CI corner (worst at ss_hot), on the schematic of commit
+       f8bb3b4, as ``doc/sc_integrator.rst`` states. The same bench passes
+       on the extracted integrator (``signoff run`` of commit 6f63806) with 200 ns and 0.5 pF.
    * - R13
      - No ``vin`` range is set, so the settling row can pass on small steps
        while a full-range step misses 400 ns. Charge sharing first moves
@@ -196,7 +202,11 @@ gives.
        ``integrator_step`` steps with ``vin`` at ``vcm`` + 1.0 V from
        ``vcm`` - 0.75 V and at ``vcm`` - 1.0 V from ``vcm`` + 0.75 V, on the
        schematic at every CI corner (worst 324.8 ns at ss_hot, commit
-       053b42e). Extracted: pending with the layout.
+       053b42e). Extracted (``signoff run`` of commit 6f63806): 368.6 ns at ss_hot, met with 8% to
+       spare at every CI corner. The design target of 250 ns to 330 ns at
+       the worst corner is missed by 39 ns after extraction. 86.4 fF on
+       ``vg`` and 121.0 fF on ``out``, most of it inside the array and the
+       OTA, slow every corner by 11% to 14%.
    * - R14
      - Settling and wake are judged with nothing on ``out``. A 0.5 pF
        sampling capacitor on ``out`` in phase 2 raises the load to ``vcm``
@@ -208,8 +218,9 @@ gives.
        on ``out``.
      - ``doc/sc_integrator.rst`` states 0.5 pF, reset in phase 1 and on
        ``out`` in phase 2. ``integrator_step`` and ``integrator_power``
-       carry it on the schematic at every CI corner. ``integrator_wake`` is
-       not built yet (pending row ``sc_integrator:spec:wake``).
+       carry it on the schematic at every CI corner, and
+       ``integrator_wake`` too since commit f8bb3b4. All three carry it on
+       the extracted integrator in the ``signoff run`` of commit 6f63806.
    * - R15
      - The offset row was judged as mean + 3 sigma at tt only. The first
        extracted OTA passed it, but its mean offset is negative (-0.7 mV to
@@ -265,8 +276,9 @@ gives.
        ``out_shift`` of -0.75 V and +0.75 V at ten fingers, 43.17 dB or more
        in the run of 2026-12-25. ``integrator_step`` on the schematic with
        real switches, CS switched and the reset load settles in 324.8 ns at
-       ss_hot (``signoff run`` of commit 053b42e). Extracted: pending with
-       the integrator's layout.
+       ss_hot (``signoff run`` of commit 053b42e). Extracted (``signoff run`` of commit 6f63806):
+       368.6 ns at ss_hot, and the b/2 fault takes 441.7 ns to 481 ns at
+       every corner but ff_cold (339.3 ns).
    * - R18
      - A target of 13 mV at 3 sigma about the mean leaves the mean out. With
        a mean of -2.4 mV at ff_hot it allows -15.4 mV, which is the failing
@@ -290,7 +302,10 @@ gives.
        drain voltages of M3a and M3b, and why ``nm`` was not raised further.
        The phase margin was checked again on the same netlist (least
        58.26 degrees at ff_cold). The resize for the target comes after the
-       placement in rows.
+       placement in rows. In the ``signoff run`` of commit 6f63806, with the
+       OTA drawn in rows and its pins on the top edge, the CI's 200 samples
+       give -14.24 mV at ff_hot and -13.65 mV at ss_hot, so the 12.5 mV
+       target is missed at both (R22) while the 15 mV row holds.
    * - R19
      - The bias cannot settle inside the first ``phi1``. With 0.5 pF on the
        ``ibias`` line and no reference delay, the supply current settles to
@@ -312,7 +327,8 @@ gives.
        every CI corner on the schematic (commit f8bb3b4), and without the
        kick ss_cold and ss_hot never settle (``study/wake/results.md``).
        ``tests/tcl/integrator_benches.test`` holds the figure at tt against
-       a count of phases. Extracted: pending with the layout.
+       a count of phases. Extracted (``signoff run`` of commit 6f63806): 1.48 us at every CI
+       corner.
    * - R20
      - The disabled current was judged with the clocks held low, but shared
        clocks keep running in power-down. A clocked transmission gate's
@@ -330,8 +346,8 @@ gives.
        switches' inverters at L = 1 um. ``integrator_power`` with the clocks
        running gives 0.59 nA at ff_hot on the schematic (commit 053b42e),
        and ``tests/tcl/integrator_benches.test`` holds it against the sum
-       of the 17 blocking devices' off currents (0.60 nA). Extracted:
-       pending with the layout.
+       of the 17 blocking devices' off currents (0.60 nA). Extracted
+       (``signoff run`` of commit 6f63806): 1.49 nA at ff_hot, the worst corner.
    * - R21
      - The external load kept its charge from one phase to the next. A real
        sampling capacitor is reset in ``phi1`` and shares charge with
@@ -346,7 +362,9 @@ gives.
        ``phi1`` and join it in ``phi2``. The settling measurement counts the
        step from the output before the edge of ``phi2``, so the charge the
        load shares is part of the transfer (``step_from_before_the_edge`` in
-       ``tests/tcl/settling.test``). ``integrator_wake`` is not built yet.
+       ``tests/tcl/settling.test``). ``integrator_wake`` resets and joins
+       its load the same way. All three run on the extracted integrator in
+       the ``signoff run`` of commit 6f63806.
    * - R22
      - The offset target costs more phase margin than a floorplan gives
        back. Over 1000 samples (seeds 10001 on) the extracted OTA gives

@@ -267,7 +267,7 @@ that taps it.
 .. figure:: layouts/ota.png
 
    The OTA drawn in rows (``doc/layouts/ota.png``, rendered from
-   ``build/gds/ota.gds`` of commit 0d74860 by ``$PYTHON_EXE
+   ``build/gds/ota.gds`` of commit 6f63806 by ``$PYTHON_EXE
    doc/layouts/render.py build/gds doc/layouts``). Metal2 is magenta, metal3
    cyan and metal4 olive.
 
@@ -313,10 +313,14 @@ above them, as is that of XMip to the nwell below it.
 ``nbias``, ``pd``, ``pdb``, ``vdd`` and ``vss`` reach cells of one row or
 cells that no single x lies over, so they take one trunk for each group of
 cells that one x reaches. The trunks of one net join through a bus they both
-tap or on a metal4 strap over the cells. ``inp``, ``inn``, ``out`` and
-``ibias`` are labelled on metal3 at the top of their trunks, ``pd`` on its
-metal4 strap, and ``vss`` and ``vdd`` on metal1 at the lower-left corner of
-the lowest nfet ring and the lowest pfet ring.
+tap or on a metal4 strap over the cells. Every port is a pin on the top
+edge, so that a block above the OTA can meet it with a trunk
+(``anilay::block``): ``inp``, ``inn``, ``out`` and ``ibias`` are labelled on
+metal3 at the top of their trunks, and the first listed trunk of ``pd``,
+``vdd`` and ``vss`` (those over XMip, over XMip and M3a, and over the tail
+and the nfet mirror) runs on to the top edge with its label. ``vss`` and
+``vdd`` are also labelled on metal1 at the lower-left corner of the lowest
+nfet ring and the lowest pfet ring.
 
 The bounding box is 45.85 um by 48.54 um, 2225.3 um2, against 61.82 um by
 82.93 um (5126.0 um2) in one column with the trunks in a channel beside it,
@@ -364,6 +368,21 @@ run. The script is tested on ideal two-pole networks in
 ``offset_mv``, the output minus ``inp``, for one mismatch sample.
 ``signoff`` runs it over 200 fixed-seed samples (seeds 1 to 200) at every CI
 corner and reports mean - 3 sigma and mean + 3 sigma.
+
+Sign-off run of 2026-12-25, pins on the top edge
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The figures below come from ``signoff run signoff/sc_integrator.toml -j 6``
+on commit 6f63806, after ``pd``, ``vdd`` and ``vss`` were brought to the top
+edge as pins for the integrator. The verdict is ``SIGNOFF PASS``. DRC, LVS
+and PEX pass, ``ota.area_um2`` is still 2225.3 um2, and ``ota.wiring_fF`` is
+194.4 fF (193.3 fF in the run below). Of the mirror nodes only ``nm`` moved,
+from 11.96 fF to 12.07 fF (``pa`` 14.42 fF, ``pb`` 12.45 fF), and ``pd`` went
+from 13.44 fF to 13.86 fF. The least gain is 43.17 dB at ss_hot with
+``out_shift`` of +0.75 V, and the least phase margin 58.06 degrees at
+ff_cold (59.77 tt, 59.22 ss_cold, 62.29 ss_hot, 60.75 ff_hot). The offset
+row gives the figures of the table below to 0.01 mV, worst -14.24 mV at
+ff_hot.
 
 Sign-off run of 2026-12-25, redrawn in rows
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

@@ -6,8 +6,10 @@ of *The CMOS amplifier in switched-capacitor circuits*, built around the
 load-compensated OTA of ``doc/ota.rst``. Its schematic is
 ``blocks/sc_integrator/sc_integrator.spice``, made of the cells ``ota``,
 ``tgate`` and ``caparray`` and of drawn clock-gating and wake devices whose
-sizes are kept in ``blocks/sc_integrator/params.tcl``. The layout is not drawn
-yet, so every figure below is a schematic figure.
+sizes are kept in ``blocks/sc_integrator/params.tcl``. The layout is drawn
+by ``blocks/sc_integrator/layout.tcl`` from the procedures of the ``anilay``
+package, and the block is signed off after extraction at every CI corner.
+The figures below name the run that made them.
 
 Circuit
 -------
@@ -147,6 +149,142 @@ Ports
      - output
      - ``vcm`` ± 0.75 V, loaded by up to 0.5 pF that is reset to ``vcm`` in
        phase 1 and joins ``out`` in phase 2
+
+The output is a current source with no resistive drive, so ``out`` may only
+be loaded by capacitance: a sampling capacitor of the next stage, switched as
+above, of up to 0.5 pF. A resistive load or a load that stays on ``out`` in
+phase 1 was not simulated.
+
+Every port is a 0.4 um metal3 pin on the lower edge of the layout. The x
+positions are those of the pin centres from the lower-left corner, in
+``build/mag/sc_integrator.block`` of commit 6f63806.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - port
+     - x in um
+     -
+     - port
+     - x in um
+   * - ``vss``
+     - 50.21
+     -
+     - ``vdd``
+     - 64.435
+   * - ``pd``
+     - 52.61
+     -
+     - ``ibias``
+     - 72.69
+   * - ``rst``
+     - 55.115
+     -
+     - ``out``
+     - 79.335
+   * - ``phi2``
+     - 56.715
+     -
+     - ``vcm``
+     - 80.135
+   * - ``phi1``
+     - 57.515
+     -
+     - ``vin``
+     - 61.535
+
+Layout
+------
+
+.. figure:: layouts/sc_integrator.png
+
+   The integrator (``doc/layouts/sc_integrator.png``, rendered from
+   ``build/gds/sc_integrator.gds`` of commit 6f63806 by ``$PYTHON_EXE
+   doc/layouts/render.py build/gds doc/layouts``). Metal2 is magenta, metal3
+   cyan and metal4 olive.
+
+The block is 95.74 um by 142.14 um, 13659.7 um2 by signoff's area figure.
+It is placed by ``anilay::place_rows`` in four rows from the bottom:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - row
+     - cells, from the left
+   * - 0
+     - the signed-off ``ota`` cell, placed as written by its own layout
+       script (``anilay::block``), and the ten nfets of the clock gates and
+       the kick's NAND gate in one ring (``sc_integrator_gn_0``)
+   * - 1
+     - the ten pfets of the gates in one ring (``sc_integrator_gp_0``) and
+       the kick pfet in its own ring (``sc_integrator_gp_1``), 1.6 um right
+       of the OTA
+   * - 2
+     - the seven switches, each a ``tgate`` cell of its own: reset, S4, S2,
+       S3, S1, CS switch and park
+   * - 3
+     - the capacitor array ``sc_integrator_caps``, drawn by
+       ``anilay::caparray`` from ``blocks/caparray/params.tcl`` with the
+       integrator's nets on its buses, so that Cout's and CS's bottom plates
+       share the ``out`` bus and the dummies sit on ``vss``
+
+Every connection is a metal3 trunk of ``anilay::trunks``, with metal4 straps
+where a net's trunks share no cell. Each trunk of the array's nets rises
+from a switch or from an OTA pin into the array's bus strip and taps its bus
+from below, 1.34 um or more under the lowest capm. The reset switch stands
+over the OTA's ``inn`` and ``out`` pins, so one straight trunk carries
+``vg`` from the OTA through the reset switch to the array's ``vg`` bus, and
+another carries ``out`` the same way. The row shifts follow the OTA's width
+and the x of those two pins, so a resized OTA is placed without edits as
+long as ``out`` lies within 5 um of ``inn``. The ports run down over the
+gate cells to the lower edge.
+
+The virtual ground ``vg`` is made of the array's top plates of Cout, its
+``vg`` bus, the trunk from the OTA's ``inn`` pin through the reset switch
+(29 um) and a shorter trunk from S4 to the bus. The two trunks join through
+the array's bus, so ``vg`` needs no metal4 strap of its own. In the extracted netlist of the sign-off run of commit
+6f63806 (``tclsh study/ota_sizing/wiring.tcl NETLIST vg`` on
+``build/signoff/sc_integrator/netlists/sc_integrator.spice``) ``vg`` carries
+86.4 fF of wiring capacitance, against 45.1 fF on ``cout_top`` of the array
+alone and 21.7 fF on ``inn`` of the OTA alone, so the block's own wiring adds
+about 20 fF. Its largest parts are 28.8 fF to ``vss``, 23.6 fF to ``out``
+(in parallel with Cout) and 11.7 fF to ``right``. The clock lines couple
+0.73 fF (``c2``) and 0.37 fF (``rst``) to ``vg`` outside the switches, and
+``phi1``, ``phi2``, ``n1``, ``c1`` and ``n2`` none. The sum of the wiring
+over every net is 1502.3 fF, twice the 751.1 fF that PEX reports, as each
+capacitor counts on both of its nets.
+
+.. list-table:: Extracted wiring capacitance, run of commit 6f63806
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - net
+     - fF
+     - made of
+   * - ``vg``
+     - 86.4
+     - Cout's top plates, the ``vg`` bus, two trunks, the OTA's ``inn``
+   * - ``out``
+     - 121.0
+     - Cout's and CS's bottom plates and bus, the OTA's output, the trunks
+       to the reset and park switches and to the port
+   * - ``left``
+     - 46.3
+     - Cin's bottom plates and bus, two trunks
+   * - ``right``
+     - 43.5
+     - Cin's top plates and bus, two trunks
+   * - ``csn``
+     - 32.1
+     - CS's top plates and bus, one trunk
+   * - ``vcm``
+     - 58.8
+     - five trunks on a metal4 strap, the OTA's ``inp``
+
+``make check-rings`` passes on ``build/gds/sc_integrator.gds``: 100
+transistors in rings and 12 MiM units against the schematic's 100 and 12.
 
 Benches
 -------
@@ -298,11 +436,110 @@ The block therefore accepts a reference that starts up to 600 ns after
 ``pd`` falls with 0.5 pF on the line, or up to 1 pF of line capacitance with
 a start-up delay of 200 ns, at every CI corner.
 
+Figures after extraction
+------------------------
+
+The figures come from ``signoff run signoff/sc_integrator.toml -j 6`` on
+commit 6f63806 (2026-12-25), whose verdict is ``SIGNOFF PASS``. They are
+read from ``build/signoff/sc_integrator/spec/values.csv``. Every bench ran on
+the extracted netlist of the whole integrator
+(``build/signoff/sc_integrator/netlists/sc_integrator.spice``, devices and
+wiring capacitance, no wire resistance). DRC, LVS (84 devices and 10 ports)
+and PEX pass for ``sc_integrator``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 16
+
+   * - corner
+     - ``settling_ns``
+     - ``supply_ua``
+     - ``disabled_na``
+     - ``wake_us``
+   * - tt
+     - 235.8
+     - 21.34
+     - 0.377
+     - 1.48
+   * - ss_cold
+     - 278.0
+     - 16.74
+     - 0.243
+     - 1.48
+   * - ss_hot
+     - 368.6
+     - 17.16
+     - 1.076
+     - 1.48
+   * - ff_hot
+     - 228.6
+     - 26.09
+     - 1.489
+     - 1.48
+   * - ff_cold
+     - 162.4
+     - 25.67
+     - 0.248
+     - 1.48
+   * - limit
+     - 400
+     - 50
+     - 50
+     - 2
+
+Every row is met at every corner. The worst settling, 368.6 ns at ss_hot,
+leaves 8% of the row and misses the design target of 250 ns to 330 ns at the
+worst corner by 39 ns (design review R13). Extraction
+slows every corner by 11% to 14% against the schematic. Most of that comes
+from the parasitics inside the array and the OTA, which the schematic
+leaves out: 86.4 fF on ``vg`` lowers the feedback factor Cout/(Cout + Cin +
+Ce) by about 3%, and 121.0 fF on ``out`` adds to the load of the transfer
+phase. The supply current rises by 0.45 uA (tt) to 1.25 uA (ff_hot), and the
+disabled current to 1.49 nA at ff_hot. The extracted devices carry their
+drawn junction areas and perimeters, which the schematic leaves out, and the
+disabled current is made of junction and sub-threshold leakage.
+
+Fault mirror_half_ratio
+-----------------------
+
+``tests/faults/mirror_half_ratio.patch`` draws M3a and M3b, the outputs of
+both pfet mirrors, with one finger instead of two, so that b falls from 1
+to 1/2 (``doc/ota.rst``). ``signoff run`` builds the patched copy with
+``make``, extracts it and runs the step bench. In the run of commit 6f63806
+the fault was caught by ``spec:settling``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - corner
+     - ``settling_ns`` with b/2
+     - as built
+   * - tt
+     - 448.9
+     - 235.8
+   * - ss_cold
+     - 467.5
+     - 278.0
+   * - ss_hot
+     - 481 (9 of 12 transfers never settle)
+     - 368.6
+   * - ff_hot
+     - 441.7
+     - 228.6
+   * - ff_cold
+     - 339.3
+     - 162.4
+
+The fault misses the 400 ns row at every corner but ff_cold. A transfer
+that has not settled within its window is reported as the phase length plus
+1 ns, so 481 ns at ss_hot is a bound, not a settling time.
+
 Figures on the schematic
 ------------------------
 
 The figures come from ``signoff run signoff/sc_integrator.toml`` on commit
-f8bb3b4 (2026-12-25), which simulates the schematic because the cell has no
+f8bb3b4 (2026-12-25), which simulated the schematic before the cell had a
 layout. The OTA, switches and capacitors are their schematics, without
 wiring.
 
@@ -344,9 +581,8 @@ wiring.
 The rows are 400 ns, 50 uA, 50 nA and 2 us. The worst transfer is one of
 the two from ``vcm`` ± 0.5 V to ``vcm`` ± 0.75 V with ``vin`` at the end of
 its range on the same side, at 3.5 us (tt and the ff corners) or 9.5 us (the
-ss corners). At ss_hot the schematic leaves 19% of the settling row, which
-the wiring of the layout will take part of. The design target of 250 ns to
-330 ns at the worst corner applies after extraction.
+ss corners). At ss_hot the schematic leaves 19% of the settling row, of
+which extraction takes 11 points.
 
 Three figures are held against a second calculation in
 ``tests/tcl/integrator_benches.test``. The worst transfer at tt is compared

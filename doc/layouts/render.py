@@ -90,7 +90,7 @@ def main(arguments):
     if len(arguments) != 2:
         raise SystemExit("usage: render.py GDS_FOLDER OUT_FOLDER")
     folder, out = arguments
-    for name in ("ota", "tgate", "caparray"):
+    for name in ("ota", "tgate", "caparray", "sc_integrator"):
         path = os.path.join(folder, name + ".gds")
         if not os.path.isfile(path):
             raise SystemExit("render.py: no %s" % path)
