@@ -62,9 +62,13 @@ are on ``dummy``, so the dummies extract as shorted capacitors and the
 schematic lists only the 12 active units.
 
 The cell is 85.74 um by 69.08 um, 5922.9 um2 by signoff's area figure. Seven
-metal2 buses in its lowest 6.6 um bring every net out to the left edge, where
-the block's trunk runs beside the array. No trunk may cross the array, which
-uses metal3 and metal4 throughout.
+metal2 buses in its lowest 6.6 um bring every net out to the left edge. A
+block taps them from below with metal3 trunks that end in this bus strip,
+1.34 um or more under the lowest capm and clear of the array's own metal3
+there (``strip`` in the returned dict, ``doc/anilay.rst``). No trunk may cross
+the units, which use metal3 and metal4 throughout. The integrator draws its
+own array from the same parameters with its nets on the buses
+(``doc/sc_integrator.rst``).
 
 Ports
 -----

@@ -13,8 +13,9 @@ choices. `doc/anilay.rst` is
 the package's reference. The first block built with the package is the
 load-compensated current-output OTA of *The CMOS amplifier in
 switched-capacitor circuits* (section 6.3.1). It serves a
-parasitic-insensitive switched-capacitor integrator with power-down, whose
-schematic, wake path and benches are built and whose layout is not yet.
+parasitic-insensitive switched-capacitor integrator with power-down and a
+fast wake path, laid out whole and signed off after extraction
+(`doc/sc_integrator.rst`).
 
 ## Set-up
 
@@ -23,7 +24,7 @@ root:
 
 | command | does |
 | --- | --- |
-| `make` | builds every layout (`build/mag`, `build/gds`), those of the OTA, the transmission gate, the capacitor array and the gallery, and every netlist (`build/spice`) from source, after checking each block's schematic against its `params.tcl` |
+| `make` | builds every layout (`build/mag`, `build/gds`), those of the OTA, the transmission gate, the capacitor array, the integrator and the gallery, and every netlist (`build/spice`) from source, after checking each block's schematic against its `params.tcl` |
 | `make test` | runs the unit tests (`tclsh tests/run.tcl`, ending with the line `N passed, N failed`), then `make check-rings`, then `signoff run signoff/sc_integrator.toml` |
 | `make check-rings` | runs the library's ring check (`checks/guard_rings.py`) on every built GDS against its schematic: every transistor in a closed tap ring of its type, and the device counts equal |
 
