@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] .. ota_sizing sweep.tcl]
 
 proc cases_usage {} {
-    puts stderr "usage: tclsh study/wake/cases.tcl RUNDIR \[-corners LIST\] \[-jobs N\]"
+    puts stderr "usage: tclsh study/wake/cases.tcl RUNDIR \[-corners LIST\] \[-jobs N\] \[-netlist PATH\]"
     exit 2
 }
 
@@ -23,6 +23,65 @@ proc without_kick {text} {
         error "the schematic has no single XMkick line"
     }
     return $text
+}
+
+set ports "vdd vss vin vcm phi1 phi2 rst pd ibias out"
+
+# an extracted integrator, refused unless it defines sc_integrator with the
+# schematic's ports in their order, since the benches connect by position
+proc read_netlist {path} {
+    global ports
+    if {![file isfile $path] || ![file readable $path]} {
+        error "netlist $path is missing or unreadable"
+    }
+    set text [read_text $path]
+    set found [regexp -all -inline -line {^\.subckt\s+sc_integrator\s.*$} $text]
+    if {[llength $found] != 1} {
+        error "netlist $path has [llength $found] .subckt sc_integrator lines, want one"
+    }
+    if {[lrange [lindex $found 0] 2 end] ne $ports} {
+        error "netlist $path: sc_integrator has ports '[lrange [lindex $found 0] 2 end]', want '$ports'"
+    }
+    return $text
+}
+
+# the one transistor of a netlist with ibias on its drain or source and
+# kickn on its gate, as {line name drain model}
+proc kick_device {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^(X\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sky130_fd_pr__[np]fet_\S+)} $line -> name drain gate source model]
+                && $gate eq "kickn" && "ibias" in [list $drain $source]} {
+            lappend found [list $line $name $drain $model]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "the netlist has [llength $found] transistors with ibias on drain or source and kickn on gate, want one"
+    }
+    return [lindex $found 0]
+}
+
+proc netlist_without_kick {text} {
+    set line [lindex [kick_device $text] 0]
+    set lines [split $text \n]
+    set index [lsearch -exact $lines $line]
+    return [join [lreplace $lines $index $index {* kick removed for the study}] \n]
+}
+
+# The kick operating point with its probe moved from the schematic's XMkick
+# to the extracted device. The probe reads the current into the drain, so
+# its sign turns over when extraction put ibias on the source.
+proc kick_probe {bench text} {
+    lassign [kick_device $text] line name drain model
+    set probe {@m.xdut.xmkick.msky130_fd_pr__pfet_g5v0d10v5[id]*1e6}
+    if {[string first $probe $bench] < 0} {
+        error "the kick bench has no probe $probe"
+    }
+    set scale 1e6
+    if {$drain ne "ibias"} {
+        set scale (-1e6)
+    }
+    return [string map [list $probe "@m.xdut.[string tolower $name].m$model\[id\]*$scale"] $bench]
 }
 
 proc write_cells {path kick} {
@@ -103,22 +162,37 @@ proc cases_main {arguments} {
     if {![llength $arguments] || [llength $arguments] % 2 != 1} cases_usage
     set rundir [file normalize [lindex $arguments 0]]
     set names {}
+    set netlist {}
     foreach {option value} [lrange $arguments 1 end] {
         switch -- $option {
             -corners { set names $value }
             -jobs { set ::jobs $value }
+            -netlist { set netlist [file normalize $value] }
             default cases_usage
         }
     }
     if {![string is integer -strict $::jobs] || $::jobs < 1} cases_usage
     set corners [select_corners $names]
+    set kick_bench [file join $root study wake kick.sp]
+    if {$netlist ne ""} {
+        set netlist_text [read_netlist $netlist]
+        set kick_text [kick_probe [read_text $kick_bench] $netlist_text]
+        set bare_text [netlist_without_kick $netlist_text]
+    }
 
     file mkdir $rundir
     write_text [file join $rundir .spiceinit] $spice_init
     set cells [file join $rundir cells.spice]
     set bare [file join $rundir cells_without_kick.spice]
-    write_cells $cells 1
-    write_cells $bare 0
+    if {$netlist eq ""} {
+        write_cells $cells 1
+        write_cells $bare 0
+    } else {
+        write_text $cells $netlist_text
+        write_text $bare $bare_text
+        set kick_bench [file join $rundir kick.source.sp]
+        write_text $kick_bench $kick_text
+    }
     set bench [file join $root benches integrator_wake.sp]
 
     set queue {}
@@ -126,7 +200,7 @@ proc cases_main {arguments} {
     foreach corner $corners {
         set name [dict get $corner name]
         set path [file join $rundir kick_$name.sp]
-        write_text $path [deck [file join $root study wake kick.sp] "kick current at $name" $corner 0 1 $cells {} {}]
+        write_text $path [deck $kick_bench "kick current at $name" $corner 0 1 $cells {} {}]
         lappend queue [list kick_$name $path]
         queue_run $rundir release_$name $corner $bench $cells {release {{down}}}
         queue_run $rundir nokick_$name $corner $bench $bare {}

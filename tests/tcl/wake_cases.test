@@ -63,5 +63,66 @@ case difference_from_log {
     expect_error {last_difference $scratch missing} "*"
 }
 
+set extracted_path [file join $::test_root tests cases wake extracted.spice]
+set extracted [read_text $extracted_path]
+set kick_line "X14 ibias kickn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 ad=0.145 pd=1.58 as=0.145 ps=1.58 w=0.5 l=3"
+set kick_bench [read_text [file join $::test_root study wake kick.sp]]
+
+case netlist_read {
+    expect {[read_netlist $extracted_path] eq $extracted} "netlist text changed"
+}
+
+case netlist_missing_or_garbled {
+    expect_error {read_netlist [file join $scratch nokit.spice]} "*nokit.spice is missing or unreadable*"
+    expect_error {read_netlist $scratch} "*is missing or unreadable*"
+    write_text [file join $scratch empty.spice] ""
+    expect_error {read_netlist [file join $scratch empty.spice]} "*has 0 .subckt sc_integrator lines, want one*"
+    write_text [file join $scratch swapped.spice] [string map {"pd ibias out" "pd out ibias"} $extracted]
+    expect_error {read_netlist [file join $scratch swapped.spice]} "*has ports 'vdd vss vin vcm phi1 phi2 rst pd out ibias'*"
+}
+
+# the option fails before any deck is written
+case netlist_option_missing_file {
+    set rundir [file join $scratch option_run]
+    expect_error {cases_main [list $rundir -netlist [file join $scratch nokit.spice]]} "*missing or unreadable*"
+    expect {![file exists $rundir]} "run folder made"
+}
+
+case kick_device_found_and_removed {
+    lassign [kick_device $extracted] line name drain model
+    expect {$line eq $kick_line} "found '$line'"
+    expect {$name eq "X14" && $drain eq "ibias" && $model eq "sky130_fd_pr__pfet_g5v0d10v5"} "$name $drain $model"
+    set text [netlist_without_kick $extracted]
+    set removed [lmap old [split $extracted \n] new [split $text \n] {expr {$old eq $new ? [continue] : [list $old $new]}}]
+    expect {$removed eq [list [list $kick_line {* kick removed for the study}]]} "changed: $removed"
+}
+
+case kick_device_none {
+    set text [string map [list $kick_line "* no kick"] $extracted]
+    expect_error {kick_device $text} "*has 0 transistors with ibias on drain or source and kickn on gate*"
+    expect_error {netlist_without_kick $text} "*has 0 transistors*"
+    expect_error {netlist_without_kick [netlist_without_kick $extracted]} "*has 0 transistors*"
+}
+
+case kick_device_two {
+    set second "X99 vdd kickn ibias vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=3"
+    set text [string map [list ".ends" "$second\n.ends"] $extracted]
+    expect_error {kick_device $text} "*has 2 transistors with ibias on drain or source and kickn on gate*"
+    expect_error {netlist_without_kick $text} "*has 2 transistors*"
+}
+
+case kick_probe_moved {
+    set text [kick_probe $kick_bench $extracted]
+    expect {[string first {let kick_ua = @m.xdut.x14.msky130_fd_pr__pfet_g5v0d10v5[id]*1e6} $text] >= 0} "probe not moved"
+    expect {[string first xmkick $text] < 0} "xmkick left"
+}
+
+# ibias on the source reads the kick as a negative drain current
+case kick_probe_on_source {
+    set text [kick_probe $kick_bench [string map [list "X14 ibias kickn vdd" "X14 vdd kickn ibias"] $extracted]]
+    expect {[string first {@m.xdut.x14.msky130_fd_pr__pfet_g5v0d10v5[id]*(-1e6)} $text] >= 0} "sign not turned"
+    expect_error {kick_probe "no probe\n" $extracted} "*the kick bench has no probe*"
+}
+
 file delete -force $scratch
 finish
