@@ -43,8 +43,9 @@ gives.
        1.48 us at every CI corner on the schematic (``signoff run`` of commit
        f8bb3b4). The early release is a listed case of
        ``study/wake/cases.tcl`` (``study/wake/results.md``): at every corner
-       the woken output stays 70 mV to 80 mV from the always-on output and
-       never settles. Extracted: 1.48 us at every CI corner in the
+       the woken output stays 70 mV to 80 mV from the always-on output on
+       the schematic, and 23 mV to 80 mV on the extracted integrator of
+       commit ef74dea, and never settles. Extracted: 1.48 us at every CI corner in the
        ``signoff run`` of commit 6f63806, on the extracted integrator.
    * - R2
      - A self-limiting kick on the bias line never releases, because its
@@ -187,8 +188,10 @@ gives.
        discharged. ``study/wake/cases.tcl`` raised both until the row was
        missed: the block accepts 600 ns with 0.5 pF, or 1 pF with 200 ns, at
        every CI corner (worst at ss_hot), on the schematic of commit
-       f8bb3b4, as ``doc/sc_integrator.rst`` states. The same bench passes
-       on the extracted integrator (``signoff run`` of commit 6f63806) with 200 ns and 0.5 pF.
+       f8bb3b4, and on the extracted integrator of commit ef74dea
+       (``study/wake/results.md``), as ``doc/sc_integrator.rst`` states.
+       ``integrator_wake`` passes on the extracted integrator
+       (``signoff run`` of commit 6f63806) with 200 ns and 0.5 pF.
    * - R13
      - No ``vin`` range is set, so the settling row can pass on small steps
        while a full-range step misses 400 ns. Charge sharing first moves

@@ -368,9 +368,11 @@ as 1 mV). If no transfer qualifies, the figure is the run's last transfer
 end plus one period, with ``wake_unmatched`` set.
 
 The listed cases below do not gate. They were run by ``tclsh
-study/wake/cases.tcl RUNDIR -jobs 6`` on the schematic of commit f8bb3b4
-(2026-12-25), which varies the wake bench and prints the table that
-``study/wake/results.md`` keeps.
+study/wake/cases.tcl RUNDIR -netlist build/extracted/sc_integrator.spice
+-jobs 3`` on the extracted integrator of commit ef74dea (2026-12-25), 70 runs,
+which varies the wake bench and prints the table that ``study/wake/results.md``
+keeps beside the same table on the schematic of commit f8bb3b4. Both the
+woken and the always-on instance are extracted.
 
 .. list-table::
    :header-rows: 1
@@ -388,15 +390,15 @@ study/wake/cases.tcl RUNDIR -jobs 6`` on the schematic of commit f8bb3b4
      - 12.33
      - 1.48
      - never
-     - 74.1
+     - 73.4
      - 1.48
      - 700
      - 2
    * - ss_cold
-     - 9.93
+     - 9.90
      - 1.48
      - never
-     - 79.9
+     - 79.6
      - never
      - 700
      - 2
@@ -404,37 +406,39 @@ study/wake/cases.tcl RUNDIR -jobs 6`` on the schematic of commit f8bb3b4
      - 7.15
      - 1.48
      - never
-     - 77.4
+     - 49.5
      - never
      - 600
      - 1
    * - ff_hot
-     - 13.83
+     - 13.82
      - 1.48
      - never
-     - 70.3
+     - 23.0
      - 1.48
-     - 700
+     - 600
      - 2
    * - ff_cold
      - 20.83
      - 1.48
      - never
-     - 70.6
+     - 70.1
      - 1.48
      - 700
      - 4
 
 The kick current is read at the operating point with ``rst`` and ``phi2``
 high and the reference on. Released together with ``pd``, ``rst`` opens
-while the OTA is still off, and the woken output stays 70 mV to 80 mV from
+while the OTA is still off, and the woken output stays 23 mV to 80 mV from
 the always-on output for the rest of the run (design review R1). Without the
 kick the ss corners never settle, because the bias is not back when ``rst``
 opens. The delay was raised in steps of 100 ns with 0.5 pF on the line, and
 the line capacitance in steps of 0.5, 1, 2 and 4 pF with a delay of 200 ns.
 The block therefore accepts a reference that starts up to 600 ns after
 ``pd`` falls with 0.5 pF on the line, or up to 1 pF of line capacitance with
-a start-up delay of 200 ns, at every CI corner.
+a start-up delay of 200 ns, at every CI corner. At ff_cold 4 pF was the
+largest line tried. Against the schematic only the largest delay at ff_hot
+changed, from 700 ns to 600 ns.
 
 Figures after extraction
 ------------------------
