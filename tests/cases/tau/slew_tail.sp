@@ -1,0 +1,12 @@
+ramp of 2.7 V/us from 1.5 V to 1.1 V, then a 37 ns exponential tail to 1.0 V
+
+Bout out 0 v = time < 100n ? 1.5 : (time < 248n ? 1.5 - 0.1/37n*(time - 100n) : 1.0 + 0.1*exp(-(time - 248n)/37n))
+
+.control
+tran 1n 2u
+let tau_out = v(out)
+set tau_from = 100n
+set tau_to = 2u
+source $ROOT/benches/measure/tau.sp
+.endc
+.end
