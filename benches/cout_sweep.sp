@@ -41,11 +41,13 @@ Vin4 vin4 vcm pwl(0 -2.0
 * ideal switches, the CS switch closed while phi2 is low
 .model closed_high sw vt={vdd/2} vh=0.1 ron=100 roff=1e12
 
-* Cin and CS are two 11 um units each, 0.4985 pF at tt. Cout is one square
-* capacitor whose side gives its value at tt from the model's area and
-* perimeter terms, 2.0 fF/um2 and 0.19 fF/um on the side less 0.025 um:
-* 22.2 um (1.0003 pF), 31.46 um (2.0002 pF), 38.57 um (3.0007 pF) and
-* 44.56 um (4.0006 pF).
+* Cin and CS are two 11 um units each. Each Cout is one square capacitor
+* whose side gives its value at tt by the area and perimeter terms of the
+* kit's ngspice model card (2.0 fF/um2 and 0.19 fF/um on the side less
+* 0.025 um): 22.2 um (1.0003 pF), 31.46 um (2.0002 pF), 38.57 um (3.0007 pF)
+* and 44.56 um (4.0006 pF). The continuous model that sign-off simulates has
+* an area term alone (2.0 fF/um2 on the side plus 0.15 um) and gives each of
+* them 0.05% to 0.1% less.
 
 * Cout 1 pF
 Xota1 vdd vss vcm vg1 out1 ibias1 pd ota
