@@ -1,0 +1,13 @@
+settling times falling with Cout, greatest at 1 pF and least at 4 pF
+
+Vdd vdd 0 3.3
+
+.control
+op
+let settling_1p_ns = 210
+let settling_2p_ns = 165
+let settling_3p_ns = 180
+let settling_4p_ns = 150
+* spread block of benches/cout_sweep.sp
+.endc
+.end

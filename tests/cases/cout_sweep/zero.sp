@@ -1,0 +1,13 @@
+a settling time of zero at 4 pF
+
+Vdd vdd 0 3.3
+
+.control
+op
+let settling_1p_ns = 150
+let settling_2p_ns = 180
+let settling_3p_ns = 165
+let settling_4p_ns = 0
+* spread block of benches/cout_sweep.sp
+.endc
+.end
