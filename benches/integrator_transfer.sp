@@ -24,11 +24,27 @@ Sreset load vcm phi1 0 closed_high
 Sload load out phi2 0 closed_high
 Cload load 0 {cload}
 
-* windows from the 50% point of the rising phi2 to 2 ns before it falls
+* Windows run from the 50% point of the rising phi2 to 2 ns before it falls.
+* The full-range transfer first moves out the wrong way as Cin's charge
+* reaches vg, so its slewing is measured from the lowest point of out.
 .control
 tran 0.5n 7u
 let slew_out = v(out)
-set slew_from = 4.5105u
+let slew_low_v = 1e9
+let slew_low_t = 4.5105u
+let k = 0
+while k < length(time)
+  if time[k] >= 4.5105u
+    if time[k] <= 4.988u
+      if slew_out[k] < slew_low_v
+        let slew_low_v = slew_out[k]
+        let slew_low_t = time[k]
+      end
+    end
+  end
+  let k = k + 1
+end
+set slew_from = "$&slew_low_t"
 set slew_to = 4.988u
 source $ROOT/benches/measure/slew.sp
 let tau_out = v(out)

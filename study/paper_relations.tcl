@@ -108,6 +108,27 @@ proc full_tau {cst cout cin ce b gm1} {
     expr {[transfer_load $cst $cout $cin $ce] / ([feedback_factor $cout $cin $ce] * $b * $gm1)}
 }
 
+# The same loop with the OTA's second pole p2: the slower of the two closed
+# loop poles, or their real part where they are complex.
+proc two_pole_tau {cst cout cin ce b gm1 p2} {
+    set loop [expr {[feedback_factor $cout $cin $ce] * $b * $gm1 / [transfer_load $cst $cout $cin $ce]}]
+    set discriminant [expr {1 - 4 * $loop / $p2}]
+    if {$discriminant >= 0} {
+        return [expr {2 / ($p2 * (1 - sqrt($discriminant)))}]
+    }
+    return [expr {2 / $p2}]
+}
+
+# p2 from the unity-gain loop of ota_ac: a phase margin of PM degrees at
+# the crossover wu puts p2 at wu / tan(90 - PM)
+proc second_pole {unity_mhz margin_deg} {
+    if {$unity_mhz <= 0 || $margin_deg <= 0 || $margin_deg >= 90} {
+        error "ota_ac: unity gain at $unity_mhz MHz and $margin_deg degrees give no second pole"
+    }
+    set pi [expr {acos(-1)}]
+    expr {2 * $pi * $unity_mhz * 1e6 / tan((90 - $margin_deg) * $pi / 180)}
+}
+
 # b I0 and gm1 from the OTA's operating point with its output held: the
 # supply carries I0 through the diodes and b I0 through the outputs
 proc amplifier {figures b} {
@@ -213,12 +234,16 @@ proc comparisons {inputs} {
         [paper_tau $cin $cload $b $gm1] $simulated]
     lappend rows [list integrator_tau_full "integrator, Cout [format %.2f [expr {$cout * 1e12}]] pF" \
         [full_tau $cload $cout $cin $ce $b $gm1] $simulated]
+    lappend rows [list integrator_tau_two_pole "integrator, Cout [format %.2f [expr {$cout * 1e12}]] pF" \
+        [two_pole_tau $cload $cout $cin $ce $b $gm1 $p2] $simulated]
 
     foreach c $loads {
         set simulated [expr {[figure $sweep tau_${c}p_ns cout_sweep] * 1e-9}]
         lappend rows [list sweep_tau "extracted OTA, b $b, Cout $c pF" [paper_tau $cin $cload $b $gm1] $simulated]
         lappend rows [list sweep_tau_full "extracted OTA, b $b, Cout $c pF" \
             [full_tau $cload [expr {$c * 1e-12}] $cin $ce $b $gm1] $simulated]
+        lappend rows [list sweep_tau_two_pole "extracted OTA, b $b, Cout $c pF" \
+            [two_pole_tau $cload [expr {$c * 1e-12}] $cin $ce $b $gm1 $p2] $simulated]
     }
     dict for {value figures} $sweeps {
         set variant [amplifier [dict get $variant_ops $value] $value]
@@ -230,6 +255,9 @@ proc comparisons {inputs} {
                 [paper_tau $cin $cload $value $variant_gm1] $simulated]
             lappend rows [list b_tau_full "schematic OTA, b $value, Cout $c pF" \
                 [full_tau $cload [expr {$c * 1e-12}] $cin $variant_ce $value $variant_gm1] $simulated]
+            lappend rows [list b_tau_two_pole "schematic OTA, b $value, Cout $c pF" \
+                [two_pole_tau $cload [expr {$c * 1e-12}] $cin $variant_ce $value $variant_gm1 \
+                    [dict get $variant_poles $value]] $simulated]
         }
     }
     return $rows
@@ -274,6 +302,8 @@ proc main {arguments} {
 
     # runs at tt on the extracted OTA and integrator
     set op [dict get [simulate $root $rundir op ota_op "--corner tt"] tt]
+    set loop [dict get [simulate $root $rundir ac ota_ac "--corner tt --at out_shift=0"] tt_out_shift_0]
+    set p2 [second_pole [figure $loop unity_gain_mhz ota_ac] [figure $loop phase_margin_deg ota_ac]]
     set ota [amplifier $op $b]
     set slews [simulate $root $rundir slew ota_slew "--corner tt --at cout=[join [lmap c $loads {string cat $c p}] ,]"]
     set transfer [dict get [simulate $root $rundir transfer integrator_transfer "--corner tt"] tt]
@@ -282,16 +312,20 @@ proc main {arguments} {
     set b_values {0.5 1 2}
     set sweeps [dict create]
     set variant_ops [dict create]
+    set variant_poles [dict create]
     foreach value $b_values {
         set copy [file join $rundir b_$value tree]
         variant_tree $root $copy $value
         dict set sweeps $value [dict get [simulate $copy $rundir b_$value cout_sweep "--corner tt --schematic"] tt]
         dict set variant_ops $value [dict get [simulate $copy $rundir b_op_$value ota_op "--corner tt --schematic"] tt]
+        set variant_loop [dict get [simulate $copy $rundir b_ac_$value ota_ac "--corner tt --schematic --at out_shift=0"] tt_out_shift_0]
+        dict set variant_poles $value [second_pole [figure $variant_loop unity_gain_mhz ota_ac] \
+            [figure $variant_loop phase_margin_deg ota_ac]]
     }
 
     set inputs [dict create commit $commit date $date ota $ota cin $cin cout $cout_block cload $cload \
         loads $loads slews $slews transfer $transfer sweep $sweep sweeps $sweeps variant_ops $variant_ops \
-        terms $terms]
+        terms $terms p2 $p2 variant_poles $variant_poles]
     set text [report $inputs]
     set channel [open $doc w]
     puts -nonewline $channel $text
@@ -318,6 +352,10 @@ set groups {
         title "Settling time constant of the extracted integrator, CT / (beta b gm1)"
         unit ns scale 1e9
     }
+    integrator_tau_two_pole {
+        title "Settling time constant of the extracted integrator with the second pole"
+        unit ns scale 1e9
+    }
     sweep_tau {
         title "Settling time constant over Cout, (Cin + CST) / (b gm1)"
         unit ns scale 1e9
@@ -326,12 +364,20 @@ set groups {
         title "Settling time constant over Cout, CT / (beta b gm1)"
         unit ns scale 1e9
     }
+    sweep_tau_two_pole {
+        title "Settling time constant over Cout with the second pole"
+        unit ns scale 1e9
+    }
     b_tau {
         title "Settling time constant over b and Cout, (Cin + CST) / (b gm1)"
         unit ns scale 1e9
     }
     b_tau_full {
         title "Settling time constant over b and Cout, CT / (beta b gm1)"
+        unit ns scale 1e9
+    }
+    b_tau_two_pole {
+        title "Settling time constant over b and Cout with the second pole"
         unit ns scale 1e9
     }
 }
@@ -356,7 +402,8 @@ proc report {inputs} {
         [list Ce "[format %.1f [expr {[dict get $ota ce] * 1e15}]] fF" "input capacitance of \`\`ota_op\`\` at 100 kHz, extracted OTA"] \
         [list Cin "[format %.1f [expr {$cin * 1e15}]] fF" "two 11 um MiM units by the kit's typical terms"] \
         [list Cout "[format %.1f [expr {$cout * 1e15}]] fF" "eight units, the block's Cout"] \
-        [list CST "[format %.1f [expr {$cload * 1e15}]] fF" "the sampling load on \`\`out\`\` in phase 2, CS being switched out"]]]
+        [list CST "[format %.1f [expr {$cload * 1e15}]] fF" "the sampling load on \`\`out\`\` in phase 2, CS being switched out"] \
+        [list p2 "[format %.1f [expr {$p2 / (2 * acos(-1)) * 1e-6}]] MHz" "crossover and phase margin of \`\`ota_ac\`\`, extracted OTA"]]]
 
     set missed {}
     dict for {group spec} $groups {
