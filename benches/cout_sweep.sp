@@ -144,6 +144,26 @@ let settle_out = v(out4)
 source $ROOT/benches/measure/settling.sp
 let settling_4p_ns = settling_ns
 
+* time constant of each copy on the last transfer, a step of 0.1 V
+set tau_from = 12.5105u
+set tau_to = 12.988u
+let tau_out = v(out1)
+source $ROOT/benches/measure/tau.sp
+let tau_1p_ns = tau_ns
+let tau_out = v(out2)
+source $ROOT/benches/measure/tau.sp
+let tau_2p_ns = tau_ns
+let tau_out = v(out3)
+source $ROOT/benches/measure/tau.sp
+let tau_3p_ns = tau_ns
+let tau_out = v(out4)
+source $ROOT/benches/measure/tau.sp
+let tau_4p_ns = tau_ns
+print tau_1p_ns
+print tau_2p_ns
+print tau_3p_ns
+print tau_4p_ns
+
 * spread over Cout
 let sweep_count = 0
 let sweep_count = length(settling_1p_ns) + length(settling_2p_ns) + length(settling_3p_ns) + length(settling_4p_ns)
@@ -168,25 +188,5 @@ print settling_2p_ns
 print settling_3p_ns
 print settling_4p_ns
 print settling_spread_pct
-
-* time constant of each copy on the last transfer, a step of 0.1 V
-set tau_from = 12.5105u
-set tau_to = 12.988u
-let tau_out = v(out1)
-source $ROOT/benches/measure/tau.sp
-let tau_1p_ns = tau_ns
-let tau_out = v(out2)
-source $ROOT/benches/measure/tau.sp
-let tau_2p_ns = tau_ns
-let tau_out = v(out3)
-source $ROOT/benches/measure/tau.sp
-let tau_3p_ns = tau_ns
-let tau_out = v(out4)
-source $ROOT/benches/measure/tau.sp
-let tau_4p_ns = tau_ns
-print tau_1p_ns
-print tau_2p_ns
-print tau_3p_ns
-print tau_4p_ns
 .endc
 .end

@@ -503,6 +503,67 @@ disabled current to 1.49 nA at ff_hot. The extracted devices carry their
 drawn junction areas and perimeters, which the schematic leaves out, and the
 disabled current is made of junction and sub-threshold leakage.
 
+Settling over Cout
+------------------
+
+``benches/cout_sweep.sp`` rebuilds the integrator four times around the
+extracted OTA, with kit MiM capacitors for Cout of 1, 2, 3 and 4 pF (single
+squares of 22.2, 31.46, 38.57 and 44.56 um), Cin and CS of two 11 um units
+each, ideal switches and the step bench's clocks and sampling load. Each
+copy's input is scaled by Cout/(4 Cin), so every output walks the step
+bench's staircase. It prints the worst settling of each copy and
+``settling_spread_pct``, (max - min)/min, which the stretch row
+``settling_spread`` reads. The figures come from ``signoff sim
+signoff/sc_integrator.toml cout_sweep -j 3`` on commit 7d9a4af.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 28
+
+   * - corner
+     - 1 pF, ns
+     - 2 pF, ns
+     - 3 pF, ns
+     - 4 pF, ns
+     - spread, %
+   * - tt
+     - 193.3
+     - 191.9
+     - 207.1
+     - 227.2
+     - 18.4
+   * - ss_cold
+     - 211.4
+     - 221.7
+     - 247.6
+     - 278.7
+     - 31.8, missed
+   * - ss_hot
+     - 303.8
+     - 303.1
+     - 325.1
+     - 353.0
+     - 16.5
+   * - ff_hot
+     - 193.8
+     - 182.6
+     - 189.4
+     - 202.0
+     - 10.7
+   * - ff_cold
+     - 131.1
+     - 129.8
+     - 140.7
+     - 154.7
+     - 19.1
+
+The stretch row is missed at ss_cold, where settling grows with Cout from
+211 ns to 279 ns. It gates nothing. Because the 4 pF copy's input reaches
+``vcm`` ± 2.0 V, past the supplies, the bench's ideal switches pass inputs
+that the block's own switches could not. ``doc/paper_relations.rst``
+compares the settling time constant of the same copies with the reference
+paper's relation.
+
 Fault mirror_half_ratio
 -----------------------
 

@@ -1,7 +1,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 proc usage {} {
-    puts stderr "usage: tclsh study/paper_relations.tcl RUNDIR \[-jobs N\] \[-doc PATH\]"
+    puts stderr "usage: tclsh study/paper_relations.tcl RUNDIR \[-jobs N\] \[-doc PATH\] \[-reuse 1\]"
     exit 2
 }
 
@@ -37,15 +37,22 @@ proc figure {figures name where} {
 }
 
 # one signoff sim run of a project tree in its own folder; the figures of
-# each corner and value of --at, keyed by the run folder's name
+# each corner and value of --at, keyed by the run folder's name. signoff sim
+# exits non-zero where a row is missed, as the b = 2 variant misses phase
+# margin, so a run counts as failed only when it leaves no run log or its
+# output names an ngspice error; a figure that a run did not print fails
+# where it is read.
 proc simulate {tree rundir name bench arguments} {
-    global jobs
+    global jobs reuse
     set out [file join $rundir $name]
-    set status [catch {
-        exec sh -c "cd [list $tree] && signoff sim signoff/sc_integrator.toml $bench --out [list $out] -j $jobs $arguments" 2>@1
-    } output]
+    set output ""
+    if {!$reuse} {
+        catch {
+            exec sh -c "cd [list $tree] && signoff sim signoff/sc_integrator.toml $bench --out [list $out] -j $jobs $arguments" 2>@1
+        } output
+    }
     set logs [glob -nocomplain -directory [file join $out spec $bench] */run.log]
-    if {$status || ![llength $logs]} {
+    if {![llength $logs] || [string match -nocase "*ngspice*error*" $output]} {
         error "signoff sim $bench $arguments failed:\n[join [lrange [split $output \n] end-10 end] \n]"
     }
     set runs [dict create]
@@ -264,22 +271,33 @@ proc comparisons {inputs} {
 }
 
 proc main {arguments} {
-    global root jobs
+    global root jobs reuse
     if {![llength $arguments] || [llength $arguments] % 2 != 1} usage
     set rundir [file normalize [lindex $arguments 0]]
     set jobs 4
+    set reuse 0
     set doc [file join $root doc paper_relations.rst]
     foreach {option value} [lrange $arguments 1 end] {
         switch -- $option {
             -jobs { set jobs $value }
             -doc { set doc [file normalize $value] }
+            -reuse { set reuse $value }
             default usage
         }
     }
-    if {![string is integer -strict $jobs] || $jobs < 1} usage
+    if {![string is integer -strict $jobs] || $jobs < 1 || ![string is boolean -strict $reuse]} usage
     file mkdir $rundir
-    set commit [string trim [exec git -C $root rev-parse --short HEAD]]
-    set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+    # the commit and date of the simulations, kept with their logs
+    set stamp [file join $rundir commit.txt]
+    if {!$reuse} {
+        set channel [open $stamp w]
+        puts $channel "[string trim [exec git -C $root rev-parse --short HEAD]] [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
+        close $channel
+    }
+    lassign [read_text $stamp] commit date
+    if {$date eq {}} {
+        error "$stamp does not hold a commit and a date"
+    }
 
     # the same sizes as the blocks
     namespace eval anilay {}
@@ -302,7 +320,7 @@ proc main {arguments} {
 
     # runs at tt on the extracted OTA and integrator
     set op [dict get [simulate $root $rundir op ota_op "--corner tt"] tt]
-    set loop [dict get [simulate $root $rundir ac ota_ac "--corner tt --at out_shift=0"] tt_out_shift_0]
+    set loop [dict get [simulate $root $rundir ac ota_ac "--corner tt --at out_shift=0"] tt_out_shift_0.0]
     set p2 [second_pole [figure $loop unity_gain_mhz ota_ac] [figure $loop phase_margin_deg ota_ac]]
     set ota [amplifier $op $b]
     set slews [simulate $root $rundir slew ota_slew "--corner tt --at cout=[join [lmap c $loads {string cat $c p}] ,]"]
@@ -314,11 +332,13 @@ proc main {arguments} {
     set variant_ops [dict create]
     set variant_poles [dict create]
     foreach value $b_values {
-        set copy [file join $rundir b_$value tree]
-        variant_tree $root $copy $value
+        set copy [file join $rundir tree_$value]
+        if {!$reuse} {
+            variant_tree $root $copy $value
+        }
         dict set sweeps $value [dict get [simulate $copy $rundir b_$value cout_sweep "--corner tt --schematic"] tt]
         dict set variant_ops $value [dict get [simulate $copy $rundir b_op_$value ota_op "--corner tt --schematic"] tt]
-        set variant_loop [dict get [simulate $copy $rundir b_ac_$value ota_ac "--corner tt --schematic --at out_shift=0"] tt_out_shift_0]
+        set variant_loop [dict get [simulate $copy $rundir b_ac_$value ota_ac "--corner tt --schematic --at out_shift=0"] tt_out_shift_0.0]
         dict set variant_poles $value [second_pole [figure $variant_loop unity_gain_mhz ota_ac] \
             [figure $variant_loop phase_margin_deg ota_ac]]
     }
@@ -381,7 +401,52 @@ set groups {
         unit ns scale 1e9
     }
 }
-set explanations [dict create]
+set explanations [dict create \
+    integrator_slew {Integrator slewing. The pair is fully switched only while
+vg lies more than about I0/gm1 (0.18 V) from vcm. In the full-range transfer
+vg starts about 0.25 V from vcm, after Cin's charge and the sampling load's
+charge have reached it, and within some 20 ns it is back inside that range.
+Over the 20% to 60% part of the output's rise the OTA delivers less than
+b I0, so the measured rate is mostly linear settling. The output also carries
+the bottom plates of Cout and CS, which CT leaves out and which slow the rise
+further.} \
+    integrator_tau {The paper's form, extracted integrator.
+(Cin + CST)/(b gm1) is the limit of the section 5.2 form CT/(beta b gm1) for
+Cout much larger than Cin + Ce, with the input capacitance Ce left out. At
+the block's Cout of four times Cin, beta is 0.77 and CT is close to
+Cin + CST, so the paper's form is short by about the factor beta.} \
+    b_tau {The paper's form over b. As for the block, the paper's form leaves
+out Ce and the finite Cout. At b of 0.5 the loop is slow enough that the
+one-pole picture holds and the miss is that of the left-out capacitance,
+largest at 1 pF where beta is lowest. At b of 2 the OTA's phase margin in
+unity gain falls to about 41 degrees on the schematic, so the integrator's
+loop is near its underdamped limit, and the fitted time constant does not
+follow Cout in either direction.} \
+    b_tau_full {The section 5.2 form over b. At b of 1 the copies settle about
+20% faster than CT/(beta b gm1), because the OTA's second pole at the
+pfet mirror nodes lies only a few times above the integrator's loop
+bandwidth and moves the slower closed-loop pole above beta b gm1/CT. The
+two-pole form holds within 8% on the schematic at b of 0.5 and 1. At b of 2
+the loop is close to underdamped, as above, and the fit scatters about
+both forms.} \
+    sweep_tau_full {The section 5.2 form over Cout, extracted OTA. The copies
+settle 23% to 31% faster than CT/(beta b gm1), for the reason given for b
+above: the second pole raises the slower closed-loop pole. The speed-up grows
+with Cout because the loop bandwidth beta b gm1/CT grows with Cout.} \
+    sweep_tau_two_pole {The two-pole form over Cout, extracted OTA. The second
+pole is taken as a single real pole at the frequency that gives ota_ac's
+phase margin. In the extracted OTA part of that phase loss comes from the
+pole-zero pair of the nfet mirror's path to the output and from the wiring
+on pa, pb and nm, which speeds the closed loop less than one real pole at
+that frequency would. The simulation lies between the one-pole and the
+two-pole forms.} \
+    integrator_tau_two_pole {The two-pole form, extracted integrator. Besides
+the overstated second pole of the extracted OTA (see the form over Cout),
+the block's own wiring adds to Ce at vg and to CST at out (86 fF and 121 fF
+of wiring in doc/sc_integrator.rst, partly to other signal nets), which the
+inputs leave out and which slow the loop. The one-pole section 5.2 form
+comes within 2% of the block because the two effects cancel, which is no
+sign that the second pole has no effect.}]
 
 proc report {inputs} {
     global groups explanations
@@ -390,8 +455,9 @@ proc report {inputs} {
     set text "Relations of the reference paper against simulation\n"
     append text [string repeat = 51]\n\n
     append text "This file is generated by \`\`study/paper_relations.tcl\`\` and is not edited by\n"
-    append text "hand. It was written by \`\`tclsh study/paper_relations.tcl RUNDIR\`\` on\n"
-    append text "commit $commit ($date). Every simulation ran through \`\`signoff sim\`\` at tt.\n\n"
+    append text "hand. Its simulations were run by \`\`tclsh study/paper_relations.tcl RUNDIR\`\`\n"
+    append text "on commit $commit ($date), each through \`\`signoff sim\`\` at tt, and the\n"
+    append text "file was written from their logs.\n\n"
 
     append text "Inputs\n------\n\n"
     set b [dict get $ota b]
@@ -427,6 +493,15 @@ proc report {inputs} {
         append text $title\n[string repeat - [string length $title]]\n\n
         append text [table "" [list condition "predicted, $unit" "simulated, $unit" ratio] $lines]
     }
+
+    set settling [lmap c $loads {figure $sweep settling_${c}p_ns cout_sweep}]
+    lassign [spread $settling] least greatest percent
+    append text "Settling over Cout\n------------------\n\n"
+    append text "In the same \`\`cout_sweep\`\` run the worst transfers settle in\n"
+    append text "[join [lmap c $loads value $settling {format "%.1f ns (%s pF)" $value $c}] {, }],\n"
+    append text "from [format %.1f $least] ns to [format %.1f $greatest] ns, a spread of\n"
+    append text "[format %.1f $percent]% at tt. The stretch row \`\`settling_spread\`\` reads\n"
+    append text "the same figure from the bench at every CI corner in \`\`signoff run\`\`.\n\n"
 
     set missed [lsort -unique $missed]
     if {[llength $missed]} {
