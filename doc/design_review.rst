@@ -153,7 +153,14 @@ gives.
      - b I0 / Cout is compared with the OTA alone driving 1 pF to 4 pF. The
        integrator's slewing is compared with the transfer-phase load of
        section 5.2.
-     - Not built yet (pending row ``anilay:study:paper_relations``).
+     - ``study/paper_relations.tcl`` and its generated table
+       ``doc/paper_relations.rst``: the OTA alone slews at 0.95 to 0.97 of
+       b I0/Cout from 1 pF to 4 pF, and the extracted integrator's full-range
+       transfer rises at 0.65 of b I0/CT, because the pair leaves full
+       switching within about 20 ns; the document gives the reason for every
+       comparison that differs by more than 20%. ``tests/tcl/slew.test``,
+       ``tests/tcl/tau.test`` and ``tests/tcl/paper_relations.test`` hold the
+       fits and the relations against known answers.
    * - R10
      - With the nfet mirror gates on the bias line, M3a's current flows into
        the bias diode and the gain and unity-gain frequency collapse.
