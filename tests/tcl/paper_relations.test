@@ -9,14 +9,14 @@ file mkdir $scratch
 # run logs
 
 case figures_read {
-    set figures [read_figures [file join $cases run.log]]
+    set figures [read_figures [file join $cases run_log.txt]]
     expect {[lsort [dict keys $figures]] eq {ce_ff gm_us source_ua supply_ua}} "names [dict keys $figures]"
     expect_near [dict get $figures gm_us] 53.621434046 1e-9 "gm_us"
 }
 
 case figures_garbled_or_missing {
-    expect_error {read_figures [file join $cases garbled.log]} "*cannot read 'gm_us = nan(ind)'*"
-    expect_error {read_figures [file join $cases none.log]} "*cannot read*none.log*"
+    expect_error {read_figures [file join $cases garbled_log.txt]} "*cannot read 'gm_us = nan(ind)'*"
+    expect_error {read_figures [file join $cases none.txt]} "*cannot read*none.txt*"
     expect_error {figure [dict create a 1] gm_us ota_op} "*ota_op printed no gm_us*"
 }
 
