@@ -384,6 +384,17 @@ ff_cold (59.77 tt, 59.22 ss_cold, 62.29 ss_hot, 60.75 ff_hot). The offset
 row gives the figures of the table below to 0.01 mV, worst -14.24 mV at
 ff_hot.
 
+.. figure:: plots/loop_gain_tt.png
+
+   Loop gain of ``ota_ac`` at tt with ``out`` at ``vcm``, from the run above,
+   drawn by ``$PYTHON_EXE doc/plots/plots.py build/signoff/sc_integrator/spec
+   doc/plots`` (needs matplotlib).
+
+.. figure:: plots/offset_ff_hot.png
+
+   The 200 offset samples of ``ota_offset`` at ff_hot in the same run, drawn
+   by the same script. Mean - 3 sigma is the -14.24 mV of the offset row.
+
 Sign-off run of 2026-12-25, redrawn in rows
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 

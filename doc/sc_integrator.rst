@@ -503,6 +503,20 @@ disabled current to 1.49 nA at ff_hot. The extracted devices carry their
 drawn junction areas and perimeters, which the schematic leaves out, and the
 disabled current is made of junction and sub-threshold leakage.
 
+.. figure:: plots/settling_ss_hot.png
+
+   The worst transfer at ss_hot on the extracted integrator, from the step
+   bench's run in the ``signoff run`` of commit 6f63806, drawn by ``$PYTHON_EXE
+   doc/plots/plots.py build/signoff/sc_integrator/spec doc/plots`` (needs
+   matplotlib). The output first moves the wrong way as the sampling load and
+   Cin share their charge, slews, and is within 0.1% of its step at 368.6 ns.
+
+.. figure:: plots/wake_tt.png
+
+   The wake bench at tt in the same run, drawn by the same script: ``pd``
+   falls at 2.51 us, and from the first transfer after ``rst`` falls the woken
+   output follows the always-on instance.
+
 Settling over Cout
 ------------------
 
