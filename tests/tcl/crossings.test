@@ -8,10 +8,10 @@ case corners_read {
     set corners [read_corners [file join $cases config.toml]]
     expect {[llength $corners] == 2} "[llength $corners] corners"
     lassign $corners slow fast
-    expect {[dict get $slow res] eq "nom" && [dict get $slow iref] == 0.8} "slow_low: $slow"
-    expect {[dict get $fast res] eq "high" && [dict get $fast temp] == 125 && [dict get $fast iref] == 1.2} "fast_rc: $fast"
-    expect_error {read_corners [file join $cases no_temp.toml]} "*a corner has no temp*"
-    expect_error {read_corners [file join $cases none.toml]} "*cannot read*"
+    expect {[dict get $slow res] eq "nom" && [dict get $slow iref_scale] == 0.8} "slow_low: $slow"
+    expect {[dict get $fast res] eq "high" && [dict get $fast temp] == 125 && [dict get $fast iref_scale] == 1.2} "fast_rc: $fast"
+    expect_error {read_corners [file join $cases no_temp.toml]} "*a corner of*no_temp.toml has no temp*"
+    expect_error {read_corners [file join $cases none.toml]} "*couldn't open*none.toml*"
 }
 
 case limits_read {
@@ -44,7 +44,7 @@ case values_read {
     expect {[dict get $values {settling fast_rc}] eq {228.6}} "settling"
     expect_error {read_values [file join $cases garbled.csv]} "*'nan(ind)' is not a number*"
     expect_error {read_values [file join $cases headless.csv]} "*does not start with the values header*"
-    expect_error {read_values [file join $cases none.csv]} "*cannot read*"
+    expect_error {read_values [file join $cases none.csv]} "*couldn't open*none.csv*"
 }
 
 finish
