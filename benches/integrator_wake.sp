@@ -48,6 +48,7 @@ let wake_out = v(out)
 let wake_ref = v(out_on)
 let wake_clock = v(phi2)
 let wake_pd = v(pd)
+let wake_reset = v(rst)
 let wake_high = vecmax(v(phi2))
 source $ROOT/benches/measure/wake.sp
 .endc

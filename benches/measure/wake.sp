@@ -41,6 +41,16 @@ if wake_high <= 0
   quit 1
 end
 
+* a reset held after pd falls, optional: no transfer under it is judged
+let wake_held = 0
+let wake_held = length(wake_reset)
+if wake_held > 0
+  if wake_held <> wake_points
+    echo "wake.sp: error: no vector wake_reset over the transient in plot $curplot"
+    quit 1
+  end
+end
+
 * settings a bench may give as control variables (set wake_guard = 5n)
 let wake_tolerance = 1e-3
 if $?wake_tolerance
@@ -78,6 +88,28 @@ end
 if wake_down < 0
   echo "wake.sp: error: pd does not fall in plot $curplot"
   quit 1
+end
+
+* the reset's last fall through half the high level
+let wake_release = wake_down
+if wake_held > 0
+  let wake_release = -1
+  let wake_i = 0
+  while wake_i < wake_points - 1
+    if wake_reset[wake_i] >= wake_half
+      if wake_reset[wake_i + 1] < wake_half
+        let wake_release = wake_t[wake_i] + (wake_reset[wake_i] - wake_half)/(wake_reset[wake_i] - wake_reset[wake_i + 1])*(wake_t[wake_i + 1] - wake_t[wake_i])
+      end
+    end
+    let wake_i = wake_i + 1
+  end
+  if wake_reset[wake_points - 1] >= wake_half
+    echo "wake.sp: error: the reset is still high at the end of plot $curplot"
+    quit 1
+  end
+  if wake_release < wake_down
+    let wake_release = wake_down
+  end
 end
 
 * One sample per phase 2, taken wake_guard before the clock starts to fall
@@ -159,16 +191,23 @@ end
 
 * the first transfer from which on every sample is in its band
 let wake_settled = -1
+let wake_judged = 0
 let wake_j = wake_first
 while wake_j < wake_samples
+  let wake_number = wake_j - wake_first + 1
+  let wake_end_us = wake_end[wake_j]*1e6
+  if wake_end[wake_j] <= wake_release
+    echo "wake.sp: transfer $&wake_number ends at $&wake_end_us us under the reset, not judged"
+    let wake_j = wake_j + 1
+    continue
+  end
+  let wake_judged = wake_judged + 1
   let wake_step = abs(wake_always[wake_j] - wake_always[wake_j - 1])
   if wake_step < wake_least_step
     let wake_step = wake_least_step
   end
   let wake_band = wake_tolerance*wake_step
   let wake_difference = abs(wake_woken[wake_j] - wake_always[wake_j])
-  let wake_number = wake_j - wake_first + 1
-  let wake_end_us = wake_end[wake_j]*1e6
   let wake_difference_mv = wake_difference*1e3
   let wake_band_mv = wake_band*1e3
   if wake_difference <= wake_band
@@ -181,6 +220,11 @@ while wake_j < wake_samples
     let wake_settled = -1
   end
   let wake_j = wake_j + 1
+end
+
+if wake_judged < 2
+  echo "wake.sp: error: only $&wake_judged transfers end after the reset falls, 2 or more are needed"
+  quit 1
 end
 
 * figures; a wake that never settles is the run's last transfer plus one period

@@ -54,7 +54,7 @@ set inverter_p [single ota_pup pfet IP inv_p {gate pd drain pdb source vdd}]
 # that every mirror node is one trunk over its cells. The power-down nets
 # and the supplies take one trunk for each group of cells, joined on metal4
 # above the block, and the first listed runs to the top edge as the pin.
-set placed [anilay::place_rows -shifts {0 0 14.3 0 10.5} -rows [list \
+set placed [anilay::place_rows -shifts {0 0 14.3 0 0} -rows [list \
     [list $tail] \
     [list $pair $switch $pull_bias $inverter_n] \
     [list $pull_b $pull_n $pull_a] \

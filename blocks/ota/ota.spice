@@ -6,9 +6,9 @@
 .param bias_w=2 bias_l=2 bias_nf=1
 .param tail_w=2 tail_l=2 tail_nf=10
 .param pair_w=3.5 pair_l=4 pair_nf=4
-.param pmirror_w=1.5 pmirror_l=3 pmirror_nf=2
-.param pout_w=1.5 pout_l=3 pout_nf=2
-.param nmirror_w=0.75 nmirror_l=3.5 nmirror_nf=2
+.param pmirror_w=1.85 pmirror_l=3 pmirror_nf=2
+.param pout_w=1.85 pout_l=3 pout_nf=2
+.param nmirror_w=0.6 nmirror_l=3.75 nmirror_nf=4
 .param sw_bias_w=1 sw_bias_l=1 sw_bias_nf=1
 .param pull_bias_w=0.5 pull_bias_l=1 pull_bias_nf=1
 .param pull_p_w=0.5 pull_p_l=1 pull_p_nf=1
@@ -39,7 +39,6 @@ XM5 out nm vss vss sky130_fd_pr__nfet_g5v0d10v5 w={nmirror_w*nmirror_nf} l={nmir
 XMdt tail vss tail vss sky130_fd_pr__nfet_g5v0d10v5 w={pair_w*4} l={pair_l} nf=4
 XMdl tail vss tail vss sky130_fd_pr__nfet_g5v0d10v5 w={tail_w*2} l={tail_l} nf=2
 XMdb nbias vss nbias vss sky130_fd_pr__nfet_g5v0d10v5 w={bias_w*1} l={bias_l} nf=1
-XMdn out vss out vss sky130_fd_pr__nfet_g5v0d10v5 w={nmirror_w*2} l={nmirror_l} nf=2
 XMda out vdd out vdd sky130_fd_pr__pfet_g5v0d10v5 w={pmirror_w*2} l={pmirror_l} nf=2
 XMdm nm vdd nm vdd sky130_fd_pr__pfet_g5v0d10v5 w={pmirror_w*2} l={pmirror_l} nf=2
 

@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
-# usage: study/ota_sizing/extracted.sh RUNDIR NAME [GROUP.KEY=VALUE ...]
+# usage: study/ota_sizing/extracted.sh RUNDIR NAME [GROUP.KEY=VALUE ...] [shifts=X,X,X,X,X]
 set -euo pipefail
 
 if [ $# -lt 2 ]; then
-    echo "usage: study/ota_sizing/extracted.sh RUNDIR NAME [GROUP.KEY=VALUE ...]" >&2
+    echo "usage: study/ota_sizing/extracted.sh RUNDIR NAME [GROUP.KEY=VALUE ...] [shifts=X,X,X,X,X]" >&2
     exit 2
 fi
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -14,7 +14,16 @@ tree=$rundir/$name
 
 # changes, read before anything is copied
 changes=()
+shifts=""
 for change in "$@"; do
+    if [[ $change =~ ^shifts= ]]; then
+        if ! [[ $change =~ ^shifts=([0-9]+(\.[0-9]+)?(,[0-9]+(\.[0-9]+)?){4})$ ]]; then
+            echo "extracted.sh: cannot read '$change', want shifts= and five row shifts in um, comma-separated" >&2
+            exit 2
+        fi
+        shifts=${BASH_REMATCH[1]//,/ }
+        continue
+    fi
     if ! [[ $change =~ ^([a-z_]+)\.(w|l|nf)=([0-9]+(\.[0-9]+)?)$ ]]; then
         echo "extracted.sh: cannot read '$change', want GROUP.KEY=VALUE with KEY w, l or nf" >&2
         exit 2
@@ -37,22 +46,30 @@ for change in "${changes[@]}"; do
         || { echo "extracted.sh: no ${group}_$key in ota.spice" >&2; exit 1; }
 done
 
-# layout, extraction and the study's benches on the extracted OTA
+if [ -n "$shifts" ]; then
+    layout=$tree/blocks/ota/layout.tcl
+    sed -i -E "s/-shifts \{[^}]*\}/-shifts {$shifts}/" "$layout"
+    grep -qF -- "-shifts {$shifts}" "$layout" || { echo "extracted.sh: no -shifts in layout.tcl" >&2; exit 1; }
+fi
+
+# Only the OTA is built, because the integrator places it by its pins, which
+# a candidate may move.
 cd "$tree"
-make > "$rundir/$name.make.txt" 2>&1 || { tail -20 "$rundir/$name.make.txt"; exit 1; }
+make build/params/ota.ok build/spice/ota.spice build/gds/ota.gds > "$rundir/$name.make.txt" 2>&1 \
+    || { tail -20 "$rundir/$name.make.txt"; exit 1; }
 signoff sim study/ota_sizing/transfer.toml transfer > "$rundir/$name.transfer.txt" 2>&1 \
     || { tail -20 "$rundir/$name.transfer.txt"; exit 1; }
 # a missed row ends signoff sim with a failure, so the run is judged by its figures
 signoff sim signoff/sc_integrator.toml ota_ac > "$rundir/$name.ac.txt" 2>&1 || true
 values=build/signoff/sc_integrator.sim.ota_ac/spec/values.csv
-if [ ! -f "$values" ] || [ "$(grep -c '^dc_gain,\|^phase_margin,' "$values")" != 20 ]; then
+if [ ! -f "$values" ] || [ "$(grep -c '^dc_gain,\|^dc_gain_low_supply,\|^phase_margin,' "$values")" != 28 ]; then
     tail -20 "$rundir/$name.ac.txt"
-    echo "extracted.sh: ota_ac did not give 15 gains and 5 phase margins" >&2
+    echo "extracted.sh: ota_ac did not give 21 gains and 7 phase margins" >&2
     exit 1
 fi
 
 # figures
-for corner in tt ss_cold ss_hot ff_hot ff_cold; do
+for corner in tt ss_cold ss_hot ff_hot ff_cold ff_3v0_hot_iref_high ss_rc_low_iref_high; do
     log=build/signoff/ota_transfer.sim.transfer/spec/transfer/$corner/run.log
     value=$(sed -n 's/^settling_ns = \([-+0-9.eE]*\)$/\1/p' "$log" 2>/dev/null)
     if [ -z "$value" ]; then

@@ -7,14 +7,18 @@ set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/t
 # corners of the limits file
 case corners_of_limits {
     set corners [read_corners [file join $::test_root signoff sc_integrator.limits.toml]]
-    expect {[llength $corners] == 5} "[llength $corners] corners"
+    expect {[llength $corners] == 7} "[llength $corners] corners"
     set names [lmap corner $corners {dict get $corner name}]
-    expect {$names eq {tt ss_cold ss_hot ff_hot ff_cold}} "names $names"
+    expect {$names eq {tt ss_cold ss_hot ff_hot ff_cold ff_3v0_hot_iref_high ss_rc_low_iref_high}} "names $names"
     set ss_hot [lindex $corners 2]
     expect {[dict get $ss_hot process] eq "ss" && [dict get $ss_hot res] eq "high"} "ss_hot $ss_hot"
     expect_near [dict get $ss_hot iref_scale] 0.8 1e-9 "ss_hot iref_scale"
     expect_near [dict get $ss_hot temp] 125 1e-9 "ss_hot temp"
     expect {[dict get [lindex $corners 0] res] eq "nom"} "tt res"
+    set low_supply [lindex $corners 6]
+    expect {[dict get $low_supply process] eq "ss" && [dict get $low_supply cap] eq "low"} "ss_rc_low_iref_high $low_supply"
+    expect_near [dict get $low_supply vdd] 3.0 1e-9 "ss_rc_low_iref_high vdd"
+    expect_near [dict get $low_supply iref_scale] 1.2 1e-9 "ss_rc_low_iref_high iref_scale"
 }
 case corner_without_scale {
     expect_error {read_corners [file join $cases no_scale.toml]} "*no iref_scale*"
@@ -144,7 +148,7 @@ case offset_deck_systematic {
 }
 case transfer_unknown_corner {
     set status [catch {exec tclsh [file join $::test_root study ota_sizing sweep.tcl] \
-        [file join $::test_root study ota_sizing chosen.tcl] [file join $scratch unknown] -transfer ss_warm} message]
+        [file join $::test_root tests cases ota_sizing one_candidate.tcl] [file join $scratch unknown] -transfer ss_warm} message]
     expect {$status != 0} "no failure for an unknown corner"
     expect {[string match "*unknown corner 'ss_warm' in -transfer*" $message]} "error '$message'"
 }
@@ -156,7 +160,7 @@ case extracted_without_name {
     expect {[string match "usage: *" $message]} "message '$message'"
 }
 case extracted_garbled_change {
-    foreach change {pair.w5 pair.width=5 pair.w=five Pair.w=5 pair.nf=-2} {
+    foreach change {pair.w5 pair.width=5 pair.w=five Pair.w=5 pair.nf=-2 shifts=0,0,14.3,0 shifts=0,0,a,0,0} {
         set status [catch {exec bash [file join $::test_root study ota_sizing extracted.sh] \
             [file join $scratch variants] garbled $change} message]
         expect {$status != 0} "$change: no failure"

@@ -112,5 +112,27 @@ case no_high_level {
     expect_failure no_high "no clock high level wake_high"
 }
 
+# With the reset held until 3.51 us, transfer 1 (ending 2.9895 us) is not
+# judged, whether it matches or misses, and the figure is that of transfer 2.
+case reset_held_through_first {
+    expect_wake reset_held 1.479 2 0
+}
+
+case reset_miss_not_judged {
+    expect_wake reset_miss 1.479 2 0
+}
+
+case reset_never_falls {
+    expect_failure reset_stuck "the reset is still high"
+}
+
+case garbled_reset {
+    expect_failure reset_short "no vector wake_reset over the transient"
+}
+
+case reset_falls_late {
+    expect_failure reset_late "only 1 transfers end after the reset falls"
+}
+
 file delete -force $scratch
 finish
