@@ -4,8 +4,10 @@ Design review
 This table carries every finding of the review of the first plan (R1 to R11),
 the cases of the second reading of the plan (R12 to R14), the two cases found
 on the first extracted OTA of commit 8bab0a2 (R15, R16), the cases of a
-further reading of the changed plan (R17 to R21) and three cases of a reading
-of the placement in rows and the offset target (R22 to R24). The figures in
+further reading of the changed plan (R17 to R21), three cases of a reading
+of the placement in rows and the offset target (R22 to R24) and the case
+that the corner crossings found (R29). R25 to R28 are kept for the reading
+of the low-pass filter's plan. The figures in
 the failing cases of R17 to R21 come from schematic runs made for that
 reading, with the OTA's drawn wiring as lumped capacitors inside an
 integrator of ideal 2 kOhm switches and ideal capacitors, and those of R22 to
@@ -17,8 +19,9 @@ Each row gives the failing case, its severity, what the design does about it,
 and the test or run that covers it. A row whose part is not built yet says so.
 The pending rows named here are printed by ``.ci/run`` from
 ``signoff/pending``. The run of 2026-12-25 named below is the
-``signoff run signoff/sc_integrator.toml`` whose figures ``doc/ota.rst``
-gives.
+``signoff run signoff/sc_integrator.toml`` of the OTA resized for the
+transfer phase, and the run of commit a19990a is that of the OTA resized for
+the low-supply gain, whose figures ``doc/ota.rst`` gives.
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +291,10 @@ gives.
        real switches, CS switched and the reset load settles in 324.8 ns at
        ss_hot (``signoff run`` of commit 053b42e). Extracted (``signoff run`` of commit 6f63806):
        368.6 ns at ss_hot, and the b/2 fault takes 441.7 ns to 481 ns at
-       every corner but ff_cold (339.3 ns).
+       every corner but ff_cold (339.3 ns). After the resize for the
+       low-supply gain (``signoff run`` of commit a19990a): 358.6 ns at
+       ss_hot, and the b/2 fault takes 440.3 ns to 481 ns at every corner
+       but ff_cold (336.9 ns).
    * - R18
      - A target of 13 mV at 3 sigma about the mean leaves the mean out. With
        a mean of -2.4 mV at ff_hot it allows -15.4 mV, which is the failing
@@ -315,7 +321,13 @@ gives.
        placement in rows. In the ``signoff run`` of commit 6f63806, with the
        OTA drawn in rows and its pins on the top edge, the CI's 200 samples
        give -14.24 mV at ff_hot and -13.65 mV at ss_hot, so the 12.5 mV
-       target is missed at both (R22) while the 15 mV row holds.
+       target is missed at both (R22) while the 15 mV row holds. After the
+       resize for the low-supply gain (R29), the ``signoff run`` of commit
+       a19990a gives -14.60 mV at ff_hot over the CI's 200 samples, and
+       ``study/ota_sizing/offset_stats.tcl`` over seeds 30001 to 31000 on its
+       netlist gives -13.02 mV at ff_hot (mean -1.80 mV, sigma 3.74 mV),
+       -12.53 mV at ss_hot and -11.64 mV or less at tt, ss_cold and ff_cold.
+       The target is still missed at ff_hot and ss_hot (R22).
    * - R19
      - The bias cannot settle inside the first ``phi1``. With 0.5 pF on the
        ``ibias`` line and no reference delay, the supply current settles to
@@ -401,8 +413,22 @@ gives.
        extracted wiring is 14.42 fF on ``pa``, 12.45 fF on ``pb`` and
        11.96 fF on ``nm`` (13.41, 13.41 and 11.47 fF in the column), so the
        trunks over the cells gave back what the shorter buses saved, and the
-       least phase margin is 58.08 degrees at ff_cold. Not built yet: the
-       resize.
+       least phase margin is 58.08 degrees at ff_cold. The resize was made
+       together with the one for the low-supply gain (R29) and chosen on the
+       extracted OTA with 1000 samples at ff_hot and ss_hot and the phase
+       margin at all seven corners (``study/ota_sizing/results.md``, runs
+       of commit a19990a). No candidate met the offset target, the 57-degree
+       target and the gain row together. Holding 57 degrees (pfet mirrors
+       1.85/3.2 um, nfet mirror 0.75/2.7 um) left -14.04 mV at ff_hot over
+       1000 samples. Meeting 12.5 mV (pfet mirrors 2.5/4 um) took the phase
+       margin to 49.71 degrees, below the row. The drawn sizing (pfet
+       mirrors 1.85/3 um, nfet mirror of four 0.6/3.75 um fingers a device)
+       gives -13.02 mV at ff_hot and -12.53 mV at ss_hot, and 55.96 degrees
+       at ff_cold and 56.90 degrees at ss_cold, so both targets give way in
+       part. Over 4000 samples at ff_hot it gives -13.22 mV, against
+       -13.10 mV before the resize. ``nm`` carries 18.80 fF of wiring,
+       above the 15 fF of the plan, because the nfet mirror's cell of eight
+       long fingers is 42.7 um long.
    * - R23
      - The CI's 40 seeds read low, and a redraw deals them again. At ff_hot
        seeds 1 to 40 give -11.03 mV where 4000 samples give -13.19 mV, and
@@ -423,7 +449,10 @@ gives.
        and the 200-sample estimate at ff_hot spans -14.26 mV to
        -12.41 mV over its five windows. After the redraw in rows (commit
        0d74860) the CI's 200 samples give -14.24 mV at ff_hot and the same
-       1000 seeds -12.64 mV (``doc/ota.rst``).
+       1000 seeds -12.64 mV. After the resize of commit a19990a they give
+       -14.60 mV and -13.02 mV, and 4000 samples give -13.22 mV
+       (``doc/ota.rst``). The 0.40 mV left to the row at ff_hot is that of
+       one fixed draw, which a redraw of the OTA deals again.
    * - R24
      - pfet cells of unequal height in one row leave an nwell notch. A pull
        cell (ring 6.24 um high) beside another (4.74 um) with a mirror
@@ -439,3 +468,27 @@ gives.
        above, nwell over the shorter cell up to the row's top, and no error
        in Magic's full rules. The OTA, whose row 2 mixes kinds under the pfet
        mirrors, passes ``drc`` in ``signoff run`` (commit 0d74860).
+   * - R29
+     - The gain falls below 40 dB at 3.0 V, 125 C and 1.2 times the
+       reference. With ``out`` at ``vcm`` - 0.75 V the nfet mirror's output
+       device M5 leaves saturation, and with ``out`` at ``vcm`` + 0.75 V the
+       pfet mirror's output device M3a does: 38.76 dB at ff and 38.15 dB at
+       ss with res and cap low (the crossings study of commit 8f9e7d3, on
+       the OTA of commit db743ad).
+     - high
+     - The lock makes both crossings CI corners of the gain and
+       phase-margin rows, with the row ``dc_gain_low_supply`` of at least
+       40 dB at the three output levels. The OTA is resized for them at the
+       same current, because the settling row needs it: the pfet mirrors at
+       1.85/3 um a finger (W/L 0.62 against 0.5) and the nfet mirror at four
+       fingers of 0.6/3.75 um a device (W/L 0.64 against 0.43). Wider fingers
+       of 1 um or more fall into a width bin of the kit's model with a higher
+       output conductance and were not drawn.
+     - ``signoff run`` of commit a19990a: 40.69 dB at ss_rc_low_iref_high
+       and 41.38 dB at ff_3v0_hot_iref_high (least of the three output
+       levels), 44.15 dB at the CI corners, phase margin 55.96 degrees or more
+       at all seven corners (``doc/ota.rst``). The crossings study of the
+       same commit meets every row at the other 14 crossings
+       (``doc/crossings.rst``). The candidates and why the offset and
+       phase-margin targets gave way are in ``study/ota_sizing/results.md``
+       (R22).

@@ -195,10 +195,13 @@ OTA cell utilisation
 The same cells make up the OTA. The table compares the share of the OTA's
 bounding box that its cells with their rings cover, read from
 ``build/gds/ota.gds`` with KLayout (instance bounding boxes of the top
-cell), for the column of ``stack`` and ``channel`` on main at commit 8cbd1f0
-and for the rows of ``place_rows`` and ``trunks`` (``doc/ota.rst``, Layout).
-The rows split the power-down devices into single-device cells, so the cell
-count rose by one and the cells' area fell slightly.
+cell), for the column of ``stack`` and ``channel`` on main at commit 8cbd1f0,
+for the rows of ``place_rows`` and ``trunks`` (``doc/ota.rst``, Layout) at
+the sizes before the resize of commit a19990a, and for the rows at the
+resized sizes of that commit. The rows split the power-down devices into
+single-device cells, so the cell count rose by one and the cells' area fell
+slightly. The resize widened the pfet mirrors and drew the nfet mirror with
+four fingers a device, which added 80 um2 of cells.
 
 .. list-table::
    :header-rows: 1
@@ -219,6 +222,11 @@ count rose by one and the cells' area fell slightly.
      - 1739.9
      - 2225.3 (45.85 by 48.54 um)
      - 78.2%
+   * - rows, resized
+     - 12
+     - 1819.7
+     - 2338.9 (47.85 by 48.89 um)
+     - 77.8%
 
 Checks
 ------

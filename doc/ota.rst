@@ -132,23 +132,23 @@ layout is drawn.
    * - pmirror
      - XM2a, XM2b
      - pfet
-     - 1.5
+     - 1.85
      - 3
      - 2
      - diodes on ``pa`` and ``pb``
    * - pout
      - XM3a, XM3b
      - pfet
-     - 1.5
+     - 1.85
      - 3
      - 2
      - mirror outputs, b = pout nf / pmirror nf = 1
    * - nmirror
      - XM4, XM5
      - nfet
-     - 0.75
-     - 3.5
-     - 2
+     - 0.6
+     - 3.75
+     - 4
      - diode on ``nm`` and the output sink
    * - sw_bias
      - XMsw
@@ -193,7 +193,9 @@ sizes were reached is recorded in ``study/ota_sizing/results.md``.
 The schematic also lists the layout's dummies that do not have every
 terminal on a rail, each with its gate on the rail and both channel ends on
 the net of the strip it shares, so that LVS matches them and the schematic
-testbenches see their capacitance:
+testbenches see their capacitance. The dummies at the ends of
+``ota_nmirror`` sit on ``vss`` strips at both ends, because each device has
+four fingers, and are not listed:
 
 .. list-table::
    :header-rows: 1
@@ -215,10 +217,6 @@ testbenches see their capacitance:
      - bias
      - 1
      - ``nbias``, beside the reference finger of ``ota_tail``
-   * - XMdn
-     - nmirror
-     - 2
-     - ``out``, at the ends of ``ota_nmirror``
    * - XMda
      - pmirror
      - 2
@@ -249,8 +247,7 @@ disabled-current row at ff and 125 C.
 
 The park switch that holds ``out`` at ``vcm`` in power-down, the gating of
 ``phi1`` and ``phi2`` and the kick that charges the bias line on wake belong
-to the integrator and are not part of this cell. The integrator is not built
-yet.
+to the integrator (``doc/sc_integrator.rst``) and are not part of this cell.
 
 Layout
 ------
@@ -267,7 +264,7 @@ that taps it.
 .. figure:: layouts/ota.png
 
    The OTA drawn in rows (``doc/layouts/ota.png``, rendered from
-   ``build/gds/ota.gds`` of commit 6f63806 by ``$PYTHON_EXE
+   ``build/gds/ota.gds`` of commit a19990a by ``$PYTHON_EXE
    doc/layouts/render.py build/gds doc/layouts``). Metal2 is magenta, metal3
    cyan and metal4 olive.
 
@@ -296,8 +293,8 @@ cells are placed by ``place_rows`` in five rows, from the bottom:
      - ``ota_pmirror_b``, ``ota_pmirror_a``
      - XM2b with XM3b to ``nm``, and XM2a with XM3a to ``out``
    * - 4
-     - ``ota_nmirror``, ``ota_pup_0``, from 10.5 um
-     - XM4 and XM5, then XMip
+     - ``ota_nmirror``, ``ota_pup_0``
+     - XM4 and XM5, four fingers each, then XMip
 
 The pull of each mirror node sits in row 2 under the pfet mirror of its node
 and over the pair, and the nfet mirror sits over both pfet mirrors, across
@@ -322,10 +319,9 @@ and the nfet mirror) runs on to the top edge with its label. ``vss`` and
 ``vdd`` are also labelled on metal1 at the lower-left corner of the lowest
 nfet ring and the lowest pfet ring.
 
-The bounding box is 45.85 um by 48.54 um, 2225.3 um2, against 61.82 um by
-82.93 um (5126.0 um2) in one column with the trunks in a channel beside it,
-and the cells with their rings cover 78% of it against 34%
-(``doc/gallery.rst``). ``make`` runs the script in Magic and writes the cells
+The bounding box is 47.85 um by 48.89 um, 2338.9 um2 by signoff's area
+figure, against 61.82 um by 82.93 um (5126.0 um2) in one column with the
+trunks in a channel beside it (``doc/gallery.rst``). ``make`` runs the script in Magic and writes the cells
 to ``build/mag`` and the layout to ``build/gds/ota.gds``.
 
 Figures by run
@@ -369,146 +365,21 @@ run. The script is tested on ideal two-pole networks in
 ``signoff`` runs it over 200 fixed-seed samples (seeds 1 to 200) at every CI
 corner and reports mean - 3 sigma and mean + 3 sigma.
 
-Sign-off run of 2026-12-25, pins on the top edge
-^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+Sign-off run of 2026-12-26, resized for the low-supply gain
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The figures below come from ``signoff run signoff/sc_integrator.toml -j 6``
-on commit 6f63806, after ``pd``, ``vdd`` and ``vss`` were brought to the top
-edge as pins for the integrator. The verdict is ``SIGNOFF PASS``. DRC, LVS
-and PEX pass, ``ota.area_um2`` is still 2225.3 um2, and ``ota.wiring_fF`` is
-194.4 fF (193.3 fF in the run below). Of the mirror nodes only ``nm`` moved,
-from 11.96 fF to 12.07 fF (``pa`` 14.42 fF, ``pb`` 12.45 fF), and ``pd`` went
-from 13.44 fF to 13.86 fF. The least gain is 43.17 dB at ss_hot with
-``out_shift`` of +0.75 V, and the least phase margin 58.06 degrees at
-ff_cold (59.77 tt, 59.22 ss_cold, 62.29 ss_hot, 60.75 ff_hot). The offset
-row gives the figures of the table below to 0.01 mV, worst -14.24 mV at
-ff_hot.
-
-.. figure:: plots/loop_gain_tt.png
-
-   Loop gain of ``ota_ac`` at tt with ``out`` at ``vcm``, from the run above,
-   drawn by ``$PYTHON_EXE doc/plots/plots.py build/signoff/sc_integrator/spec
-   doc/plots`` (needs matplotlib).
-
-.. figure:: plots/offset_ff_hot.png
-
-   The 200 offset samples of ``ota_offset`` at ff_hot in the same run, drawn
-   by the same script. Mean - 3 sigma is the -14.24 mV of the offset row.
-
-Sign-off run of 2026-12-25, redrawn in rows
-^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
-
-The figures below come from ``signoff run signoff/sc_integrator.toml`` on
-commit 0d74860, with the OTA drawn in rows at today's sizes. DRC, LVS and
-PEX pass, and ``ota.area_um2`` is 2225.3 um2 (5126.0 um2 before).
-``ota.wiring_fF`` is 193.3 fF (208.1 fF before). The wiring of each net is
-read as in the run below. The column "column" is that run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - net
-     - column (fF)
-     - rows (fF)
-   * - ``pa``
-     - 13.41
-     - 14.42
-   * - ``pb``
-     - 13.41
-     - 12.45
-   * - ``nm``
-     - 11.47
-     - 11.96
-   * - ``out``
-     - 15.98
-     - 9.87
-   * - ``tail``
-     - 29.27
-     - 26.27
-   * - ``inp``
-     - 18.34
-     - 19.05
-   * - ``inn``
-     - 19.11
-     - 21.44
-   * - ``nbias``
-     - 18.13
-     - 15.81
-   * - ``pdb``
-     - 16.52
-     - 18.00
-   * - ``pd``
-     - 17.30
-     - 13.44
-   * - ``ibias``
-     - 11.16
-     - 6.42
-
-Every mirror node stays under 15 fF, metal3 over it included. The buses now
-end at their last via, but the trunks of ``pa`` and ``nm`` run over the
-cells between their taps (the pair's height for ``pa``, the pfet mirrors for
-``nm``), so ``pa`` and ``nm`` gained about 1 fF and ``pb`` lost 1 fF.
-``out`` lost 6 fF, because its trunk now runs from M3a straight up to M5
-instead of through a channel.
-
-The gain and phase margin are those of the run below to within 0.2 degrees:
-the least gain is 43.17 dB at ss_hot with ``out_shift`` of +0.75 V, and the
-least phase margin is 58.08 degrees at ff_cold (59.79 tt, 59.24 ss_cold,
-62.31 ss_hot, 60.77 ff_hot), so the 57-degree target holds.
-
-The redraw renumbers the extracted devices and deals every seed new draws
-(design review R23). Over the CI's 200 samples the offset row gives:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - mean - 3 sigma (mV)
-     - mean + 3 sigma (mV)
-   * - tt
-     - -12.81
-     - 9.77
-   * - ss_cold
-     - -12.03
-     - 9.95
-   * - ss_hot
-     - -13.65
-     - 10.90
-   * - ff_hot
-     - -14.24
-     - 9.42
-   * - ff_cold
-     - -12.44
-     - 8.97
-
-The row holds with 0.76 mV to spare at ff_hot. Over seeds 30001 to 31000
-(``tclsh study/ota_sizing/offset_stats.tcl run NETLIST RUNDIR -corners
-"ff_hot ss_hot" -first 30001 -samples 1000 -groups "all pair mirror_a
-mirror_b nmirror tail"`` on the extracted netlist of this run) the redrawn OTA
-gives mean - 3 sigma of -12.64 mV at ff_hot (mean -1.38 mV, sigma 3.75 mV)
-and -11.99 mV at ss_hot (mean -0.31 mV, sigma 3.89 mV), against -13.49 mV
-and -12.86 mV for the column on the same seeds. The 12.5 mV target is still
-missed at ff_hot. The mirrors carry 82% of the variance at ff_hot and 83% at
-ss_hot, the pair the rest, as before.
-
-Sign-off run of 2026-12-25, resized for the transfer phase
-^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
-
-Every figure below comes from ``signoff run signoff/sc_integrator.toml`` of
-2026-12-25, run after the resize and the new floorplan, on the extracted
-netlist of the OTA. DRC passes, LVS matches 23 devices and 7 ports, PEX
-passes with 208.1 fF of wiring, and the verdict is ``SIGNOFF OPEN``. The
-figures are read from ``build/signoff/sc_integrator/spec/values.csv`` and
-from the ``run.log`` of each ``ota_ac`` run. The OTA's area is 5126.0 um2
-(4589.2 um2 before).
+Every figure below comes from ``signoff run signoff/sc_integrator.toml -j 8``
+on commit a19990a, the OTA at the sizes of the Devices table, unless its
+paragraph names another run. The verdict is ``SIGNOFF PASS``. DRC, LVS and
+PEX pass, ``ota.area_um2`` is 2338.9 um2 and ``ota.wiring_fF`` is 200.8 fF.
+How the sizes were chosen, with the candidates that were tried, is in
+``study/ota_sizing/results.md``.
 
 The extracted wiring capacitance of each net is the sum of the coupling and
 ground capacitors on that net in
 ``build/signoff/sc_integrator/netlists/ota.spice``, as
-``tclsh study/ota_sizing/wiring.tcl NETLIST`` prints it. Each capacitor
-counts on both of its nets, so the sum over every net is twice the 208.1 fF
-that PEX reports, which it is (416.1 fF). The column "before" is the layout
-of the earlier sign-off of the same day, with the old floorplan and sizes.
+``tclsh study/ota_sizing/wiring.tcl NETLIST`` prints it. The column "before"
+is the ``signoff run`` of commit 6f63806, at the sizes before the resize.
 
 .. list-table::
    :header-rows: 1
@@ -517,50 +388,52 @@ of the earlier sign-off of the same day, with the old floorplan and sizes.
      - before (fF)
      - resized (fF)
    * - ``pa``
-     - 20.98
-     - 13.41
+     - 14.42
+     - 14.57
    * - ``pb``
-     - 22.00
-     - 13.41
+     - 12.45
+     - 12.73
    * - ``nm``
-     - 20.67
-     - 11.47
+     - 12.07
+     - 18.80
    * - ``out``
-     - 16.50
-     - 15.98
+     - 9.87
+     - 9.89
    * - ``tail``
-     - 28.11
-     - 29.27
+     - 26.27
+     - 26.21
    * - ``inp``
-     - 15.98
-     - 18.34
+     - 19.05
+     - 19.00
    * - ``inn``
-     - 16.17
-     - 19.11
+     - 21.44
+     - 20.21
    * - ``nbias``
-     - 22.81
-     - 18.13
+     - 15.81
+     - 15.73
    * - ``pdb``
-     - 15.67
-     - 16.52
+     - 18.00
+     - 17.06
    * - ``pd``
-     - 15.49
-     - 17.30
+     - 13.86
+     - 13.56
    * - ``ibias``
-     - 10.57
-     - 11.16
+     - 6.42
+     - 5.89
 
-The mirror nodes lost about a third of their wiring, half of it to the new
-floorplan and half to the device cells, whose diode drains now rise straight
-to the gate track and whose two-row pair shares one drain bus per side
-between its rows (``doc/anilay.rst``). ``inp`` and ``inn`` gained wiring,
-because the pair's gate tracks now lie outside its rows, and ``inn`` carries
-0.77 fF more than ``inp``, because its join column is the outer one.
+``nm`` carries 18.80 fF, above the 15 fF per mirror node that the plan's
+sizing assumed. Of it, 10.1 fF lies inside ``ota_nmirror`` (Magic's
+extraction of that cell alone), whose eight fingers of 3.75 um and two
+dummies make it 42.7 um long. The phase margins below include it.
 
-The ``dc_gain`` row asks for at least 40 dB at every corner with ``out`` at
-``vcm`` and at ``vcm`` ± 0.75 V, the integrator's output range. Every value
-meets it and also the design target of 42 dB. The least is 43.17 dB at
-ss_hot with ``out_shift`` of +0.75 V. The table gives the gain in dB for each
+``dc_gain`` asks for at least 40 dB at the five CI corners and
+``dc_gain_low_supply`` for at least 40 dB at the two corners of 3.0 V, 125 C
+and 1.2 times the reference, each with ``out`` at ``vcm`` and at
+``vcm`` ± 0.75 V. Both are met. The least values are 44.15 dB at ss_hot
+(target 42 dB) and 40.69 dB at ss_rc_low_iref_high, both with ``out_shift``
+of +0.75 V. Before the resize the second row was 38.15 dB at
+ss_rc_low_iref_high and 38.76 dB at ff_3v0_hot_iref_high, both with
+``out_shift`` of -0.75 V. The table gives the gain in dB for each
 ``out_shift``.
 
 .. list-table::
@@ -571,30 +444,39 @@ ss_hot with ``out_shift`` of +0.75 V. The table gives the gain in dB for each
      - 0 V
      - +0.75 V
    * - tt
-     - 49.36
-     - 52.34
-     - 48.51
+     - 49.98
+     - 52.23
+     - 49.01
    * - ss_cold
-     - 52.19
-     - 55.06
-     - 50.47
+     - 50.72
+     - 53.59
+     - 50.36
    * - ss_hot
-     - 44.14
-     - 50.64
-     - 43.17
+     - 44.90
+     - 49.51
+     - 44.15
    * - ff_hot
-     - 46.15
-     - 49.06
-     - 45.03
+     - 48.45
+     - 50.17
+     - 46.28
    * - ff_cold
-     - 50.83
-     - 53.43
-     - 50.87
+     - 52.51
+     - 54.08
+     - 51.52
+   * - ff_3v0_hot_iref_high
+     - 42.73
+     - 48.41
+     - 41.38
+   * - ss_rc_low_iref_high
+     - 41.30
+     - 47.87
+     - 40.69
 
-The ``phase_margin`` row asks for at least 55 degrees with ``out`` at
-``vcm``. Every corner meets it and also the design target of 57 degrees. The
-least is 58.26 degrees at ff_cold. The unity-gain frequency has no row of its
-own.
+``phase_margin`` asks for at least 55 degrees with ``out`` at ``vcm`` at all
+seven corners, and is met. The design target of 57 degrees is missed at
+ff_cold (55.96 degrees) and ss_cold (56.90 degrees), which
+``study/ota_sizing/results.md`` explains. The unity-gain frequency has no row
+of its own.
 
 .. list-table::
    :header-rows: 1
@@ -603,119 +485,113 @@ own.
      - phase margin (deg)
      - unity-gain frequency (MHz)
    * - tt
-     - 59.96
-     - 15.41
+     - 57.64
+     - 15.50
    * - ss_cold
-     - 59.41
-     - 16.10
+     - 56.90
+     - 16.17
    * - ss_hot
-     - 62.46
-     - 10.41
+     - 60.20
+     - 10.48
    * - ff_hot
-     - 60.94
-     - 13.89
+     - 58.83
+     - 13.99
    * - ff_cold
-     - 58.26
-     - 21.58
+     - 55.96
+     - 21.66
+   * - ff_3v0_hot_iref_high
+     - 59.32
+     - 13.57
+   * - ss_rc_low_iref_high
+     - 58.53
+     - 13.13
 
-The ``offset`` row asks that mean - 3 sigma and mean + 3 sigma of 200 samples
-both lie within ±15 mV at every CI corner. Until the lock of 2026-12-25 it took
-40 samples, over which this netlist gave its least value, -11.03 mV, at
-ff_hot. ``signoff run signoff/sc_integrator.toml`` after the lock was copied
-(2026-12-25, the same extracted netlist) gives the figures below, which
-``signoff sim signoff/sc_integrator.toml ota_offset --samples 200`` had given
-before, because the seeds are the same. The mean and 3 sigma columns are half
-the sum and half the difference of the two reported values. The row is met at
-every corner, and the least value is -11.56 mV at ff_hot.
+.. figure:: plots/loop_gain_tt.png
+
+   Loop gain of ``ota_ac`` at tt with ``out`` at ``vcm``, from the run above,
+   drawn by ``$PYTHON_EXE doc/plots/plots.py build/signoff/sc_integrator/spec
+   doc/plots`` (needs matplotlib).
+
+Offset
+^^^^^^
+
+The ``offset`` row asks that mean - 3 sigma and mean + 3 sigma of 200
+samples (seeds 1 to 200) lie within ±15 mV at every CI corner. The design
+target is ±12.5 mV over 1000 samples from seeds that the CI does not use
+(design review R18, R23). The columns "CI" give the row's two values from the
+run above. The columns "1000" come from ``tclsh
+study/ota_sizing/offset_stats.tcl run NETLIST RUNDIR -corners "tt ss_cold
+ss_hot ff_hot ff_cold" -first 30001 -samples 1000 -jobs 8`` on the extracted
+netlist of the same run (2026-12-26), with the mean and sigma of those
+samples.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - mean - 3 sigma (mV)
-     - mean + 3 sigma (mV)
-     - mean (mV)
-     - 3 sigma (mV)
+     - CI, mean - 3 sigma (mV)
+     - CI, mean + 3 sigma (mV)
+     - 1000, mean - 3 sigma (mV)
+     - 1000, mean + 3 sigma (mV)
+     - 1000, mean (mV)
+     - 1000, sigma (mV)
    * - tt
-     - -10.25
-     - +9.45
-     - -0.40
-     - 9.85
+     - -13.14
+     - +10.34
+     - -11.64
+     - +9.68
+     - -0.98
+     - 3.55
    * - ss_cold
-     - -9.55
-     - +9.67
-     - +0.06
-     - 9.61
+     - -12.26
+     - +10.51
+     - -10.81
+     - +9.86
+     - -0.47
+     - 3.44
    * - ss_hot
-     - -10.88
-     - +10.49
-     - -0.19
-     - 10.68
+     - -14.11
+     - +11.23
+     - -12.53
+     - +10.61
+     - -0.96
+     - 3.86
    * - ff_hot
-     - -11.56
-     - +9.05
-     - -1.25
-     - 10.30
+     - -14.60
+     - +10.11
+     - -13.02
+     - +9.43
+     - -1.80
+     - 3.74
    * - ff_cold
-     - -10.01
-     - +8.70
-     - -0.66
-     - 9.36
+     - -12.69
+     - +9.76
+     - -11.24
+     - +9.08
+     - -1.08
+     - 3.39
 
-1000 samples of the extracted netlist
-^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+The row is met at every corner, with 0.40 mV to spare at ff_hot. The target
+is met at tt, ss_cold and ff_cold and missed at ss_hot (-12.53 mV) and ff_hot
+(-13.02 mV). Over 4000 samples at ff_hot (seeds 50001 to 54000, the same
+script and netlist) mean - 3 sigma is -13.22 mV (mean -1.84 mV, sigma
+3.79 mV), against -13.10 mV for the OTA before the resize over the same
+seeds. The CI's seeds 1 to 200 read 1.38 mV beyond that figure at ff_hot.
+They are a fixed draw of this netlist, so the row gives the same value in
+every CI run of this layout. A redraw of the OTA renumbers its extracted
+devices and deals the seeds new draws, and the 200-sample estimate scatters
+by about 0.6 mV (design review R23), so a redraw at these sizes can miss the
+15 mV row.
 
-The design target is that mean - 3 sigma and mean + 3 sigma lie within
-±12.5 mV at every CI corner over 1000 samples from seeds that the CI does not
-use (design review R18, R23). ``study/ota_sizing/offset_stats.tcl`` ran
-``benches/ota_offset.sp`` on the same extracted netlist over seeds 30001 to
-31000 on 2026-12-25 (commands in section "Offset over many samples" of
-``study/ota_sizing/results.md``). The target is met at tt, ss_cold and
-ff_cold and missed at ss_hot and ff_hot. At ff_hot the CI's 200 seeds read
-1.93 mV less than these 1000 samples.
+.. figure:: plots/offset_ff_hot.png
 
-.. list-table::
-   :header-rows: 1
+   The 200 offset samples of ``ota_offset`` at ff_hot in the same run, drawn
+   by the same script. Mean - 3 sigma is the -14.60 mV of the offset row.
 
-   * - corner
-     - mean - 3 sigma (mV)
-     - mean + 3 sigma (mV)
-     - mean (mV)
-     - sigma (mV)
-   * - tt
-     - -12.12
-     - +10.55
-     - -0.78
-     - 3.78
-   * - ss_cold
-     - -11.37
-     - +10.75
-     - -0.31
-     - 3.69
-   * - ss_hot
-     - -12.86
-     - +11.68
-     - -0.59
-     - 4.09
-   * - ff_hot
-     - -13.49
-     - +10.20
-     - -1.64
-     - 3.95
-   * - ff_cold
-     - -11.81
-     - +9.75
-     - -1.03
-     - 3.59
-
-Over disjoint windows of the same run, the 200-sample estimate of
-mean - 3 sigma at ff_hot lies between -14.26 mV and -12.41 mV, and no window
-of 200 misses the 15 mV row at any corner. Six of the 125 windows of 40
-samples miss it, three of them at ff_hot.
-
-The same study ran the deck again with the mismatch of one device group at a
-time and the same seeds. Each group's variance is given as a share of the
-full run's variance:
+The same script ran the deck again with the mismatch of one device group
+at a time and the same seeds (``-corners "ss_hot ff_hot" -groups "all pair
+mirror_a mirror_b nmirror tail other"``, same netlist and date). Each group's
+variance is given as a share of the full run's:
 
 .. list-table::
    :header-rows: 1
@@ -727,39 +603,34 @@ full run's variance:
      - nfet mirror (M4, M5)
      - tail and bias diode
      - sum
-   * - tt
-     - 18.6%
-     - 24.9%
-     - 26.5%
-     - 24.3%
-     - 0.0%
-     - 94.2%
    * - ss_hot
-     - 16.1%
-     - 26.5%
-     - 28.1%
-     - 23.6%
+     - 16.9%
+     - 31.3%
+     - 31.9%
+     - 19.7%
      - 0.0%
-     - 94.3%
+     - 99.8%
    * - ff_hot
-     - 17.3%
-     - 25.9%
-     - 27.5%
-     - 23.5%
+     - 18.0%
+     - 29.7%
+     - 30.6%
+     - 21.6%
      - 0.0%
-     - 94.3%
+     - 99.9%
 
-The dummies and the power-down devices add less than 0.05%. The sum lies
-within 6% of the full variance, and the rest is the correlation between the
-groups in this one set of draws (``study/ota_sizing/results.md``). The three
-mirrors carry about 83% of the summed variance and the pair 17%, so a resize
-for the target must work on the mirrors. The ``pb`` mirror has the largest
-single share.
+The group sigmas at ff_hot are 1.59 mV for the pair, 2.04 mV and 2.07 mV for
+the pfet mirrors and 1.74 mV for the nfet mirror. The breakdown of the OTA
+of commit 8cbd1f0 (design review R22) gave the nfet mirror 1.86 mV to
+1.99 mV with two fingers of 3.5 um a device. The dummies and the power-down devices add nothing measurable. The
+sum lies within 0.2% of the full variance in this set of draws, so the
+offset is linear in the draws and the groups cover every device that
+counts.
 
 Over 1000 samples the mean is negative at every corner and largest at ff_hot,
 because M3b drives the diode M4 while M3a drives ``out`` at ``vcm``.
-``signoff sim study/ota_sizing/transfer.toml drains`` (2026-12-25, extracted)
-prints the two drain voltages in a unity-gain follower at ``vcm``:
+``signoff sim study/ota_sizing/transfer.toml drains`` (2026-12-26, extracted,
+commit a19990a) prints the two drain voltages in a unity-gain follower at
+``vcm`` and the supply current:
 
 .. list-table::
    :header-rows: 1
@@ -771,57 +642,60 @@ prints the two drain voltages in a unity-gain follower at ``vcm``:
      - with the reference (uA)
    * - tt
      - 1.649
-     - 1.291
-     - 19.60
-     - 20.60
+     - 1.200
+     - 19.62
+     - 20.62
    * - ss_cold
-     - 1.500
-     - 1.280
-     - 15.30
-     - 16.10
+     - 1.499
+     - 1.221
+     - 15.31
+     - 16.11
    * - ss_hot
      - 1.499
-     - 1.264
-     - 15.68
-     - 16.48
+     - 1.167
+     - 15.70
+     - 16.50
    * - ff_hot
      - 1.798
-     - 1.310
-     - 24.01
-     - 25.21
+     - 1.173
+     - 24.04
+     - 25.24
    * - ff_cold
      - 1.799
-     - 1.294
-     - 23.64
-     - 24.84
+     - 1.204
+     - 23.67
+     - 24.87
+   * - ff_3v0_hot_iref_high
+     - 1.499
+     - 1.166
+     - 23.55
+     - 24.75
+   * - ss_rc_low_iref_high
+     - 1.499
+     - 1.276
+     - 23.34
+     - 24.54
 
-The same bench on the schematic (``--schematic``) gives ``nm`` at 1.297 V
-and 23.28 uA at ff_hot, against 1.310 V and 24.01 uA extracted.
-
-At ff_hot M3b works at 2.29 V source-drain voltage against 1.80 V for M3a,
-and M4 at 1.31 V drain-source voltage against 1.80 V for M5. ``nm`` is one
-gate-source voltage of M4, and raising it towards ``vcm`` needs a larger
-overdrive of M4 and M5, which M5 cannot spare at the low end of the output
-range. The schematic sweep of section "Level of nm" in
-``study/ota_sizing/results.md`` moved the systematic offset at ff_hot from
--1.52 mV to -1.24 mV with the nfet mirror at 0.5/3.5 um per finger, while
-the gain at ss_hot with ``out`` at ``vcm`` - 0.75 V fell from 42.49 dB to
-37.65 dB, below the 42 dB target. The drawn nfet mirror therefore keeps its
-W/L. The longer mirrors and pair (pfets at L = 3 um, nfet mirror at 3.5 um,
-pair at 4 um) lowered the mean instead. On the schematic the systematic
-offset at ff_hot is -1.52 mV, against -2.01 mV for the sizing before the
-resize (section "Chosen sizing" of the same file).
+At ff_hot M3b works at 2.43 V source-drain voltage against 1.80 V for M3a,
+and M4 at 1.17 V drain-source voltage against 1.80 V for M5. ``nm`` is one
+gate-source voltage of M4. The resize raised the W/L of M4 and M5 for the
+gain at ``vcm`` - 0.75 V, which lowered ``nm`` at ff_hot from 1.310 V to
+1.173 V, and over seeds 30001 to 31000 the mean at ff_hot went from
+-1.38 mV to -1.80 mV (``study/ota_sizing/results.md``). Raising ``nm``
+towards ``vcm`` would need the opposite, a larger overdrive of M4 and M5,
+which M5 cannot spare at the low end of the output range. The OTA draws
+19.62 uA at tt without the reference, against 19.60 uA before the resize.
 
 Transfer phase
 ^^^^^^^^^^^^^^
 
-The tail ratio was chosen with the integrator's transfer phase, which the
-study bench ``study/ota_sizing/transfer.sp`` simulates around the extracted
-OTA (section "Transfer phase" of ``study/ota_sizing/results.md``). The worst
-transfer settles to 0.1% in 320.1 ns at ss_hot with ten tail fingers, and in
-374.5 ns with eight, so ten is the least even count that stays within
-330 ns. ``signoff sim study/ota_sizing/transfer.toml transfer`` of
-2026-12-25 gives, on the extracted OTA as signed off:
+The study bench ``study/ota_sizing/transfer.sp`` simulates the integrator's
+transfer phase around the extracted OTA with ideal 2 kOhm switches (section
+"Transfer phase" of ``study/ota_sizing/results.md``). ``signoff sim
+study/ota_sizing/transfer.toml transfer`` of 2026-12-26 on commit a19990a
+gives the worst transfer's settling to 0.1% at each corner. The
+integrator's own bench on the extracted integrator gives 358.6 ns at ss_hot
+(``doc/sc_integrator.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -829,17 +703,19 @@ transfer settles to 0.1% in 320.1 ns at ss_hot with ten tail fingers, and in
    * - corner
      - settling (ns)
    * - tt
-     - 222.2
+     - 215.8
    * - ss_cold
-     - 235.5
+     - 227.2
    * - ss_hot
-     - 320.1
+     - 309.6
    * - ff_hot
-     - 228.4
+     - 223.0
    * - ff_cold
-     - 165.5
+     - 161.3
+   * - ff_3v0_hot_iref_high
+     - 232.0
+   * - ss_rc_low_iref_high
+     - 235.5
 
-With one output finger instead of two in M3a and M3b (b/2), the same bench
-gives 442.4 ns at tt, 456.0 ns at ss_cold, no settling within the phase at
-ss_hot (reported as 481 ns), 445.5 ns at ff_hot and 351.5 ns at ff_cold. No
-integrator and no figure of the integrator's own benches exist yet.
+With one output finger instead of two in M3a and M3b (b/2), the integrator's
+settling row fails at every corner but ff_cold (``doc/sc_integrator.rst``).

@@ -157,7 +157,7 @@ phase 1 was not simulated.
 
 Every port is a 0.4 um metal3 pin on the lower edge of the layout. The x
 positions are those of the pin centres from the lower-left corner, in
-``build/mag/sc_integrator.block`` of commit 6f63806.
+``build/mag/sc_integrator.block`` of commit a19990a.
 
 .. list-table::
    :header-rows: 1
@@ -169,27 +169,27 @@ positions are those of the pin centres from the lower-left corner, in
      - port
      - x in um
    * - ``vss``
-     - 50.21
+     - 55.425
      -
      - ``vdd``
-     - 64.435
+     - 63.635
    * - ``pd``
-     - 52.61
+     - 52.785
      -
      - ``ibias``
-     - 72.69
+     - 74.6
    * - ``rst``
-     - 55.115
+     - 56.225
      -
      - ``out``
      - 79.335
    * - ``phi2``
-     - 56.715
+     - 58.625
      -
      - ``vcm``
      - 80.135
    * - ``phi1``
-     - 57.515
+     - 59.425
      -
      - ``vin``
      - 61.535
@@ -200,11 +200,12 @@ Layout
 .. figure:: layouts/sc_integrator.png
 
    The integrator (``doc/layouts/sc_integrator.png``, rendered from
-   ``build/gds/sc_integrator.gds`` of commit 6f63806 by ``$PYTHON_EXE
+   ``build/gds/sc_integrator.gds`` of commit a19990a by ``$PYTHON_EXE
    doc/layouts/render.py build/gds doc/layouts``). Metal2 is magenta, metal3
    cyan and metal4 olive.
 
-The block is 95.74 um by 142.14 um, 13659.7 um2 by signoff's area figure.
+The block is 96.26 um by 142.71 um, 13736.1 um2 by signoff's area figure
+(13659.7 um2 before the OTA's resize of commit a19990a).
 It is placed by ``anilay::place_rows`` in four rows from the bottom:
 
 .. list-table::
@@ -254,7 +255,9 @@ about 20 fF. Its largest parts are 28.8 fF to ``vss``, 23.6 fF to ``out``
 0.73 fF (``c2``) and 0.37 fF (``rst``) to ``vg`` outside the switches, and
 ``phi1``, ``phi2``, ``n1``, ``c1`` and ``n2`` none. The sum of the wiring
 over every net is 1502.3 fF, twice the 751.1 fF that PEX reports, as each
-capacitor counts on both of its nets.
+capacitor counts on both of its nets. After the OTA's resize (``signoff
+run`` of commit a19990a) ``vg`` carries 84.7 fF and ``out`` 121.1 fF, and PEX
+reports 762.0 fF for the block.
 
 .. list-table:: Extracted wiring capacitance, run of commit 6f63806
    :header-rows: 1
@@ -283,8 +286,9 @@ capacitor counts on both of its nets.
      - 58.8
      - five trunks on a metal4 strap, the OTA's ``inp``
 
-``make check-rings`` passes on ``build/gds/sc_integrator.gds``: 100
-transistors in rings and 12 MiM units against the schematic's 100 and 12.
+``make check-rings`` passes on ``build/gds/sc_integrator.gds``: 102
+transistors in rings and 12 MiM units against the schematic's 102 and 12, with
+5 dummies shorted to a rail not counted (commit a19990a).
 
 Benches
 -------
@@ -364,8 +368,14 @@ same sampling load on ``out``. The wake measurement
 starts to fall. ``wake_us`` runs from ``pd`` falling to the end of the first
 transfer from which on every sample of the woken instance lies within 0.1% of
 the always-on instance's step at that transfer (with steps under 1 mV taken
-as 1 mV). If no transfer qualifies, the figure is the run's last transfer
-end plus one period, with ``wake_unmatched`` set.
+as 1 mV). The bench hands ``rst`` to the measurement as ``wake_reset``, and
+a transfer that ends before ``rst`` falls is not judged. Such a transfer
+happens with Cout shorted, so both outputs sit at ``vcm`` plus their OTA's
+offset and carry no sample. Judged, it let a sign-off run of the resized OTA
+made before this rule report 0.48 us at tt and ff_cold, where the woken
+offset had already come within 1 uV of the always-on one under the reset. If no transfer qualifies,
+the figure is the run's last transfer end plus one period, with
+``wake_unmatched`` set.
 
 The listed cases below do not gate. They were run by ``tclsh
 study/wake/cases.tcl RUNDIR -netlist build/extracted/sc_integrator.spice
@@ -443,12 +453,13 @@ changed, from 700 ns to 600 ns.
 Figures after extraction
 ------------------------
 
-The figures come from ``signoff run signoff/sc_integrator.toml -j 6`` on
-commit 6f63806 (2026-12-25), whose verdict is ``SIGNOFF PASS``. They are
-read from ``build/signoff/sc_integrator/spec/values.csv``. Every bench ran on
-the extracted netlist of the whole integrator
+The figures come from ``signoff run signoff/sc_integrator.toml -j 8`` on
+commit a19990a (2026-12-26), with the OTA resized for the low-supply gain
+(``doc/ota.rst``), whose verdict is ``SIGNOFF PASS``. They are read from
+``build/signoff/sc_integrator/spec/values.csv``. Every bench ran on the
+extracted netlist of the whole integrator
 (``build/signoff/sc_integrator/netlists/sc_integrator.spice``, devices and
-wiring capacitance, no wire resistance). DRC, LVS (84 devices and 10 ports)
+wiring capacitance, no wire resistance). DRC, LVS (83 devices and 10 ports)
 and PEX pass for ``sc_integrator``.
 
 .. list-table::
@@ -461,29 +472,29 @@ and PEX pass for ``sc_integrator``.
      - ``disabled_na``
      - ``wake_us``
    * - tt
-     - 235.8
-     - 21.34
-     - 0.377
+     - 228.2
+     - 21.35
+     - 0.374
      - 1.48
    * - ss_cold
-     - 278.0
+     - 268.6
      - 16.74
-     - 0.243
+     - 0.244
      - 1.48
    * - ss_hot
-     - 368.6
+     - 358.6
      - 17.16
-     - 1.076
+     - 1.074
      - 1.48
    * - ff_hot
-     - 228.6
+     - 221.4
      - 26.09
-     - 1.489
+     - 1.482
      - 1.48
    * - ff_cold
-     - 162.4
+     - 155.0
      - 25.67
-     - 0.248
+     - 0.243
      - 1.48
    * - limit
      - 400
@@ -491,10 +502,11 @@ and PEX pass for ``sc_integrator``.
      - 50
      - 2
 
-Every row is met at every corner. The worst settling, 368.6 ns at ss_hot,
-leaves 8% of the row and misses the design target of 250 ns to 330 ns at the
-worst corner by 39 ns (design review R13). Extraction
-slows every corner by 11% to 14% against the schematic. Most of that comes
+Every row is met at every corner. The worst settling, 358.6 ns at ss_hot,
+leaves 10% of the row and misses the design target of 250 ns to 330 ns at the
+worst corner by 29 ns (design review R13). The sizing before the resize gave
+368.6 ns there (``signoff run`` of commit 6f63806). Extraction
+slows every corner by 8% to 13% against the schematic. Most of that comes
 from the parasitics inside the array and the OTA, which the schematic
 leaves out: 86.4 fF on ``vg`` lowers the feedback factor Cout/(Cout + Cin +
 Ce) by about 3%, and 121.0 fF on ``out`` adds to the load of the transfer
@@ -506,10 +518,10 @@ disabled current is made of junction and sub-threshold leakage.
 .. figure:: plots/settling_ss_hot.png
 
    The worst transfer at ss_hot on the extracted integrator, from the step
-   bench's run in the ``signoff run`` of commit 6f63806, drawn by ``$PYTHON_EXE
+   bench's run in the ``signoff run`` of commit a19990a, drawn by ``$PYTHON_EXE
    doc/plots/plots.py build/signoff/sc_integrator/spec doc/plots`` (needs
    matplotlib). The output first moves the wrong way as the sampling load and
-   Cin share their charge, slews, and is within 0.1% of its step at 368.6 ns.
+   Cin share their charge, slews, and is within 0.1% of its step at 358.6 ns.
 
 .. figure:: plots/wake_tt.png
 
@@ -584,7 +596,7 @@ Fault mirror_half_ratio
 ``tests/faults/mirror_half_ratio.patch`` draws M3a and M3b, the outputs of
 both pfet mirrors, with one finger instead of two, so that b falls from 1
 to 1/2 (``doc/ota.rst``). ``signoff run`` builds the patched copy with
-``make``, extracts it and runs the step bench. In the run of commit 6f63806
+``make``, extracts it and runs the step bench. In the run of commit a19990a
 the fault was caught by ``spec:settling``:
 
 .. list-table::
@@ -595,20 +607,20 @@ the fault was caught by ``spec:settling``:
      - ``settling_ns`` with b/2
      - as built
    * - tt
-     - 448.9
-     - 235.8
+     - 447.1
+     - 228.2
    * - ss_cold
-     - 467.5
-     - 278.0
+     - 466.7
+     - 268.6
    * - ss_hot
      - 481 (9 of 12 transfers never settle)
-     - 368.6
+     - 358.6
    * - ff_hot
-     - 441.7
-     - 228.6
+     - 440.3
+     - 221.4
    * - ff_cold
-     - 339.3
-     - 162.4
+     - 336.9
+     - 155.0
 
 The fault misses the 400 ns row at every corner but ff_cold. A transfer
 that has not settled within its window is reported as the phase length plus
@@ -617,10 +629,10 @@ that has not settled within its window is reported as the phase length plus
 Figures on the schematic
 ------------------------
 
-The figures come from ``signoff run signoff/sc_integrator.toml`` on commit
-f8bb3b4 (2026-12-25), which simulated the schematic before the cell had a
-layout. The OTA, switches and capacitors are their schematics, without
-wiring.
+The figures come from ``signoff sim signoff/sc_integrator.toml
+integrator_step integrator_power integrator_wake --schematic -j 8`` on commit
+a19990a (2026-12-26), with the resized OTA. The OTA, switches and capacitors
+are their schematics, without wiring.
 
 .. list-table::
    :header-rows: 1
@@ -632,36 +644,36 @@ wiring.
      - ``disabled_na``
      - ``wake_us``
    * - tt
-     - 210.3
-     - 20.89
-     - 0.090
+     - 206.0
+     - 20.90
+     - 0.088
      - 1.48
    * - ss_cold
-     - 242.2
-     - 17.17
-     - 0.011
+     - 238.1
+     - 17.18
+     - 0.010
      - 1.48
    * - ss_hot
-     - 322.4
-     - 17.27
-     - 0.236
+     - 317.3
+     - 17.29
+     - 0.234
      - 1.48
    * - ff_hot
-     - 204.8
-     - 24.84
-     - 0.634
+     - 198.9
+     - 24.86
+     - 0.629
      - 1.48
    * - ff_cold
-     - 147.2
-     - 24.05
-     - 0.023
+     - 143.5
+     - 24.06
+     - 0.020
      - 1.48
 
 The rows are 400 ns, 50 uA, 50 nA and 2 us. The worst transfer is one of
 the two from ``vcm`` ± 0.5 V to ``vcm`` ± 0.75 V with ``vin`` at the end of
 its range on the same side, at 3.5 us (tt and the ff corners) or 9.5 us (the
-ss corners). At ss_hot the schematic leaves 19% of the settling row, of
-which extraction takes 11 points.
+ss corners). At ss_hot the schematic leaves 21% of the settling row, of
+which extraction takes 10 points.
 
 Three figures are held against a second calculation in
 ``tests/tcl/integrator_benches.test``. The worst transfer at tt is compared
@@ -669,9 +681,9 @@ with slewing at I0/CT over 0.65 (``vin`` - ``vcm``) followed by linear
 settling with tau = CT/(beta gm1), where CT = CST + Cout (Cin + Ce)/(Cout +
 Cin + Ce) and beta = Cout/(Cout + Cin + Ce), from gm1, I0 and the input
 pair's gate capacitance at the operating point (53.8 uS, 9.77 uA and 115 fF).
-That gives 202.6 ns against 210.3 ns. The disabled current at ff_hot is
+That gives 202.7 ns against 206.0 ns. The disabled current at ff_hot is
 compared with the sum of the drain currents of the 18 blocking devices at the
-operating point with the clocks stopped (about 0.60 nA). Of that sum the
+operating point with the clocks stopped (about 0.64 nA). Of that sum the
 OTA's tail takes 0.28 nA and the six inverter nfets of the switches 0.05 nA
 each. The wake figure at tt is compared with a count of phases from ``pd``
 falling to the end of the first transfer, three half periods less one

@@ -43,8 +43,10 @@ failed is listed in `signoff/pending`, which `.ci/run` prints.
 
 `signoff/sc_integrator.limits.toml` is a copy of the locked specification and
 must not be edited. `signoff/sc_integrator.toml` includes it and names the
-cells, layouts, schematics and benches. Figures not yet met, and parts not yet
-built, are listed in `signoff/pending`.
+cells, layouts, schematics and benches. `signoff/lowpass.limits.toml` is the
+locked specification of the second-order low-pass filter, copied in the same
+way. No configuration includes it yet, because the filter is not built.
+Figures not yet met, and parts not yet built, are listed in `signoff/pending`.
 
 ## Folders
 
@@ -54,7 +56,7 @@ built, are listed in `signoff/pending`.
 | `blocks/` | one folder per block with its `params.tcl`, layout script and schematic, `check_params.tcl`, which compares each schematic with its `params.tcl`, and `blocks/gallery/`, the primitives drawn on their own at several sizes with their schematics |
 | `benches/` | ngspice testbenches, the capacitor array's ratio script (`caparray_ratio.tcl`), and `benches/measure/` for the shared measurement scripts |
 | `checks/` | the library's own ring check, `guard_rings.py` |
-| `study/` | the OTA sizing sweeps, the wake cases (`study/wake/`), the study of the reference paper's slew-rate and settling relations (`paper_relations.tcl`) and the corner crossings outside CI (`crossings.tcl`, run through `signoff/crossings.toml`), with their result tables |
+| `study/` | the OTA sizing study on the extracted OTA (`study/ota_sizing/`), the wake cases (`study/wake/`), the study of the reference paper's slew-rate and settling relations (`paper_relations.tcl`) and the corner crossings outside CI (`crossings.tcl`, run through `signoff/crossings.toml`), with their result tables |
 | `signoff/` | the sign-off configuration, the locked limits copy and `pending` |
 | `tests/` | `run.tcl`, which runs `tests/tcl/` under tclsh and `tests/magic/` under Magic, `tests/cases/` for inputs written here, and `tests/misses` for failing cases that are kept |
 | `doc/` | the package reference, the gallery's area table, the references of the OTA, the transmission gate (`tgate.rst`), the capacitor array (`caparray.rst`) and the integrator (`sc_integrator.rst`), the generated comparison of the paper's relations with simulation (`paper_relations.rst`), the design review table, `doc/layouts/` with the layout pictures and `render.py`, which draws them from `build/gds`, and `doc/plots/` with the datasheet plots and `plots.py`, which draws them from a `signoff run`'s run folders and needs matplotlib in `PYTHON_EXE` |
