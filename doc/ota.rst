@@ -321,8 +321,9 @@ nfet ring and the lowest pfet ring.
 
 The bounding box is 47.85 um by 48.89 um, 2338.9 um2 by signoff's area
 figure, against 61.82 um by 82.93 um (5126.0 um2) in one column with the
-trunks in a channel beside it (``doc/gallery.rst``). ``make`` runs the script in Magic and writes the cells
-to ``build/mag`` and the layout to ``build/gds/ota.gds``.
+trunks in a channel beside it (``doc/gallery.rst``). ``make`` runs the script
+in Magic and writes the cells to ``build/mag`` and the layout to
+``build/gds/ota.gds``.
 
 Figures by run
 --------------
@@ -345,7 +346,8 @@ prints ``out_dc_v``, the operating point of ``out``, sweeps from 10 Hz to
 ``out_shift`` of +0.75 V. It requires ``out_dc_v`` within 10 mV of
 ``vcm`` + 0.75 V, rejects a copy of the bench with ``Vshift`` turned round,
 and compares ``dc_gain_db`` with the slope of an open-loop DC transfer at the
-same output level (48.51 dB against 48.47 dB in its run of 2026-12-25 on the resized schematic).
+same output level (49.01 dB against 48.98 dB in its run of 2026-12-26 on the
+schematic of commit a19990a).
 
 ``benches/measure/loop_gain.sp`` is an ngspice script (first line
 ``*ng_script``) that reads the complex vector ``loop_gain`` of the current ac
@@ -423,8 +425,9 @@ is the ``signoff run`` of commit 6f63806, at the sizes before the resize.
 
 ``nm`` carries 18.80 fF, above the 15 fF per mirror node that the plan's
 sizing assumed. Of it, 10.1 fF lies inside ``ota_nmirror`` (Magic's
-extraction of that cell alone), whose eight fingers of 3.75 um and two
-dummies make it 42.7 um long. The phase margins below include it.
+extraction of ``build/mag/ota_nmirror.mag`` alone: 8.95 fF to ``vss`` and
+1.15 fF to ``out``), whose eight fingers of 3.75 um and two dummies make it
+42.7 um long. The phase margins below include it.
 
 ``dc_gain`` asks for at least 40 dB at the five CI corners and
 ``dc_gain_low_supply`` for at least 40 dB at the two corners of 3.0 V, 125 C

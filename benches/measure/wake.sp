@@ -41,14 +41,12 @@ if wake_high <= 0
   quit 1
 end
 
-* a reset held after pd falls, optional: no transfer under it is judged
-let wake_held = 0
-let wake_held = length(wake_reset)
-if wake_held > 0
-  if wake_held <> wake_points
-    echo "wake.sp: error: no vector wake_reset over the transient in plot $curplot"
-    quit 1
-  end
+* the reset held after pd falls; no transfer under it is judged
+let wake_count = 0
+let wake_count = length(wake_reset)
+if wake_count <> wake_points
+  echo "wake.sp: error: no vector wake_reset over the transient in plot $curplot"
+  quit 1
 end
 
 * settings a bench may give as control variables (set wake_guard = 5n)
@@ -90,26 +88,23 @@ if wake_down < 0
   quit 1
 end
 
-* the reset's last fall through half the high level
+* the reset's last fall through half the high level, or pd's fall if later
+if wake_reset[wake_points - 1] >= wake_half
+  echo "wake.sp: error: the reset is still high at the end of plot $curplot"
+  quit 1
+end
 let wake_release = wake_down
-if wake_held > 0
-  let wake_release = -1
-  let wake_i = 0
-  while wake_i < wake_points - 1
-    if wake_reset[wake_i] >= wake_half
-      if wake_reset[wake_i + 1] < wake_half
-        let wake_release = wake_t[wake_i] + (wake_reset[wake_i] - wake_half)/(wake_reset[wake_i] - wake_reset[wake_i + 1])*(wake_t[wake_i + 1] - wake_t[wake_i])
+let wake_i = 0
+while wake_i < wake_points - 1
+  if wake_reset[wake_i] >= wake_half
+    if wake_reset[wake_i + 1] < wake_half
+      let wake_fall = wake_t[wake_i] + (wake_reset[wake_i] - wake_half)/(wake_reset[wake_i] - wake_reset[wake_i + 1])*(wake_t[wake_i + 1] - wake_t[wake_i])
+      if wake_fall > wake_release
+        let wake_release = wake_fall
       end
     end
-    let wake_i = wake_i + 1
   end
-  if wake_reset[wake_points - 1] >= wake_half
-    echo "wake.sp: error: the reset is still high at the end of plot $curplot"
-    quit 1
-  end
-  if wake_release < wake_down
-    let wake_release = wake_down
-  end
+  let wake_i = wake_i + 1
 end
 
 * One sample per phase 2, taken wake_guard before the clock starts to fall

@@ -116,7 +116,7 @@ case variant_fingers {
     foreach {b fingers} {0.5 1 1 2 2 4} {
         set copy [variant_tree $root [file join $scratch b_$b] $b]
         set text [read_text [file join $copy blocks ota params.tcl]]
-        expect {[regexp "pout +\\{kind pfet w \\S+ +l \\S+ +nf $fingers\\}" $text]} "params at b $b"
+        expect {[regexp "pout +\\{kind pfet w 1.85 +l 3 +nf $fingers\\}" $text]} "params at b $b"
         set text [read_text [file join $copy blocks ota ota.spice]]
         expect {[regexp "pout_nf=$fingers\\s" $text]} "schematic at b $b"
     }

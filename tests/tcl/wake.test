@@ -130,6 +130,10 @@ case garbled_reset {
     expect_failure reset_short "no vector wake_reset over the transient"
 }
 
+case no_reset_vector {
+    expect_failure no_reset "no vector wake_reset over the transient"
+}
+
 case reset_falls_late {
     expect_failure reset_late "only 1 transfers end after the reset falls"
 }

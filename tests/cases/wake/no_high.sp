@@ -11,6 +11,7 @@ let wake_out = v(out)
 let wake_ref = v(ref)
 let wake_clock = v(clock)
 let wake_pd = v(pd)
+let wake_reset = 0*v(pd)
 source $ROOT/benches/measure/wake.sp
 .endc
 .end

@@ -10,6 +10,7 @@ tran 5n 10u
 let wake_out = v(out)
 let wake_clock = v(clock)
 let wake_pd = v(pd)
+let wake_reset = 0*v(pd)
 let wake_high = 3.3
 source $ROOT/benches/measure/wake.sp
 .endc

@@ -85,12 +85,12 @@ the nfet mirror's output device M5 carries 6.3 uA with a saturation voltage of 0
 0.75/3.5 um, and at vcm + 0.75 V M3a has 0.75 V of source-drain voltage against a saturation
 voltage of 0.63 V at 1.5/3 um (operating point of the schematic before the resize at
 ss_rc_low_iref_high). Both lower the output resistance, so the gain falls
-to 38.2 dB (`before`). The current cannot be lowered, because the settling row needs it, so
+to 38.15 dB (`before`). The current cannot be lowered, because the settling row needs it, so
 each output device needs a larger W/L: at least 0.58 for each pfet finger (1.75/3 um) and at
 least 0.55 for each of M4 and M5 (0.75/2.7 um with two fingers). Widening the pfet mirrors alone
 leaves the low end where it was (`pfet2`), and the nfet mirror at 0.75/3 um still misses 40 dB
-by 0.13 dB at ff (`nm3`). An nfet mirror finger of 1 um or wider falls into another width bin of the
-kit's model, whose output conductance is higher: `nm1.2` has the W/L of `chosen` in two fingers
+by 0.13 dB at ff (`nm3`). An nfet mirror finger of 1 um or wider falls into another width bin of
+the kit's model, whose output conductance is higher: `nm1.2` has the W/L of `chosen` in two fingers
 and leaves the gain at 40.02 dB, no margin on the row, with a mean offset of -2.36 mV at
 ff_hot.
 
@@ -99,8 +99,8 @@ ff_hot.
 The same three sizes set the gain, the offset and the phase margin. The offset of each mirror
 falls as 1/L at a fixed current, whatever its width. The gain asks for the W/L above. The mirror
 poles fall with the gate area, which for a given W/L grows as L squared, and the wiring of a
-mirror node grows with the length of its cell. Across the table, a degree of phase margin at ff_cold
-buys about 0.2 mV to 0.6 mV of offset at ff_hot. The 1000-sample figure itself scatters by
+mirror node grows with the length of its cell. Across the table, a degree of phase margin at
+ff_cold buys about 0.2 mV to 0.6 mV of offset at ff_hot. The 1000-sample figure itself scatters by
 about 0.3 mV (one standard deviation), and each layout deals the seeds new draws: `nm3` gives
 -13.07 mV at ff_hot over seeds 30001 to 31000 and -14.27 mV over seeds 40001 to 41000, and the
 neighbouring candidates with four nfet mirror fingers do not order by their length. No candidate
@@ -117,21 +117,21 @@ recorded:
    row. The nfet mirror lengthened with four fingers (`nf4_4.5`) reaches -12.91 mV at ff_hot at
    54.09 degrees, also below the row.
 3. Both targets given way in part (`chosen`): the nfet mirror drawn with four fingers of
-   0.6/3.75 um per device. Its length lowers the nfet mirror's offset, which grows as 1/L and
-   was the shortest mirror of the attempts with two fingers, and its four fingers give the W/L
-   for the gain with 0.69 dB to spare. The offset is -13.02 mV at ff_hot and -12.53 mV at ss_hot, the phase margin
-   55.96 degrees at ff_cold and 56.90 degrees at ss_cold (57 degrees or more at the other five
-   corners), and the gain 40.69 dB.
+   0.6/3.75 um per device. Its length of 3.75 um against 2.7 um lowers the nfet mirror's offset,
+   which falls as 1/L, and its four fingers give the W/L for the gain with 0.69 dB to spare. The
+   offset is -13.02 mV at ff_hot and -12.53 mV at ss_hot, the phase margin 55.96 degrees at
+   ff_cold and 56.90 degrees at ss_cold (57 degrees or more at the other five corners), and the
+   gain 40.69 dB.
 
 The chosen sizing keeps the offset about where it was before the resize (design review R22):
 over 4000 samples at ff_hot (seeds 50001 to 54000, `offset_stats.tcl` on the netlist of the
 `signoff run` of commit a19990a) it gives -13.22 mV, against -13.10 mV for the OTA of commit
-db743ad over the same seeds. The phase-margin target gives way at ff_cold and ss_cold by up to 1.04 degrees and the
-offset target at ss_hot and ff_hot by up to 0.52 mV. The nfet mirror's node carries 18.80 fF,
-above the 15 fF that the plan's sizing assumed, because the cell of eight 3.75 um fingers and
-its two dummies is 42.7 um long. The phase margin above already includes that wiring. The other
-targets hold: 44.15 dB at the CI corners, 358.6 ns of integrator settling at ss_hot, 19.62 uA of
-OTA supply at tt and 2338.9 um2.
+db743ad over the same seeds. The phase-margin target gives way at ff_cold and ss_cold by up to
+1.04 degrees and the offset target at ss_hot and ff_hot by up to 0.52 mV. The nfet mirror's node
+carries 18.80 fF, above the 15 fF that the plan's sizing assumed, because the cell of eight 3.75
+um fingers and its two dummies is 42.7 um long. The phase margin above already includes that
+wiring. The other targets hold: 44.15 dB at the CI corners, 358.6 ns of integrator settling at
+ss_hot, 19.62 uA of OTA supply at tt and 2338.9 um2.
 
 ## Transfer phase
 
