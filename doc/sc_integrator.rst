@@ -368,8 +368,9 @@ same sampling load on ``out``. The wake measurement
 starts to fall. ``wake_us`` runs from ``pd`` falling to the end of the first
 transfer from which on every sample of the woken instance lies within 0.1% of
 the always-on instance's step at that transfer (with steps under 1 mV taken
-as 1 mV). The bench hands ``rst`` to the measurement as ``wake_reset``, and
-a transfer that ends before ``rst`` falls is not judged. Such a transfer
+as 1 mV). The bench hands ``rst`` to the measurement as ``wake_reset``,
+which the measurement requires, and a transfer that ends before ``rst``
+falls is not judged. Such a transfer
 happens with Cout shorted, so both outputs sit at ``vcm`` plus their OTA's
 offset and carry no sample. Judged, it let a sign-off run of the resized OTA
 made before this rule report 0.48 us at tt and ff_cold, where the woken
