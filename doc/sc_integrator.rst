@@ -585,7 +585,10 @@ signoff/sc_integrator.toml cout_sweep -j 3`` on commit 7d9a4af.
      - 19.1
 
 The stretch row is missed at ss_cold, where settling grows with Cout from
-211 ns to 279 ns. It gates nothing. Because the 4 pF copy's input reaches
+211 ns to 279 ns. It gates nothing. With the OTA resized for the low-supply
+gain, the ``signoff run`` of commit a19990a gives a spread of 19.3% at tt,
+34.3% at ss_cold, 17.3% at ss_hot, 11.7% at ff_hot and 28.2% at ff_cold, so
+the row is missed at ss_cold and ff_cold. Because the 4 pF copy's input reaches
 ``vcm`` ± 2.0 V, past the supplies, the bench's ideal switches pass inputs
 that the block's own switches could not. ``doc/paper_relations.rst``
 compares the settling time constant of the same copies with the reference
