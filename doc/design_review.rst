@@ -473,8 +473,7 @@ the low-supply gain, whose figures ``doc/ota.rst`` gives.
        reference. With ``out`` at ``vcm`` - 0.75 V the nfet mirror's output
        device M5 leaves saturation, and with ``out`` at ``vcm`` + 0.75 V the
        pfet mirror's output device M3a does: 38.76 dB at ff and 38.15 dB at
-       ss with res and cap low (the crossings study of commit 8f9e7d3, on
-       the OTA of commit db743ad).
+       ss with res and cap low (the crossings study of commit 8f9e7d3).
      - high
      - The lock makes both crossings CI corners of the gain and
        phase-margin rows, with the row ``dc_gain_low_supply`` of at least
