@@ -1,7 +1,8 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-BLOCKS := ota tgate caparray sc_integrator
+BLOCKS := ota tgate tgate_vg caparray sc_integrator
+SCHEMATIC_BLOCKS := lowpass
 ANILAY := $(wildcard anilay/*.tcl)
 ifeq ($(strip $(PYTHON_EXE)),)
 PYTHON_EXE := /opt/eda/bin/python3
@@ -13,14 +14,14 @@ export PYTHON_EXE
 
 all: params netlists layouts
 
-params: $(BLOCKS:%=build/params/%.ok)
+params: $(BLOCKS:%=build/params/%.ok) $(SCHEMATIC_BLOCKS:%=build/params/%.ok)
 
 build/params/%.ok: blocks/$$*/params.tcl blocks/$$*/$$*.spice blocks/check_params.tcl
 	@mkdir -p $(@D)
 	tclsh blocks/check_params.tcl blocks/$*
 	@touch $@
 
-netlists: $(BLOCKS:%=build/spice/%.spice)
+netlists: $(BLOCKS:%=build/spice/%.spice) $(SCHEMATIC_BLOCKS:%=build/spice/%.spice)
 
 build/spice/%.spice: blocks/$$*/$$*.spice build/params/%.ok
 	@mkdir -p $(@D)
@@ -74,6 +75,7 @@ test: all
 	tclsh tests/run.tcl
 	$(MAKE) check-rings
 	signoff run signoff/sc_integrator.toml
+	signoff run signoff/lowpass.toml
 
 clean:
 	rm -rf build

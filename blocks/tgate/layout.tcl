@@ -5,7 +5,7 @@ source [file join $root blocks tgate params.tcl]
 
 file mkdir [file join $root build mag] [file join $root build gds]
 cd [file join $root build mag]
-file delete {*}[glob -nocomplain tgate.mag tgate_*.mag]
+file delete {*}[glob -nocomplain tgate.mag tgate_nfet.mag tgate_pfet.mag]
 
 foreach {group kind} {switch_n nfet switch_p pfet inv_n nfet inv_p pfet} {
     if {[dict get $params $group kind] ne $kind} {

@@ -1,0 +1,2 @@
+set channel [open blocks/lowpass/params.tcl]
+set params [read $channel]
