@@ -15,10 +15,13 @@ Vphi1 phi1 0 pulse(0 {vdd} {gap/2} {edge} {edge} {high} {period})
 Vphi2 phi2 0 pulse(0 {vdd} {period/2 + gap/2} {edge} {edge} {high} {period})
 Vrst rst 0 pwl(0 {vdd} {period - gap/2} {vdd} {period - gap/2 + edge} 0)
 
-* 80 periods at each level, changed between phi1 and phi2
+* 80 periods at each level, changed between phi1 and phi2. The input
+* rests at vcm for 30 periods after the reset, while out moves from the
+* reset's level to its own offset, so that this settling stays out of the
+* first step's response.
 Vin vin vcm pwl(0 0
-+ {period} 0 {period + edge} 0.5
-+ {81*period} 0.5 {81*period + edge} -0.5)
++ {31*period} 0 {31*period + edge} 0.5
++ {111*period} 0.5 {111*period + edge} -0.5)
 
 * sampling load of the next stage, reset to vcm in phi1 and on out in phi2
 .model closed_high sw vt={vdd/2} vh=0.1 ron=100 roff=1e12
@@ -32,7 +35,7 @@ Cload load 0 {cload}
 * bounds the step between the clock edges.
 .options method=gear
 .control
-tran 1n 161u 0 5n
+tran 1n 191u 0 5n
 let resp_out = v(out) - v(vcm)
 let resp_in = v(vin) - v(vcm)
 let resp_clock = v(phi1)

@@ -5,15 +5,17 @@ This table carries every finding of the review of the first plan (R1 to R11),
 the cases of the second reading of the plan (R12 to R14), the two cases found
 on the first extracted OTA of commit 8bab0a2 (R15, R16), the cases of a
 further reading of the changed plan (R17 to R21), three cases of a reading
-of the placement in rows and the offset target (R22 to R24) and the case
-that the corner crossings found (R29). R25 to R28 are kept for the reading
-of the low-pass filter's plan. The figures in
+of the placement in rows and the offset target (R22 to R24), the cases of
+the reading of the low-pass filter's plan (R25 to R28) and the case that the
+corner crossings found (R29). The figures in
 the failing cases of R17 to R21 come from schematic runs made for that
 reading, with the OTA's drawn wiring as lumped capacitors inside an
 integrator of ideal 2 kOhm switches and ideal capacitors, and those of R22 to
 R24 from runs of that reading on the extracted OTA of commit 8cbd1f0 and a
 trial row. They are not figures of
-this project's runs.
+this project's runs. The failing cases of R25 to R28 come from schematic
+runs of that reading around the extracted ``ota`` and ``tgate`` cells with
+ideal capacitors, and are not this project's runs either.
 
 Each row gives the failing case, its severity, what the design does about it,
 and the test or run that covers it. A row whose part is not built yet says so.
@@ -468,6 +470,77 @@ the low-supply gain, whose figures ``doc/ota.rst`` gives.
        above, nwell over the shorter cell up to the row's top, and no error
        in Magic's full rules. The OTA, whose row 2 mixes kinds under the pfet
        mirrors, passes ``drc`` in ``signoff run`` (commit 0d74860).
+   * - R25
+     - The output offset misses 30 mV. With ``vin`` at ``vcm`` and no
+       mismatch the reading's deck settled at +33.7 mV at ff_hot and
+       +21.7 mV at tt. At DC ``out`` moves by twice OTA1's offset and by
+       4 mV (with C5 of 1 unit) for every fC that the switches leave on
+       ``vg1`` in a period, and both plates of each switched capacitor
+       opened on one edge, which left about 7.7 fC a period. With mismatch
+       the doubled spread of OTA1 gave about 57 mV at ff_hot.
+     - high
+     - The virtual-ground-side switches open on cK and the signal-side
+       switches on sK, whose falling edge the gate logic delays by 6.3 ns
+       to 15.2 ns, and both phases' switches are open for at least 4.8 ns
+       before the other phase closes (``study/lowpass/edges.sp``). The
+       virtual-ground-side switches are the ``tgate_vg`` cell, an nfet of
+       1/0.5 um and a pfet of 1.5/0.5 um, chosen over 1/1, 1/2 and the
+       ``tgate`` cell's 2/4 for the least charge at the five CI corners. The
+       lower-offset OTA1 and the 200-sample study are not built yet.
+     - ``study/lowpass/rest.sp`` at the five CI corners
+       (``doc/lowpass.rst``, 2026-12-26): at most 0.23 fC a period against
+       2.09 fC with the ``tgate`` cell, and ``out`` at +0.72 mV to +4.21 mV
+       without mismatch (+1.97 mV at tt, +4.21 mV at ff_hot). The study under
+       mismatch stands as ``anilay:study:lowpass_offset`` in
+       ``signoff/pending``.
+   * - R26
+     - A fit of the two-state model to 30 periods cannot give the response
+       figures. Its gain at DC ranged from 0.915 to 1.063 and its f3db from
+       19.15 kHz to 22.5 kHz with the step size and the time step, with
+       residuals that voided every run, because the poles lie so near
+       z = 1 that an error of 1e-4 in one coefficient moves the gain at DC by
+       0.11%, and the charge released as ``phi2`` falls lies outside the
+       model.
+     - high
+     - ``lowpass_step`` takes the gain at DC from the last sample of each
+       80-period step and the other figures from the discrete Fourier
+       transform of the sampled impulse response
+       (``benches/measure/response.sp``). With the plan's units the ideal
+       response still moves by 0.13% over the last ten samples of a step,
+       so the units were changed to CA 23, CB 19, C1 2, C4 4, C5 2 and C6 4
+       (0.025%). ``vin`` rests at ``vcm`` for 30 periods after the reset, so
+       that the settling of ``out`` to its offset stays out of the first
+       step. Tones at f3db and 100 kHz are the second simulation.
+     - ``tests/tcl/response.test`` on synthetic second-order responses;
+       ``signoff run signoff/lowpass.toml`` on the schematic at the five CI
+       corners; the tones at tt agree with both steps within 0.011 dB
+       (``study/lowpass/results.md``).
+   * - R27
+     - Presets by ``.ic`` cannot be made, because the kit's MiM capacitors
+       are subcircuits in the extracted netlist and take no initial
+       condition. Presetting ``v1`` and ``out`` alone put ``vg1`` and ``vg2``
+       1.4 V below ``vcm`` at ss_hot.
+     - medium
+     - The step bench starts from reset and presets nothing. ``v1``, ``vg1``
+       and ``vg2`` are to be labelled in the top cell of the layout, which
+       is not drawn yet.
+     - ``lowpass_step`` from reset at the five CI corners on the schematic
+       (``signoff run signoff/lowpass.toml``); the labels stand with the
+       layout under ``anilay:block:lowpass``.
+   * - R28
+     - CI passes its limit. A fault reruns its row at every point of the
+       row, so the response runs would double, and at a 1 ns step the
+       response runs alone would take about 36 minutes on 2 cores.
+     - medium
+     - One step run a corner carries both levels. The bench's largest step
+       is 5 ns between the clock edges, which are breakpoints, with the gear
+       method. Each run must take at most 3 minutes on one core and agree
+       with a 0.5 ns run within a tenth of each row's margin, and CI for
+       both blocks must end within 40 minutes on 2 cores.
+     - ``study/lowpass/results.md``: 70.7 s to 76.6 s a run on one core at
+       the five CI corners, and figures within 0.6% of each row's margin of
+       0.5 ns runs at tt and ss_hot. The CI time on 2 cores is given in
+       each closing note.
    * - R29
      - The gain falls below 40 dB at 3.0 V, 125 C and 1.2 times the
        reference. With ``out`` at ``vcm`` - 0.75 V the nfet mirror's output

@@ -143,3 +143,15 @@ kOhm. The bench gives 1.090 kOhm and the time constant 1.093 ns. The same
 test runs the bench on stand-in gates of known resistance (fixed, rising and
 falling with the input) and on a missing, a garbled and an open gate, which
 must fail.
+
+Virtual-ground-side gate
+------------------------
+
+``tgate_vg`` is the same gate with a switch nfet of 1/0.5 um and a switch
+pfet of 1.5/0.5 um, drawn by ``blocks/tgate_vg/layout.tcl`` from
+``blocks/tgate_vg/params.tcl`` and signed off as a cell of
+``signoff/lowpass.toml``. The low-pass filter places it on the
+virtual-ground side of its switched capacitors, between ``vcm`` and a node
+held near ``vcm``, where the channel charges of its nfet and pfet cancel
+within 0.23 fC at the five CI corners (``doc/lowpass.rst``). Its inverter is
+that of ``tgate``.
