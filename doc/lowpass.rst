@@ -228,8 +228,8 @@ and the charge that the virtual-ground-side switches release does not
 depend on the signal.
 
 The study deck ``study/lowpass/edges.sp`` measures the edges at half the
-supply (``signoff sim study/lowpass/study.toml edges --schematic``,
-2026-12-26).
+supply (``signoff sim study/lowpass/study.toml edges --schematic`` on commit
+1c85c21, 2026-12-26).
 
 .. list-table::
    :header-rows: 1
@@ -369,7 +369,7 @@ Results on the schematic
 ------------------------
 
 From ``signoff sim signoff/lowpass.toml lowpass_step --schematic`` and
-``lowpass_power`` (2026-12-26), the first figure of each pair from the
+``lowpass_power`` on commit 1c85c21 (2026-12-26), the first figure of each pair from the
 step up and the second from the step down:
 
 .. list-table::

@@ -2,7 +2,8 @@
 
 The decks of this folder run through `study/lowpass/study.toml`, which
 includes `signoff/lowpass.toml` and adds the study benches. All figures below
-are from the schematic of commit FINAL_COMMIT (2026-12-26), without mismatch.
+are from the schematic and benches of commit 1c85c21 (2026-12-26), without
+mismatch.
 
 ## Tones against the step bench
 
