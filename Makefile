@@ -40,6 +40,9 @@ build/gds/%.gds: blocks/$$*/layout.tcl blocks/$$*/params.tcl $(ANILAY) build/par
 # draws its switches and array from their blocks' parameters
 build/gds/sc_integrator.gds: build/gds/ota.gds blocks/tgate/params.tcl blocks/caparray/params.tcl
 
+# tgate_vg is drawn by the transmission gate's own script
+build/gds/tgate_vg.gds: blocks/tgate/layout.tcl
+
 build/gallery.ok: blocks/gallery/layout.tcl $(ANILAY)
 	@mkdir -p build/gds build/mag build/log
 	ANILAY_ROOT=$(CURDIR) $(MAGIC) blocks/gallery/layout.tcl < /dev/null > build/log/gallery.layout.txt 2>&1 \
