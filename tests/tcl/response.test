@@ -185,6 +185,15 @@ case settled_near_the_limit {
     expect_step near_settled $figures 1 $want
 }
 
+# With cb = 26, c4 = 4.1 and c6 = 4.2 the last ten samples of a step sit
+# near the top of a slow ring and span 4.7e-4 of the step, while the last
+# sample still lies 3.3e-3 of the step from the final value (the closed
+# form's step response at m = 79 against g). The settled check looks only
+# at the span, so this run is not voided and its dc gain reads low.
+case slow_ring_not_voided {
+    expect_failure slow_ring "step * is not settled"
+}
+
 # With c6 = 3 the filter rings by 5.6e-3 of the step over the last ten
 # samples and is measured with a settled tolerance of 1e-2. The closed form
 # gives 24.9026 kHz, 0.6390 dB and 26.8884 dB, with a remainder of 3.57e-3.
