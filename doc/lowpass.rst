@@ -369,8 +369,8 @@ Results on the schematic
 ------------------------
 
 From ``signoff sim signoff/lowpass.toml lowpass_step --schematic`` and
-``lowpass_power`` on commit 1c85c21 (2026-12-26), the first figure of each pair from the
-step up and the second from the step down:
+``lowpass_power`` on commit 1c85c21 (2026-12-26). The first figure of each
+pair is from the step up and the second from the step down.
 
 .. list-table::
    :header-rows: 1
