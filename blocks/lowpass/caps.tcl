@@ -2,13 +2,12 @@
 # one MiM instance for every unit
 
 set folder [file dirname [file normalize [info script]]]
+source [file join $folder .. check_params.tcl]
 set path [expr {[llength $argv] ? [lindex $argv 0] : [file join $folder params.tcl]}]
-set channel [open $path]
-set child [interp create -safe]
-$child eval [read $channel]
-close $channel
-set params [$child eval {set params}]
-interp delete $child
+if {[catch {check_params::read_dict $path} params]} {
+    puts stderr "caps.tcl: $params"
+    exit 1
+}
 
 set groups {ca CA cb CB c1 C1 c5 C5 c4 C4 c6 C6 cs1 CS1 cs2 CS2}
 set ports {}

@@ -1,4 +1,5 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root blocks check_params.tcl]
 
 set capacitors {ca cb c1 c4 c5 c6}
 
@@ -6,29 +7,9 @@ proc positive {value} {
     expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value] && $value > 0}
 }
 
-# The params file is evaluated in a safe interpreter, so that it can set
-# variables but cannot open files or run programs.
 proc read_units {path} {
     global capacitors
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
-    set child [interp create -safe]
-    set failed [catch {
-        interp eval $child $text
-        interp eval $child {set params}
-    } params]
-    interp delete $child
-    if {$failed} {
-        error "$path: $params"
-    }
-    if {[catch {dict size $params}]} {
-        error "$path: params is not a table of groups"
-    }
+    set params [check_params::read_dict $path]
 
     set units [dict create]
     foreach name $capacitors {

@@ -165,7 +165,7 @@ case peak_both_orders {
 # refused inputs
 
 case missing_params_file {
-    expect_failure "cannot read */none.tcl" --params [file join $cases none.tcl]
+    expect_failure "no file */none.tcl" --params [file join $cases none.tcl]
 }
 case garbled_params {
     expect_failure "*garbled.tcl: units of c4 must be a positive number, got 'two'" \
