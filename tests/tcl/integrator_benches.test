@@ -95,7 +95,7 @@ case disabled_against_off_currents {
     set leakage [read_figures [run_deck [file join $cases integrator_power leakage.sp] leakage_ff_hot ff_hot] \
         {supply_na blocking_na}]
     set bench [read_figures [run_deck [file join $::test_root benches integrator_power.sp] power_ff_hot ff_hot] \
-        {supply_ua disabled_na}]
+        {disabled_na}]
     set ratio [expr {[dict get $bench disabled_na] / [dict get $leakage blocking_na]}]
     expect {$ratio > 0.75 && $ratio < 1.33} \
         "disabled [dict get $bench disabled_na] nA against [dict get $leakage blocking_na] nA of off currents"
