@@ -45,14 +45,27 @@ set gates_n [lindex [anilay::rows_by_size -prefix sc_integrator_gn -kind nfet -b
     C1A [device gate_n n1 c1 vss] C1B [device gate_n pd c1 vss] \
     N2A [device gate_n phi2 n2 vss] N2B [device gate_n pd n2 vss] \
     C2A [device gate_n n2 c2 vss] C2B [device gate_n pd c2 vss] \
-    KNB [device gate_n rst kickx vss] KNA [device gate_n c2 kickn kickx]]] 0]
-lassign [anilay::rows_by_size -prefix sc_integrator_gp -kind pfet -bus_ends vias -devices [list \
+    SNA [device gate_n pd seen vss] SNB [device gate_n seenb seen vss] \
+    BNA [device gate_n c2 seenb vss] BNB [device gate_n seen seenb vss] \
+    TNA [device gate_n pd spent vss] TNB [device gate_n spentb spent vss] \
+    UNB [device gate_n seen spentbx vss] UNA [device gate_n c1 spentb spentbx] \
+    UNC [device gate_n spent spentb vss] \
+    KNC [device gate_n spentb kicky vss] KNB [device gate_n rst kickx kicky] \
+    KNA [device gate_n c2 kickn kickx]]] 0]
+set gates_p [lindex [anilay::rows_by_size -prefix sc_integrator_gp -kind pfet -bus_ends vias -devices [list \
     N1T [device gate_p pd n1t vdd] N1P [device gate_p phi1 n1 n1t] \
     C1T [device gate_p pd c1t vdd] C1P [device gate_p n1 c1 c1t] \
     N2T [device gate_p pd n2t vdd] N2P [device gate_p phi2 n2 n2t] \
-    C2T [device gate_p pd c2t vdd] C2P [device gate_p n2 c2 c2t] \
+    C2T [device gate_p pd c2t vdd] C2P [device gate_p n2 c2 c2t]]] 0]
+lassign [anilay::rows_by_size -prefix sc_integrator_kp -kind pfet -bus_ends vias -devices [list \
+    SP1 [device gate_p pd seent vdd] SP2 [device gate_p seenb seen seent] \
+    BP1 [device gate_p c2 seenbt vdd] BP2 [device gate_p seen seenb seenbt] \
+    TP1 [device gate_p pd spentt vdd] TP2 [device gate_p spentb spent spentt] \
+    UP1 [device gate_p spent spentbt vdd] UP2 [device gate_p c1 spentb spentbt] \
+    UP3 [device gate_p seen spentb spentbt] \
     KPA [device gate_p c2 kickn vdd] KPB [device gate_p rst kickn vdd] \
-    KICK [device kick kickn ibias vdd]]] gates_p kick
+    KPC [device gate_p spentb kickn vdd] \
+    KICK [device kick kickn ibias vdd]]] kick_p kick
 
 # Cout's and CS's bottom plates share the out bus inside the array, and the
 # dummies sit on vss.
@@ -72,20 +85,21 @@ set caps [anilay::caparray -name sc_integrator_caps -units $units \
 # dummy tie and its first channel, where the out trunk also meets its bus
 # clear of the array's own metal3 if out lies within 5 um of vg. The
 # switches that reach a port stand over the gate cells, whose trunks run
-# down to the ports on the lower edge. Every shift follows the amplifier's
-# width and pins.
+# down to the ports on the lower edge. The kick pfet ends the switch row, so
+# that the block is no wider than the array. Every shift follows the
+# amplifier's width and pins.
 set vg_pin [dict get $ota pins vg]
 set out_pin [dict get $ota pins out]
 set shifts [list 0 [expr {[lindex [dict get $ota bbox] 2] + 1.6}] \
     [expr {min($vg_pin, $out_pin) - 1.18}] [expr {$vg_pin - 13.68}]]
 set placed [anilay::place_rows -shifts $shifts -rows [list \
     [list $ota $gates_n] \
-    [list $gates_p $kick] \
-    [lmap name {rst s4 s2 s3 s1 cs park} {dict get $switches $name}] \
+    [list $gates_p $kick_p] \
+    [concat [lmap name {rst s4 s2 s3 s1 cs park} {dict get $switches $name}] [list $kick]] \
     [list $caps]]]
 
 set cell_of [dict create ota ota caps sc_integrator_caps gn sc_integrator_gn_0 \
-    gp sc_integrator_gp_0 kick sc_integrator_gp_1]
+    gp sc_integrator_gp_0 kp sc_integrator_kp_0 kick sc_integrator_kp_1]
 foreach name [dict keys $switches] {
     dict set cell_of $name sc_integrator_$name
 }
@@ -104,13 +118,14 @@ anilay::trunks -placed $placed -port_edge bottom \
     [segment vin s1] \
     [segment vcm park] [segment vcm cs] [segment vcm s3] [segment vcm s2] [segment vcm ota] \
     [segment phi1 gn gp] [segment phi2 gn gp] [segment n1 gn gp] [segment n2 gn gp] [segment n2 cs] \
-    [segment c1 gn gp] [segment c1 s1] [segment c1 s2] \
-    [segment c2 gn gp] [segment c2 s3] [segment c2 s4] \
-    [segment rst gn gp] [segment rst rst] \
-    [segment pd gn gp] [segment pd park] [segment pd ota] \
-    [segment kickn gn gp] [segment kickn kick] \
+    [segment c1 gn gp] [segment c1 gn kp] [segment c1 s1] [segment c1 s2] \
+    [segment c2 gn gp] [segment c2 gn kp] [segment c2 s3] [segment c2 s4] \
+    [segment rst gn kp] [segment rst rst] \
+    [segment pd gn gp] [segment pd gn kp] [segment pd park] [segment pd ota] \
+    [segment seen gn kp] [segment seenb gn kp] [segment spent gn kp] [segment spentb gn kp] \
+    [segment kickn gn kp] [segment kickn kick] \
     [segment ibias kick] [segment ibias ota] \
-    [segment vdd gp] [segment vdd ota] \
+    [segment vdd gp] [segment vdd kp] [segment vdd kick] [segment vdd ota] \
     {*}[lmap name {rst s4 s2 s3 s1 cs park} {segment vdd $name}] \
     [segment vss gn] [segment vss ota] [segment vss caps] \
     {*}[lmap name {rst s4 s2 s3 s1 cs park} {segment vss $name}]]

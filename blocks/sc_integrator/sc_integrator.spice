@@ -48,13 +48,40 @@ XMc2a c2 n2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_
 XMc2b c2 pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
 
 * wake kick
-* kickn = NAND(c2, rst) is low while pd is low and both rst and phi2 are high,
-* and the long pfet then sources about 10 uA into the bias line. Logic alone
-* times it, so it cannot stay on.
+* seen = NOR(pd, seenb) and seenb = NOR(c2, seen) form a latch that pd
+* clears and the first c2 after pd falls sets. spent = NOR(pd, spentb) and
+* spentb = NOT(c1 AND seen OR spent) form a second, which the c1 after that
+* c2 sets. kickn = NAND(c2, rst, spentb) is low only in the first phi2 after
+* pd falls, and only while rst is high; the long pfet then sources about
+* 10 uA into the bias line.
+XMsp1 seent pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
+XMsp2 seen seenb seent vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
+XMsna seen pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
+XMsnb seen seenb vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
+
+XMbp1 seenbt c2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
+XMbp2 seenb seen seenbt vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
+XMbna seenb c2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
+XMbnb seenb seen vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
+
+XMtp1 spentt pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
+XMtp2 spent spentb spentt vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
+XMtna spent pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
+XMtnb spent spentb vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
+
+XMup1 spentbt spent vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
+XMup2 spentb c1 spentbt vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
+XMup3 spentb seen spentbt vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
+XMuna spentb c1 spentbx vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
+XMunb spentbx seen vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
+XMunc spentb spent vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
+
 XMkpa kickn c2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
 XMkpb kickn rst vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
+XMkpc kickn spentb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
 XMkna kickn c2 kickx vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
-XMknb kickx rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
+XMknb kickx rst kicky vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
+XMknc kicky spentb vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_n_l} nf={gate_n_nf}
 XMkick ibias kickn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={kick_w*kick_nf} l={kick_l} nf={kick_nf}
 
 .ends sc_integrator

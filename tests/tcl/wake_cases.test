@@ -113,7 +113,7 @@ case kick_device_two {
 
 case kick_probe_moved {
     set text [kick_probe $kick_bench $extracted]
-    expect {[string first {let kick_ua = @m.xdut.x14.msky130_fd_pr__pfet_g5v0d10v5[id]*1e6} $text] >= 0} "probe not moved"
+    expect {[string first {let kick = @m.xdut.x14.msky130_fd_pr__pfet_g5v0d10v5[id]*1e6} $text] >= 0} "probe not moved"
     expect {[string first xmkick $text] < 0} "xmkick left"
 }
 
