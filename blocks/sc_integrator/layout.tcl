@@ -51,7 +51,7 @@ set gates_n [lindex [anilay::rows_by_size -prefix sc_integrator_gn -kind nfet -b
     UNB [device gate_n seen spentbx vss] UNA [device gate_n c1 spentb spentbx] \
     UNC [device gate_n spent spentb vss] \
     KNC [device gate_n spentb kicky vss] KNB [device gate_n rst kickx kicky] \
-    KNA [device gate_n c2 kickn kickx]]] 0]
+    KNA [device gate_n c2 kickn kickx] KIN [device gate_n kickn kickp vss]]] 0]
 set gates_p [lindex [anilay::rows_by_size -prefix sc_integrator_gp -kind pfet -bus_ends vias -devices [list \
     N1T [device gate_p pd n1t vdd] N1P [device gate_p phi1 n1 n1t] \
     C1T [device gate_p pd c1t vdd] C1P [device gate_p n1 c1 c1t] \
@@ -64,8 +64,10 @@ lassign [anilay::rows_by_size -prefix sc_integrator_kp -kind pfet -bus_ends vias
     UP1 [device gate_p spent spentbt vdd] UP2 [device gate_p c1 spentb spentbt] \
     UP3 [device gate_p seen spentb spentbt] \
     KPA [device gate_p c2 kickn vdd] KPB [device gate_p rst kickn vdd] \
-    KPC [device gate_p spentb kickn vdd] \
+    KPC [device gate_p spentb kickn vdd] KIP [device gate_p kickn kickp vdd] \
     KICK [device kick kickn ibias vdd]]] kick_p kick
+set kick_diode [lindex [anilay::rows_by_size -prefix sc_integrator_kd -kind nfet -bus_ends vias -devices [list \
+    KD [device kick_diode ibias ibias kd] KS [device kick_switch kickp vss kd]]] 0]
 
 # Cout's and CS's bottom plates share the out bus inside the array, and the
 # dummies sit on vss.
@@ -85,21 +87,22 @@ set caps [anilay::caparray -name sc_integrator_caps -units $units \
 # dummy tie and its first channel, where the out trunk also meets its bus
 # clear of the array's own metal3 if out lies within 5 um of vg. The
 # switches that reach a port stand over the gate cells, whose trunks run
-# down to the ports on the lower edge. The kick pfet ends the switch row, so
-# that the block is no wider than the array. Every shift follows the
-# amplifier's width and pins.
+# down to the ports on the lower edge. The kick's diode starts the switch
+# row over the amplifier, 1 um left of the reset switch, and the kick pfet
+# ends it. Every shift follows the amplifier's width and pins.
 set vg_pin [dict get $ota pins vg]
 set out_pin [dict get $ota pins out]
+lassign [dict get $kick_diode bbox] x0 y0 x1 y1
 set shifts [list 0 [expr {[lindex [dict get $ota bbox] 2] + 1.6}] \
-    [expr {min($vg_pin, $out_pin) - 1.18}] [expr {$vg_pin - 13.68}]]
+    [format %.3f [expr {min($vg_pin, $out_pin) - 1.18 - 1.0 - ($x1 - $x0)}]] [expr {$vg_pin - 13.68}]]
 set placed [anilay::place_rows -shifts $shifts -rows [list \
     [list $ota $gates_n] \
     [list $gates_p $kick_p] \
-    [concat [lmap name {rst s4 s2 s3 s1 cs park} {dict get $switches $name}] [list $kick]] \
+    [concat [list $kick_diode] [lmap name {rst s4 s2 s3 s1 cs park} {dict get $switches $name}] [list $kick]] \
     [list $caps]]]
 
 set cell_of [dict create ota ota caps sc_integrator_caps gn sc_integrator_gn_0 \
-    gp sc_integrator_gp_0 kp sc_integrator_kp_0 kick sc_integrator_kp_1]
+    gp sc_integrator_gp_0 kp sc_integrator_kp_0 kick sc_integrator_kp_1 kd sc_integrator_kd_0]
 foreach name [dict keys $switches] {
     dict set cell_of $name sc_integrator_$name
 }
@@ -123,11 +126,11 @@ anilay::trunks -placed $placed -port_edge bottom \
     [segment rst gn kp] [segment rst rst] \
     [segment pd gn gp] [segment pd gn kp] [segment pd park] [segment pd ota] \
     [segment seen gn kp] [segment seenb gn kp] [segment spent gn kp] [segment spentb gn kp] \
-    [segment kickn gn kp] [segment kickn kick] \
-    [segment ibias kick] [segment ibias ota] \
+    [segment kickn gn kp] [segment kickn kick] [segment kickp gn kp] [segment kickp kd] \
+    [segment ibias kick] [segment ibias ota] [segment ibias kd] \
     [segment vdd gp] [segment vdd kp] [segment vdd kick] [segment vdd ota] \
     {*}[lmap name {rst s4 s2 s3 s1 cs park} {segment vdd $name}] \
-    [segment vss gn] [segment vss ota] [segment vss caps] \
+    [segment vss gn] [segment vss kd] [segment vss ota] [segment vss caps] \
     {*}[lmap name {rst s4 s2 s3 s1 cs park} {segment vss $name}]]
 anilay::write_layout -name sc_integrator -gds [file join $root build gds sc_integrator.gds]
 puts "layout written"

@@ -38,11 +38,12 @@ let leak_spent = abs(@m.xdut.xmtp1.msky130_fd_pr__pfet_g5v0d10v5[id])*1e9
 let leak_spentb_c1 = abs(@m.xdut.xmuna.msky130_fd_pr__nfet_g5v0d10v5[id])*1e9
 let leak_spentb_spent = abs(@m.xdut.xmunc.msky130_fd_pr__nfet_g5v0d10v5[id])*1e9
 let leak_kick = abs(@m.xdut.xmkna.msky130_fd_pr__nfet_g5v0d10v5[id])*1e9
-let blocking_na = leak_ota_ip + leak_ota_3a + leak_ota_3b + leak_ota_tail + leak_ota_dt + leak_ota_dl + leak_gate_n1 + leak_gate_c1 + leak_gate_n2 + leak_gate_c2 + leak_s1_in + leak_s2_in + leak_s3_in + leak_s4_in + leak_rst_in + leak_cs_in + leak_park_ip + leak_seen + leak_seenb_c2 + leak_seenb_seen + leak_spent + leak_spentb_c1 + leak_spentb_spent + leak_kick
+let leak_kick_inverter = abs(@m.xdut.xmkip.msky130_fd_pr__pfet_g5v0d10v5[id])*1e9
+let blocking_na = leak_ota_ip + leak_ota_3a + leak_ota_3b + leak_ota_tail + leak_ota_dt + leak_ota_dl + leak_gate_n1 + leak_gate_c1 + leak_gate_n2 + leak_gate_c2 + leak_s1_in + leak_s2_in + leak_s3_in + leak_s4_in + leak_rst_in + leak_cs_in + leak_park_ip + leak_seen + leak_seenb_c2 + leak_seenb_seen + leak_spent + leak_spentb_c1 + leak_spentb_spent + leak_kick + leak_kick_inverter
 print supply_na
 print blocking_na
 print leak_ota_ip leak_ota_3a leak_ota_3b leak_ota_tail leak_ota_dt leak_ota_dl
 print leak_gate_n1 leak_gate_c1 leak_gate_n2 leak_gate_c2 leak_s1_in leak_s2_in leak_s3_in leak_s4_in leak_rst_in leak_cs_in leak_park_ip
-print leak_seen leak_seenb_c2 leak_seenb_seen leak_spent leak_spentb_c1 leak_spentb_spent leak_kick
+print leak_seen leak_seenb_c2 leak_seenb_seen leak_spent leak_spentb_c1 leak_spentb_spent leak_kick leak_kick_inverter
 .endc
 .end
