@@ -6,8 +6,8 @@
 .param gate_n_w=1 gate_n_l=1 gate_n_nf=1
 .param gate_p_w=2 gate_p_l=1 gate_p_nf=1
 .param kick_w=0.5 kick_l=3 kick_nf=1
-.param kick_diode_w=3 kick_diode_l=2 kick_diode_nf=4
-.param kick_switch_w=3 kick_switch_l=2 kick_switch_nf=1
+.param kick_diode_w=2.5 kick_diode_l=2 kick_diode_nf=4
+.param kick_switch_w=2.5 kick_switch_l=2 kick_switch_nf=1
 
 * amplifier and capacitors (Cin left to right, Cout vg to out, CS csn to out)
 Xota vdd vss vcm vg out ibias pd ota
@@ -56,7 +56,7 @@ XMc2b c2 pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w={gate_n_w*gate_n_nf} l={gate_
 * c2 sets. kickn = NAND(c2, rst, spentb) is low only in the first phi2 after
 * pd falls, and only while rst is high; the long pfet then sources about
 * 10 uA into the bias line. While it does, kickp = NOT(kickn) joins a diode
-* six times the OTA's 2/2 bias diode to the line, so that the line ends the
+* five times the OTA's 2/2 bias diode to the line, so that the line ends the
 * kick near its final voltage.
 XMsp1 seent pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
 XMsp2 seen seenb seent vdd sky130_fd_pr__pfet_g5v0d10v5 w={gate_p_w*gate_p_nf} l={gate_p_l} nf={gate_p_nf}
