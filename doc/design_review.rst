@@ -6,8 +6,8 @@ the cases of the second reading of the plan (R12 to R14), the two cases found
 on the first extracted OTA of commit 8bab0a2 (R15, R16), the cases of a
 further reading of the changed plan (R17 to R21), three cases of a reading
 of the placement in rows and the offset target (R22 to R24), the cases of
-the reading of the low-pass filter's plan (R25 to R28) and the case that the
-corner crossings found (R29). The figures in
+the reading of the low-pass filter's plan (R25 to R28), the case that the
+corner crossings found (R29) and the held reset (R30). The figures in
 the failing cases of R17 to R21 come from schematic runs made for that
 reading, with the OTA's drawn wiring as lumped capacitors inside an
 integrator of ideal 2 kOhm switches and ideal capacitors, and those of R22 to
@@ -62,11 +62,10 @@ the low-supply gain, whose figures ``doc/ota.rst`` gives.
        on the reference alone, and the kick of R19, timed by logic, takes the
        place of this one.
      - The OTA cell has no kick (``blocks/ota/ota.spice``). The
-       integrator's kick is timed by a NAND gate of c2 and ``rst`` and
-       cannot stay on. ``integrator_power`` (24.84 uA at worst, ff_hot) and
-       ``integrator_wake`` (1.48 us) on the schematic at every CI corner,
-       commit f8bb3b4. Extracted (``signoff run`` of commit 6f63806): supply 26.09 uA at worst
-       (ff_hot), wake 1.48 us at every CI corner.
+       integrator's kick is timed by logic and fires in the first ``phi2``
+       after ``pd`` falls only (R30). Extracted (``signoff run`` of commit
+       cf7540d): supply 26.33 uA at worst (ff_hot, ``rst`` held), wake
+       1.48 us at every CI corner.
    * - R3
      - At b = 2 the mirror pole falls as 1/(b(1+b)) while the pfet mirror's
        share of the offset grows by the same factor, so no mirror area meets
@@ -340,19 +339,20 @@ the low-supply gain, whose figures ``doc/ota.rst`` gives.
      - high
      - ``pd`` falls at a rising edge of ``phi2``, and ``rst`` is held through
        that ``phi2`` and the following ``phi1``. A kick timed by logic
-       (``pd`` low, ``rst`` and ``phi2`` high) sources about 10 uA into the
+       (the first ``phi2`` after ``pd`` falls, with ``rst`` high, R30)
+       sources about 10 uA into the
        bias line, and the block accepts a reference delay of at least 200 ns.
        The first sample then ends about 1.5 us after ``pd`` falls. With a
        0.42/10 um kick pfet, a 200 ns reference delay and 0.5 pF on the line,
        the bias node was within 0.03% of its final value when ``rst`` fell at
        every CI corner, against 1.2% low at ss_cold without the kick.
-     - The kick pfet is drawn at 0.5/3 um and sources 7.2 uA (ss_hot) to
-       20.8 uA (ff_cold) into the line. ``integrator_wake`` gives 1.48 us at
-       every CI corner on the schematic (commit f8bb3b4), and without the
-       kick ss_cold and ss_hot never settle (``study/wake/results.md``).
+     - The kick pfet is drawn at 0.5/3 um and sources 7.5 uA (ss_hot) to
+       21.3 uA (ff_cold) into the line, which ``kick_diode`` sinks (R30).
+       ``integrator_wake`` gives 1.48 us at every CI corner on the
+       schematic and extracted (commit cf7540d), and without the kick pfet
+       tt, ss_cold and ss_hot never settle (``study/wake/results.md``).
        ``tests/tcl/integrator_benches.test`` holds the figure at tt against
-       a count of phases. Extracted (``signoff run`` of commit 6f63806): 1.48 us at every CI
-       corner.
+       a count of phases.
    * - R20
      - The disabled current was judged with the clocks held low, but shared
        clocks keep running in power-down. A clocked transmission gate's
@@ -564,3 +564,11 @@ the low-supply gain, whose figures ``doc/ota.rst`` gives.
        (``doc/crossings.rst``). The candidates and why the offset and
        phase-margin targets gave way are in ``study/ota_sizing/results.md``
        (R22).
+   * - R30
+     - With ``rst`` held high the kick fired in every ``phi2``: 70 uA to
+       185 uA.
+     - high
+     - Two latches let it fire in the first ``phi2`` after ``pd`` falls
+       only.
+     - ``integrator_power`` holds ``rst`` five periods: 26.3 uA,
+       ``signoff run`` of cf7540d.

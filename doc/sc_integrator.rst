@@ -95,23 +95,30 @@ a constant input.
      - devices
    * - ``gate_n``
      - 1/1
-     - the two nfets of each NOR gate, and the two of the kick's NAND gate
+     - the nfets of the NOR gates, of the kick's two latches, its NAND gate
+       and its inverter
    * - ``gate_p``
      - 2/1
-     - the two series pfets of each NOR gate, and the two pfets of the
-       kick's NAND gate
+     - the pfets of the same gates
    * - ``kick``
      - 0.5/3
      - the wake kick into ``ibias`` (section Wake)
+   * - ``kick_diode``
+     - 2.5/2, 4 fingers
+     - the diode that sinks the kick (section Wake)
+   * - ``kick_switch``
+     - 2.5/2
+     - the switch that joins it to ``ibias`` during the kick
 
 While ``pd`` is high the OTA's own power-down path opens the bias line and
 pulls its mirror gates off (``doc/ota.rst``), the park switch holds ``out`` at
 ``vcm``, and S1 to S4 and the CS switch are open. ``rst`` still acts, so a
 reset held through power-down keeps Cout discharged. Every path from ``vdd``
 to ``vss`` then holds one device with no gate drive: the OTA's tail and
-mirror devices, the top pfet of each NOR gate, the inverter nfet of every
-switch whose control is low, the inverter pfet of the park switch and the
-c2 nfet of the kick's NAND gate.
+mirror devices, the top pfet of each NOR gate on ``pd``, the inverter nfet of
+every switch whose control is low, the inverter pfet of the park switch, the
+nfets of the two latch gates whose outputs are high (section Wake), the
+c2 nfet of the kick's NAND gate and the pfet of its inverter.
 
 Ports
 -----
@@ -157,7 +164,7 @@ phase 1 was not simulated.
 
 Every port is a 0.4 um metal3 pin on the lower edge of the layout. The x
 positions are those of the pin centres from the lower-left corner, in
-``build/mag/sc_integrator.block`` of commit a19990a.
+``build/mag/sc_integrator.block`` of commit cf7540d.
 
 .. list-table::
    :header-rows: 1
@@ -169,27 +176,27 @@ positions are those of the pin centres from the lower-left corner, in
      - port
      - x in um
    * - ``vss``
-     - 55.425
+     - 70.165
      -
      - ``vdd``
-     - 63.635
+     - 55.73
    * - ``pd``
      - 52.785
      -
      - ``ibias``
-     - 74.6
+     - 86.21
    * - ``rst``
-     - 56.225
+     - 78.535
      -
      - ``out``
      - 79.335
    * - ``phi2``
-     - 58.625
+     - 58.13
      -
      - ``vcm``
      - 80.135
    * - ``phi1``
-     - 59.425
+     - 58.93
      -
      - ``vin``
      - 61.535
@@ -200,12 +207,12 @@ Layout
 .. figure:: layouts/sc_integrator.png
 
    The integrator (``doc/layouts/sc_integrator.png``, rendered from
-   ``build/gds/sc_integrator.gds`` of commit a19990a by ``$PYTHON_EXE
+   ``build/gds/sc_integrator.gds`` of commit cf7540d by ``$PYTHON_EXE
    doc/layouts/render.py build/gds doc/layouts``). Metal2 is magenta, metal3
    cyan and metal4 olive.
 
-The block is 96.26 um by 142.71 um, 13736.1 um2 by signoff's area figure
-(13659.7 um2 before the OTA's resize of commit a19990a).
+The block is 97.82 um by 142.71 um, 13958.7 um2 by signoff's area figure
+(13736.1 um2 before the kick's latches and diode were added).
 It is placed by ``anilay::place_rows`` in four rows from the bottom:
 
 .. list-table::
@@ -216,15 +223,20 @@ It is placed by ``anilay::place_rows`` in four rows from the bottom:
      - cells, from the left
    * - 0
      - the signed-off ``ota`` cell, placed as written by its own layout
-       script (``anilay::block``), and the ten nfets of the clock gates and
-       the kick's NAND gate in one ring (``sc_integrator_gn_0``)
+       script (``anilay::block``), and the 21 nfets of the clock gates and
+       of the kick's latches, NAND gate and inverter in one ring
+       (``sc_integrator_gn_0``)
    * - 1
-     - the ten pfets of the gates in one ring (``sc_integrator_gp_0``) and
-       the kick pfet in its own ring (``sc_integrator_gp_1``), 1.6 um right
+     - the eight pfets of the clock gates in one ring
+       (``sc_integrator_gp_0``) and the 13 pfets of the kick's latches, NAND
+       gate and inverter in a second (``sc_integrator_kp_0``), 1.6 um right
        of the OTA
    * - 2
-     - the seven switches, each a ``tgate`` cell of its own: reset, S4, S2,
-       S3, S1, CS switch and park
+     - ``kick_diode`` and ``kick_switch`` in one ring
+       (``sc_integrator_kd_0``) over the OTA, 1 um left of the seven
+       switches, each a ``tgate`` cell of its own: reset, S4, S2, S3, S1, CS
+       switch and park, and the kick pfet in its own ring
+       (``sc_integrator_kp_1``)
    * - 3
      - the capacitor array ``sc_integrator_caps``, drawn by
        ``anilay::caparray`` from ``blocks/caparray/params.tcl`` with the
@@ -257,7 +269,11 @@ about 20 fF. Its largest parts are 28.8 fF to ``vss``, 23.6 fF to ``out``
 over every net is 1502.3 fF, twice the 751.1 fF that PEX reports, as each
 capacitor counts on both of its nets. After the OTA's resize (``signoff
 run`` of commit a19990a) ``vg`` carries 84.7 fF and ``out`` 121.1 fF, and PEX
-reports 762.0 fF for the block.
+reports 762.0 fF for the block. With the kick's latches and diode
+(``signoff run`` of commit cf7540d) ``vg`` carries 84.2 fF, with the same
+clock couplings and 0.10 fF from kickp, which moves only on a wake, ``out``
+carries 125.4 fF, and PEX reports 939 fF, of which the trunks of the
+kick's nets are the new part.
 
 .. list-table:: Extracted wiring capacitance, run of commit 6f63806
    :header-rows: 1
@@ -286,9 +302,9 @@ reports 762.0 fF for the block.
      - 58.8
      - five trunks on a metal4 strap, the OTA's ``inp``
 
-``make check-rings`` passes on ``build/gds/sc_integrator.gds``: 102
-transistors in rings and 12 MiM units against the schematic's 102 and 12, with
-5 dummies shorted to a rail not counted (commit a19990a).
+``make check-rings`` passes on ``build/gds/sc_integrator.gds``: 129
+transistors in rings and 12 MiM units against the schematic's 129 and 12, with
+5 dummies shorted to a rail not counted (commit cf7540d).
 
 Benches
 -------
@@ -314,23 +330,40 @@ transfer.
 
 ``benches/integrator_power.sp`` runs with ``vin`` at ``vcm`` + 0.25 V and
 gives ``supply_ua``, the mean supply current over five periods from 3 us,
-with the reference current included. At 10 us ``pd`` rises, the reference is
-turned off with it and ``vin`` returns to ``vcm``, ``rst`` stays low and the
-clocks keep running. ``disabled_na`` is the mean supply current over five
-periods from 20 us.
+with the reference current included. From 7.99 us it holds ``rst`` high for
+five whole periods with ``vin`` at ``vcm`` + 1.0 V, and prints ``supply_ua``
+a second time, the mean over the last four of them; the row judges both.
+``vin`` then returns to ``vcm``. At 15 us ``pd`` rises and the reference is
+turned off with it, while ``rst`` stays low and the clocks keep running.
+``disabled_na`` is the mean supply current over five periods from 25 us.
 
 Wake
 ----
 
-The block wakes through a kick on the bias line. A NAND gate of c2 and
-``rst`` drives the gate of a long pfet (``kick``, 0.5/3 um) from ``vdd`` to
-``ibias``. It conducts while ``pd`` is low and both ``rst`` and ``phi2`` are
-high, and sources 7 uA to 21 uA into the line (12 uA at tt, table below), so
-the line and the OTA's bias diode charge in tens of nanoseconds instead of the
-500 ns to 800 ns that the reference alone needs. Logic alone times the kick,
-so it cannot stay on. When ``phi2`` falls the kick ends and the line settles on
-the reference through the following ``phi1``. The park switch holds ``out``
-at ``vcm`` through power-down, so the OTA wakes inside its linear range.
+The block wakes through a kick on the bias line. A long pfet (``kick``,
+0.5/3 um) from ``vdd`` to ``ibias`` conducts while its gate, kickn =
+NAND(c2, ``rst``, spentb), is low, and sources 7 uA to 21 uA into the line
+(13 uA at tt, table below), so the line and the OTA's bias diode charge in
+tens of nanoseconds instead of the 500 ns to 800 ns that the reference alone
+needs. While the kick conducts, its complement kickp closes ``kick_switch``,
+which joins ``kick_diode``, four 2.5/2 um fingers or five times the OTA's
+2/2 um bias diode, to the line. The kick then ends with the line near the
+voltage that the reference alone holds, where it would otherwise end near
+the voltage of 8 uA to 22 uA in the bias diode and take longer than the
+following ``phi1`` to come down with 1 pF on the line. Two latches let it
+fire in the first ``phi2`` after ``pd`` falls only. The first, seen =
+NOR(``pd``, seenb) with seenb = NOR(c2, seen), is held clear by ``pd`` and
+set by the first c2 after ``pd`` falls. The second, spent = NOR(``pd``,
+spentb) with spentb = NOT(c1 AND seen OR spent), is held clear by ``pd``,
+set by the c1 after that c2, and stays set until ``pd`` rises. A reset held
+for more periods, or asserted later, leaves the kick off, and the block
+draws its integrating supply current (section Figures after extraction).
+Without ``rst`` in that first ``phi2`` the kick does not fire. When the
+supply rises with ``pd`` low, the latches may come up in either state, so
+the kick fires in the first ``phi2`` at most. When ``phi2`` falls the kick
+ends and the line settles on the reference through the following ``phi1``.
+The park switch holds ``out`` at ``vcm`` through power-down, so the OTA
+wakes inside its linear range.
 
 .. list-table:: Wake sequence, with times after ``pd`` falls at 1 MHz
    :header-rows: 1
@@ -352,9 +385,9 @@ at ``vcm`` through power-down, so the OTA wakes inside its linear range.
    * - 1.00 us to 1.48 us
      - the first transfer, whose sample at its end is settled
 
-Because the kick fires whenever ``rst`` is high in ``phi2``, ``rst`` must be
-asserted for whole clock periods, a ``phi2`` and the ``phi1`` after it, so
-that the line has a whole ``phi1`` to settle before a transfer.
+``rst`` must be asserted for whole clock periods, a ``phi2`` and the
+``phi1`` after it, so that on a wake the line has a whole ``phi1`` to settle
+after the kick before a transfer.
 
 ``benches/integrator_wake.sp`` starts from the operating point in power-down
 with ``rst`` high and the clocks running, and holds the ``ibias`` line
@@ -379,11 +412,11 @@ the figure is the run's last transfer end plus one period, with
 ``wake_unmatched`` set.
 
 The listed cases below do not gate. They were run by ``tclsh
-study/wake/cases.tcl RUNDIR -netlist build/extracted/sc_integrator.spice
--jobs 3`` on the extracted integrator of commit ef74dea (2026-12-25), 70 runs,
-which varies the wake bench and prints the table that ``study/wake/results.md``
-keeps beside the same table on the schematic of commit f8bb3b4. Both the
-woken and the always-on instance are extracted.
+study/wake/cases.tcl RUNDIR -netlist NETLIST -corners "tt ss_cold ss_hot
+ff_hot ff_cold" -jobs 5`` on the extracted integrator of commit cf7540d
+(2026-12-26), 70 runs, which varies the wake bench and prints the table that
+``study/wake/results.md`` keeps. Both the woken and the always-on instance
+are extracted.
 
 .. list-table::
    :header-rows: 1
@@ -398,104 +431,108 @@ woken and the always-on instance are extracted.
      - largest delay, ns
      - largest line, pF
    * - tt
-     - 12.33
+     - 12.69
      - 1.48
      - never
-     - 73.4
-     - 1.48
+     - 76.0
+     - never
      - 700
-     - 2
+     - 1
    * - ss_cold
-     - 9.90
+     - 10.40
      - 1.48
      - never
-     - 79.6
+     - 82.5
      - never
      - 700
-     - 2
+     - 1
    * - ss_hot
-     - 7.15
+     - 7.46
      - 1.48
      - never
-     - 49.5
+     - 43.4
      - never
      - 600
      - 1
    * - ff_hot
-     - 13.82
+     - 14.42
      - 1.48
      - never
-     - 23.0
+     - 13.6
      - 1.48
      - 600
-     - 2
+     - 1
    * - ff_cold
-     - 20.83
+     - 21.34
      - 1.48
      - never
-     - 70.1
+     - 73.1
      - 1.48
      - 700
-     - 4
+     - 1
 
-The kick current is read at the operating point with ``rst`` and ``phi2``
-high and the reference on. Released together with ``pd``, ``rst`` opens
-while the OTA is still off, and the woken output stays 23 mV to 80 mV from
-the always-on output for the rest of the run (design review R1). Without the
-kick the ss corners never settle, because the bias is not back when ``rst``
-opens. The delay was raised in steps of 100 ns with 0.5 pF on the line, and
-the line capacitance in steps of 0.5, 1, 2 and 4 pF with a delay of 200 ns.
-The block therefore accepts a reference that starts up to 600 ns after
-``pd`` falls with 0.5 pF on the line, or up to 1 pF of line capacitance with
-a start-up delay of 200 ns, at every CI corner. At ff_cold 4 pF was the
-largest line tried. Against the schematic only the largest delay at ff_hot
-changed, from 700 ns to 600 ns.
+The kick current is read in ``study/wake/kick.sp`` 1.9 us after ``pd``
+falls with ``rst`` and ``phi2`` held high and the reference on, when the
+kick and the line have settled, with ``kick_diode`` joined to the line.
+Released together with ``pd``, ``rst`` opens while the OTA is still off, and
+the woken output stays 13.6 mV to 82.5 mV from the always-on output for the
+rest of the run (design review R1). Without the kick pfet, ``kick_diode``
+is still joined to the line through the first ``phi2`` and sinks the
+reference current there, and tt and the ss corners never settle. The delay
+was raised in steps of 100 ns with 0.5 pF on the line, and the line
+capacitance in steps of 0.5, 1, 2 and 4 pF with a delay of 200 ns. The
+block therefore accepts a reference that starts up to 600 ns after ``pd``
+falls with 0.5 pF on the line, or up to 1 pF of line capacitance with a
+start-up delay of 200 ns, at every CI corner. The closest is 600 ns at
+ss_hot, where the woken output stays up to 0.087 mV from the always-on
+output against a band of about 0.098 mV.
 
 Figures after extraction
 ------------------------
 
-The figures come from ``signoff run signoff/sc_integrator.toml -j 8`` on
-commit a19990a (2026-12-26), with the OTA resized for the low-supply gain
-(``doc/ota.rst``), whose verdict is ``SIGNOFF PASS``. They are read from
-``build/signoff/sc_integrator/spec/values.csv``. Every bench ran on the
-extracted netlist of the whole integrator
+The figures come from ``signoff run signoff/sc_integrator.toml -j 3`` in a
+clone of commit cf7540d (2026-12-26), whose verdict is ``SIGNOFF PASS``.
+They are read from ``build/signoff/sc_integrator/spec/values.csv``. Every
+bench ran on the extracted netlist of the whole integrator
 (``build/signoff/sc_integrator/netlists/sc_integrator.spice``, devices and
-wiring capacitance, no wire resistance). DRC, LVS (83 devices and 10 ports)
-and PEX pass for ``sc_integrator``.
+wiring capacitance, no wire resistance). DRC, LVS (107 devices and 10
+ports) and PEX (939 fF) pass for ``sc_integrator``. The power bench's
+second ``supply_ua``, with ``rst`` held high, lies within 0.04 uA of the
+first at every corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 16 16 16
+   :widths: 16 16 20 16 16
 
    * - corner
      - ``settling_ns``
-     - ``supply_ua``
+     - ``supply_ua``, integrating and ``rst`` held
      - ``disabled_na``
      - ``wake_us``
    * - tt
-     - 228.2
-     - 21.35
-     - 0.374
+     - 228.3
+     - 21.53, 21.56
+     - 0.616
      - 1.48
    * - ss_cold
-     - 268.6
-     - 16.74
-     - 0.244
+     - 268.4
+     - 16.89, 16.93
+     - 0.518
      - 1.48
    * - ss_hot
-     - 358.6
-     - 17.16
-     - 1.074
+     - 359.2
+     - 17.32, 17.35
+     - 1.311
      - 1.48
    * - ff_hot
-     - 221.4
-     - 26.09
-     - 1.482
+     - 222.4
+     - 26.29, 26.33
+     - 1.879
      - 1.48
    * - ff_cold
-     - 155.0
-     - 25.67
-     - 0.243
+     - 154.1
+     - 25.87, 25.90
+     - 0.519
      - 1.48
    * - limit
      - 400
@@ -503,26 +540,25 @@ and PEX pass for ``sc_integrator``.
      - 50
      - 2
 
-Every row is met at every corner. The worst settling, 358.6 ns at ss_hot,
+Every row is met at every corner. The worst settling, 359.2 ns at ss_hot,
 leaves 10% of the row and misses the design target of 250 ns to 330 ns at the
-worst corner by 29 ns (design review R13). The sizing before the resize gave
-368.6 ns there (``signoff run`` of commit 6f63806). Extraction
-slows every corner by 8% to 13% against the schematic. Most of that comes
+worst corner by 29 ns (design review R13). Extraction
+slows every corner by 7% to 13% against the schematic. Most of that comes
 from the parasitics inside the array and the OTA, which the schematic
-leaves out: 86.4 fF on ``vg`` lowers the feedback factor Cout/(Cout + Cin +
-Ce) by about 3%, and 121.0 fF on ``out`` adds to the load of the transfer
-phase. The supply current rises by 0.45 uA (tt) to 1.25 uA (ff_hot), and the
-disabled current to 1.49 nA at ff_hot. The extracted devices carry their
+leaves out: 84.2 fF on ``vg`` lowers the feedback factor Cout/(Cout + Cin +
+Ce) by about 3%, and 125.4 fF on ``out`` adds to the load of the transfer
+phase. The supply current changes by -0.33 uA (ss_cold) to +1.76 uA
+(ff_cold), and the disabled current rises to 1.88 nA at ff_hot. The extracted devices carry their
 drawn junction areas and perimeters, which the schematic leaves out, and the
 disabled current is made of junction and sub-threshold leakage.
 
 .. figure:: plots/settling_ss_hot.png
 
    The worst transfer at ss_hot on the extracted integrator, from the step
-   bench's run in the ``signoff run`` of commit a19990a, drawn by ``$PYTHON_EXE
+   bench's run in the ``signoff run`` of commit cf7540d, drawn by ``$PYTHON_EXE
    doc/plots/plots.py build/signoff/sc_integrator/spec doc/plots`` (needs
    matplotlib). The output first moves the wrong way as the sampling load and
-   Cin share their charge, slews, and is within 0.1% of its step at 358.6 ns.
+   Cin share their charge, slews, and is within 0.1% of its step at 359.2 ns.
 
 .. figure:: plots/wake_tt.png
 
@@ -600,7 +636,7 @@ Fault mirror_half_ratio
 ``tests/faults/mirror_half_ratio.patch`` draws M3a and M3b, the outputs of
 both pfet mirrors, with one finger instead of two, so that b falls from 1
 to 1/2 (``doc/ota.rst``). ``signoff run`` builds the patched copy with
-``make``, extracts it and runs the step bench. In the run of commit a19990a
+``make``, extracts it and runs the step bench. In the run of commit cf7540d
 the fault was caught by ``spec:settling``:
 
 .. list-table::
@@ -611,20 +647,20 @@ the fault was caught by ``spec:settling``:
      - ``settling_ns`` with b/2
      - as built
    * - tt
-     - 447.1
-     - 228.2
+     - 447.0
+     - 228.3
    * - ss_cold
-     - 466.7
-     - 268.6
+     - 466.5
+     - 268.4
    * - ss_hot
      - 481 (9 of 12 transfers never settle)
-     - 358.6
+     - 359.2
    * - ff_hot
-     - 440.3
-     - 221.4
+     - 440.6
+     - 222.4
    * - ff_cold
-     - 336.9
-     - 155.0
+     - 337.2
+     - 154.1
 
 The fault misses the 400 ns row at every corner but ff_cold. A transfer
 that has not settled within its window is reported as the phase length plus
@@ -634,50 +670,50 @@ Figures on the schematic
 ------------------------
 
 The figures come from ``signoff sim signoff/sc_integrator.toml
-integrator_step integrator_power integrator_wake --schematic -j 8`` on commit
-a19990a (2026-12-26), with the resized OTA. The OTA, switches and capacitors
+integrator_step integrator_power integrator_wake --schematic -j 3`` on commit
+cf7540d (2026-12-26). The OTA, switches and capacitors
 are their schematics, without wiring.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 16 16 16
+   :widths: 16 16 20 16 16
 
    * - corner
      - ``settling_ns``
-     - ``supply_ua``
+     - ``supply_ua``, integrating and ``rst`` held
      - ``disabled_na``
      - ``wake_us``
    * - tt
-     - 206.0
-     - 20.90
-     - 0.088
+     - 207.2
+     - 20.94, 20.97
+     - 0.323
      - 1.48
    * - ss_cold
-     - 238.1
-     - 17.18
-     - 0.010
+     - 239.8
+     - 17.22, 17.25
+     - 0.281
      - 1.48
    * - ss_hot
-     - 317.3
-     - 17.29
-     - 0.234
+     - 318.6
+     - 17.32, 17.36
+     - 0.446
      - 1.48
    * - ff_hot
-     - 198.9
-     - 24.86
-     - 0.629
+     - 201.2
+     - 24.90, 24.94
+     - 1.005
      - 1.48
    * - ff_cold
-     - 143.5
-     - 24.06
-     - 0.020
+     - 144.2
+     - 24.11, 24.15
+     - 0.296
      - 1.48
 
 The rows are 400 ns, 50 uA, 50 nA and 2 us. The worst transfer is one of
 the two from ``vcm`` ± 0.5 V to ``vcm`` ± 0.75 V with ``vin`` at the end of
-its range on the same side, at 3.5 us (tt and the ff corners) or 9.5 us (the
-ss corners). At ss_hot the schematic leaves 21% of the settling row, of
-which extraction takes 10 points.
+its range on the same side, at 9.5 us at every corner. At ss_hot the
+schematic leaves 20% of the settling row, of which extraction takes 10
+points.
 
 Three figures are held against a second calculation in
 ``tests/tcl/integrator_benches.test``. The worst transfer at tt is compared
@@ -685,10 +721,11 @@ with slewing at I0/CT over 0.65 (``vin`` - ``vcm``) followed by linear
 settling with tau = CT/(beta gm1), where CT = CST + Cout (Cin + Ce)/(Cout +
 Cin + Ce) and beta = Cout/(Cout + Cin + Ce), from gm1, I0 and the input
 pair's gate capacitance at the operating point (53.8 uS, 9.77 uA and 115 fF).
-That gives 202.7 ns against 206.0 ns. The disabled current at ff_hot is
-compared with the sum of the drain currents of the 18 blocking devices at the
-operating point with the clocks stopped (about 0.64 nA). Of that sum the
-OTA's tail takes 0.28 nA and the six inverter nfets of the switches 0.05 nA
+That gives 202.7 ns against 207.2 ns. The disabled current at ff_hot,
+1.00 nA, is compared with the sum of the drain currents of the 25 blocking
+devices at the operating point with the clocks stopped (0.88 nA). Of that
+sum the OTA's tail takes 0.28 nA, the six inverter nfets of the switches
+0.05 nA each and the three latch nfets that hold a high output 0.07 nA
 each. The wake figure at tt is compared with a count of phases from ``pd``
 falling to the end of the first transfer, three half periods less one
 non-overlap gap (1.48 us), within one phase.

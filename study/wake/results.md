@@ -1,17 +1,26 @@
 # Wake cases
 
-The table below was printed by `tclsh study/wake/cases.tcl /tmp/tg/wake_run2 -jobs 6`
-on the schematic of commit f8bb3b4 (2026-12-25), 70 runs at the five CI corners.
-The script varies `benches/integrator_wake.sp` and the integrator's schematic
-and runs each deck with ngspice on one thread. Its table is copied here
-unchanged.
+The table below was printed by
+
+    tclsh study/wake/cases.tcl /tmp/wake_ext3 -netlist /tmp/rc_ext_sc_integrator.spice -corners "tt ss_cold ss_hot ff_hot ff_cold" -jobs 5
+
+on the extracted integrator of commit cf7540d (2026-12-26), taken by
+`signoff extract signoff/sc_integrator.toml sc_integrator` after `make` in a
+clone of that commit, 70 runs at the five CI corners. The script varies
+`benches/integrator_wake.sp` and runs each deck with ngspice on one thread.
+With `-netlist` the decks include the flat extracted integrator, devices and
+wiring capacitance, in place of the four schematics, so both the woken and
+the always-on instance are extracted. Its table is copied here unchanged.
+The study was not run on the schematic of this commit; the schematic table
+that this file held before described the kick as it was before commit
+166dab1 and is not kept.
 
 | column | run |
 |---|---|
-| kick uA, line V | operating point with `pd` low, `rst` and `phi2` high and the reference on (`study/wake/kick.sp`) |
+| kick uA, line V | `study/wake/kick.sp`: `pd` falls at 0.1 us with `rst` and `phi2` held high and the reference on, read at 2 us, when the kick and the line have settled with `kick_diode` joined to the line. The probe reads the drain current of the one transistor with `ibias` on its drain or source and `kickn` on its gate, because the schematic's XMkick does not exist by that name in the extracted netlist |
 | wake us | the wake bench as it stands (200 ns delay, 0.5 pF line) |
 | rst with pd | `rst` released together with `pd`; offset mV is the woken output's distance from the always-on output at the last transfer |
-| no kick | the schematic without its kick pfet |
+| no kick | the netlist without that transistor; `kick_diode` and its switch stay |
 | largest delay ns | the reference delay raised from 200 ns in steps of 100 ns to 800 ns, with 0.5 pF on the line, up to the last delay before the first miss |
 | largest line pF | the line capacitance at 0.5, 1, 2 and 4 pF with a 200 ns delay, likewise |
 
@@ -20,55 +29,23 @@ A run misses when `wake_us` exceeds the 2 us row or no transfer settles
 
 | corner | kick uA | line V | wake us | rst with pd: wake us | offset mV | no kick: wake us | largest delay ns | largest line pF |
 |---|---|---|---|---|---|---|---|---|
-| tt | 12.33 | 1.501 | 1.48 | never (8.48) | 74.1 | 1.48 | 700 | 2 |
-| ss_cold | 9.93 | 1.651 | 1.48 | never (8.48) | 79.9 | never (8.48) | 700 | 2 |
-| ss_hot | 7.15 | 1.421 | 1.48 | never (8.48) | 77.4 | never (8.48) | 600 | 1 |
-| ff_hot | 13.83 | 1.525 | 1.48 | never (8.48) | 70.3 | 1.48 | 700 | 2 |
-| ff_cold | 20.83 | 1.565 | 1.48 | never (8.48) | 70.6 | 1.48 | 700 | 4 |
-At ff_cold every line capacitance tried passed, so 4 pF is the largest tried, not a limit.
-
-## Extracted integrator
-
-The second table was printed by
-
-    tclsh study/wake/cases.tcl /tmp/wake_extracted -netlist build/extracted/sc_integrator.spice -jobs 3
-
-at commit ef74dea, after `make` and `signoff extract signoff/sc_integrator.toml sc_integrator`
-in the same tree. All 70 runs were made at the five CI corners. With
-`-netlist` the decks include the flat extracted integrator, devices and
-wiring capacitance, in place of the four schematics, so both the woken and the
-always-on instance are extracted. The no-kick runs remove from it the one
-transistor with `ibias` on its drain or source and `kickn` on its gate (X14 in
-this extraction). The kick operating point reads the drain current of that
-same device, because the schematic's XMkick does not exist by that name in the
-extracted netlist. Every other column is made exactly as for the schematic.
-
-| corner | kick uA | line V | wake us | rst with pd: wake us | offset mV | no kick: wake us | largest delay ns | largest line pF |
-|---|---|---|---|---|---|---|---|---|
-| tt | 12.33 | 1.501 | 1.48 | never (8.48) | 73.4 | 1.48 | 700 | 2 |
-| ss_cold | 9.90 | 1.665 | 1.48 | never (8.48) | 79.6 | never (8.48) | 700 | 2 |
-| ss_hot | 7.15 | 1.419 | 1.48 | never (8.48) | 49.5 | never (8.48) | 600 | 1 |
-| ff_hot | 13.82 | 1.526 | 1.48 | never (8.48) | 23.0 | 1.48 | 600 | 2 |
-| ff_cold | 20.83 | 1.563 | 1.48 | never (8.48) | 70.1 | 1.48 | 700 | 4 |
+| tt | 12.69 | 1.042 | 1.48 | never (8.48) | 76.0 | never (8.48) | 700 | 1 |
+| ss_cold | 10.40 | 1.088 | 1.48 | never (8.48) | 82.5 | never (8.48) | 700 | 1 |
+| ss_hot | 7.46 | 0.939 | 1.48 | never (8.48) | 43.4 | never (8.48) | 600 | 1 |
+| ff_hot | 14.42 | 0.982 | 1.48 | never (8.48) | 13.6 | 1.48 | 600 | 1 |
+| ff_cold | 21.34 | 1.111 | 1.48 | never (8.48) | 73.1 | 1.48 | 700 | 1 |
 
 The wake figure at the stated 200 ns delay and 0.5 pF line is 1.48 us at
-every corner, as on the schematic.
+every corner. The block accepts a reference that starts 600 ns after `pd`
+falls with 0.5 pF on the line, and 1 pF of line with a 200 ns delay, at
+every corner. The closest of these is 600 ns at ss_hot, where the woken
+output stays up to 0.087 mV from the always-on output against a band of
+about 0.098 mV (run delay_600_ss_hot of this table); with 1 pF the largest
+distance is 0.072 mV, at ss_hot (run line_1_ss_hot).
 
-The largest delay at ff_hot falls from 700 ns to 600 ns. At 700 ns the woken
-output stays about 0.127 mV from the always-on output from the third transfer
-on, against a band of about 0.098 mV. The schematic passed the same case at
-0.096 mV, so its 700 ns held almost no margin. The other corners keep their
-largest delay.
+Without the kick pfet, `kick_diode` is still joined to the line through the
+first `phi2` and sinks the reference current there, so tt joins the ss
+corners that never settle.
 
-The largest line capacitance is unchanged at every corner, and ss_hot still
-misses at 2 pF.
-
-The kick current lies within 0.03 uA of the schematic's at every corner, and
-the line voltage within 14 mV (ss_cold, 1.665 V against 1.651 V).
-
-Releasing `rst` together with `pd` still never settles, but the offset that
-it leaves is smaller at the hot corners (49.5 mV against 77.4 mV at ss_hot,
-23.0 mV against 70.3 mV at ff_hot) and within 1 mV elsewhere. The cause was
-not looked into. Without the kick the verdicts are unchanged, although at
-ss_cold the woken output stays 3.1 mV from the always-on output where the
-schematic left 0.56 mV.
+Releasing `rst` together with `pd` never settles: the woken output stays
+13.6 mV (ff_hot) to 82.5 mV (ss_cold) from the always-on output.
