@@ -113,12 +113,13 @@ a constant input.
 While ``pd`` is high the OTA's own power-down path opens the bias line and
 pulls its mirror gates off (``doc/ota.rst``), the park switch holds ``out`` at
 ``vcm``, and S1 to S4 and the CS switch are open. ``rst`` still acts, so a
-reset held through power-down keeps Cout discharged. Every path from ``vdd``
-to ``vss`` then holds one device with no gate drive: the OTA's tail and
-mirror devices, the top pfet of each NOR gate on ``pd``, the inverter nfet of
-every switch whose control is low, the inverter pfet of the park switch, the
-nfets of the two latch gates whose outputs are high (section Wake), the
-c2 nfet of the kick's NAND gate and the pfet of its inverter.
+reset held through power-down keeps Cout discharged. Without it the charge on
+Cout is not kept. Every path from ``vdd`` to ``vss`` then holds one device
+with no gate drive: the OTA's tail and mirror devices, the top pfet of each
+NOR gate on ``pd``, the inverter nfet of every switch whose control is low,
+the inverter pfet of the park switch, the nfets of the two latch gates whose
+outputs are high (section Wake), the c2 nfet of the kick's NAND gate and the
+pfet of its inverter.
 
 Ports
 -----
@@ -144,7 +145,8 @@ Ports
      - non-overlapping clocks, 1 MHz, high = closed
    * - ``rst``
      - input
-     - closes the switch across Cout
+     - closes the switch across Cout, and must be asserted on every wake
+       (section Wake)
    * - ``pd``
      - input
      - power-down, active high
@@ -384,6 +386,10 @@ wakes inside its linear range.
      - ``rst`` falls, after ``phi1`` and before the next ``phi2``
    * - 1.00 us to 1.48 us
      - the first transfer, whose sample at its end is settled
+
+Every wake must follow this sequence with ``rst`` asserted. The charge on
+Cout is not kept through power-down, because ``vg`` floats and leaks, so a
+wake without a reset can leave ``out`` outside its range.
 
 ``rst`` must be asserted for whole clock periods, a ``phi2`` and the
 ``phi1`` after it, so that on a wake the line has a whole ``phi1`` to settle
